@@ -11,7 +11,7 @@ CELLS    := bias vbe_stack ring ring_buffer ota ldo_pass
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists setup main test signoff clean
+.PHONY: all netlists setup main test signoff crossings trim-mismatch clean
 
 all: netlists rtl
 
@@ -49,6 +49,24 @@ signoff: all
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# -----------------------------------------------------------------------------
+# Records outside CI: corner crossings and trimmed error under mismatch
+# -----------------------------------------------------------------------------
+# The converter's Vdsat is a device parameter, which only the schematic names.
+
+RECORDS          := benches/records.toml
+CROSSING_BENCHES := bias_startup regulator_loop line_step supply_current
+
+crossings: all
+	signoff sim $(RECORDS) $(CROSSING_BENCHES) --corner slow_cold --at vdd=2.7,3.6 --out build/crossings/slow_cold
+	signoff sim $(RECORDS) $(CROSSING_BENCHES) --corner fast_hot --at vdd=2.7 --out build/crossings/fast_hot_2v7
+	signoff sim $(RECORDS) $(CROSSING_BENCHES) --corner slow_passive_low,fast_passive_high --out build/crossings/passives
+	signoff sim $(RECORDS) ring_margin --schematic --corner slow_cold,fast_hot,slow_passive_low,fast_passive_high --out build/crossings/ring_margin
+	signoff sim $(RECORDS) supply_step --corner typical --at temp=0,125 --out build/crossings/supply_temperature
+
+trim-mismatch: all
+	signoff sim $(RECORDS) temperature_sweep --corner typical --samples 10 --out build/records/trim_mismatch
 
 clean:
 	rm -rf build
