@@ -53,20 +53,21 @@ signoff: all
 # -----------------------------------------------------------------------------
 # Records outside CI: corner crossings and trimmed error under mismatch
 # -----------------------------------------------------------------------------
+# A missed row at a crossing is a record, so make goes on to the next run.
 # The converter's Vdsat is a device parameter, which only the schematic names.
 
 RECORDS          := benches/records.toml
 CROSSING_BENCHES := bias_startup regulator_loop line_step supply_current
 
 crossings: all
-	signoff sim $(RECORDS) $(CROSSING_BENCHES) --corner slow_cold --at vdd=2.7,3.6 --out build/crossings/slow_cold
-	signoff sim $(RECORDS) $(CROSSING_BENCHES) --corner fast_hot --at vdd=2.7 --out build/crossings/fast_hot_2v7
-	signoff sim $(RECORDS) $(CROSSING_BENCHES) --corner slow_passive_low,fast_passive_high --out build/crossings/passives
-	signoff sim $(RECORDS) ring_margin --schematic --corner slow_cold,fast_hot,slow_passive_low,fast_passive_high --out build/crossings/ring_margin
-	signoff sim $(RECORDS) supply_step --corner typical --at temp=0,125 --out build/crossings/supply_temperature
+	-signoff sim $(RECORDS) $(CROSSING_BENCHES) --corner slow_cold --at vdd=2.7,3.6 --out build/crossings/slow_cold
+	-signoff sim $(RECORDS) $(CROSSING_BENCHES) --corner fast_hot --at vdd=2.7 --out build/crossings/fast_hot_2v7
+	-signoff sim $(RECORDS) $(CROSSING_BENCHES) --corner slow_passive_low,fast_passive_high --out build/crossings/passives
+	-signoff sim $(RECORDS) ring_margin --schematic --corner slow_cold,fast_hot,slow_passive_low,fast_passive_high --out build/crossings/ring_margin
+	-signoff sim $(RECORDS) supply_step --corner typical --at temp=0,125 --out build/crossings/supply_temperature
 
 trim-mismatch: all
-	signoff sim $(RECORDS) temperature_sweep --corner typical --samples 10 --out build/records/trim_mismatch
+	-signoff sim $(RECORDS) temperature_sweep --corner typical --samples 10 --out build/records/trim_mismatch
 
 clean:
 	rm -rf build
