@@ -11,7 +11,7 @@ CELLS    := bias vbe_stack ring ring_buffer ota ldo_pass
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists setup main test signoff clean
+.PHONY: all netlists layout setup main test signoff clean
 
 all: netlists rtl
 
@@ -26,6 +26,12 @@ build/netlist/%.spice: xschem/%.sch
 	@test -s $@
 
 include rtl/rtl.mk
+
+# Magic draws the sense core leaves into build/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sense_core.tcl </dev/null
 
 # -----------------------------------------------------------------------------
 # Main run: the whole circuit reads temperature at the typical corner

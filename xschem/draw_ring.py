@@ -5,7 +5,7 @@
 import sys
 from pathlib import Path
 
-from schematic import Schematic, wire_loads
+from schematic import Schematic
 
 NFET      = "nfet_01v8"
 PFET      = "pfet_01v8"
@@ -100,22 +100,12 @@ def main():
                   " carries the same load.", "Resize them with the buffer."])
     ring.section("Dummy load on ring2", 4,
                  without_reasons(trigger("2", "ring2", "dummy2", "dpup2", "dpdn2")))
-    ring.section("Wire loads", 4,
-                 wire_loads("pbias nbias", "5f")
-                 + wire_loads("degen rtap", "2f")
-                 + wire_loads("ring1 ring2 osc", "3f")
-                 + wire_loads("ptop1 ptop2 ptop3 nbot1 nbot2 nbot3", "1f")
-                 + wire_loads("dummy1 dummy2 dpup1 dpup2 dpdn1 dpdn2", "1f"),
-                 ["Estimated wire capacitance, until layout"])
     ring.write(folder)
 
     buffer = Schematic("ring_buffer", "Squares the ring output for the logic", script,
                        "vreg vss in out")
     buffer.section("Input trigger", 4, trigger("", "in", "trig", "pup", "pdn"))
     buffer.section("Output inverters", 2, OUTPUT_INVERTERS)
-    buffer.section("Wire loads", 1,
-                   wire_loads("pup pdn trig sharp", "1f") + wire_loads("out", "2f"),
-                   ["Estimated wire capacitance, until layout"])
     buffer.write(folder)
 
 

@@ -6,7 +6,7 @@ S {}
 E {}
 T {ring  Current-starved three-stage ring oscillator} 0 0 0 0 0.5 0.5 {}
 T {typed out by draw_ring.py; edit the script, not this file} 0 60 0 0 0.25 0.25 {}
-L 4 0 100 2600 100 {}
+L 4 0 100 1600 100 {}
 C {devices/iopin.sym} 100 140 0 0 {name=p1 lab=vreg}
 C {devices/iopin.sym} 260 140 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} 420 140 0 0 {name=p3 lab=vcs}
@@ -535,101 +535,3 @@ C {devices/lab_pin.sym} 620 2490 0 1 {name=l121 lab=vreg}
 C {devices/lab_pin.sym} 580 2520 0 0 {name=l122 lab=dummy2}
 C {devices/lab_pin.sym} 620 2550 0 1 {name=l123 lab=dpdn2}
 C {devices/lab_pin.sym} 620 2520 0 1 {name=l124 lab=vss}
-T {Wire loads} 0 2920 0 0 0.35 0.35 {}
-L 4 0 2960 2600 2960 {}
-T {Estimated wire capacitance, until layout} 0 2970 0 0 0.2 0.2 {}
-C {devices/capa.sym} 100 3060 0 0 {name=Cw_pbias
-m=1
-value=5f}
-C {devices/lab_pin.sym} 100 3030 0 1 {name=l125 lab=pbias}
-C {devices/lab_pin.sym} 100 3090 0 1 {name=l126 lab=vss}
-C {devices/capa.sym} 100 3200 0 0 {name=Cw_nbias
-m=1
-value=5f}
-C {devices/lab_pin.sym} 100 3170 0 1 {name=l127 lab=nbias}
-C {devices/lab_pin.sym} 100 3230 0 1 {name=l128 lab=vss}
-C {devices/capa.sym} 100 3340 0 0 {name=Cw_degen
-m=1
-value=2f}
-C {devices/lab_pin.sym} 100 3310 0 1 {name=l129 lab=degen}
-C {devices/lab_pin.sym} 100 3370 0 1 {name=l130 lab=vss}
-C {devices/capa.sym} 100 3480 0 0 {name=Cw_rtap
-m=1
-value=2f}
-C {devices/lab_pin.sym} 100 3450 0 1 {name=l131 lab=rtap}
-C {devices/lab_pin.sym} 100 3510 0 1 {name=l132 lab=vss}
-C {devices/capa.sym} 600 3060 0 0 {name=Cw_ring1
-m=1
-value=3f}
-C {devices/lab_pin.sym} 600 3030 0 1 {name=l133 lab=ring1}
-C {devices/lab_pin.sym} 600 3090 0 1 {name=l134 lab=vss}
-C {devices/capa.sym} 600 3200 0 0 {name=Cw_ring2
-m=1
-value=3f}
-C {devices/lab_pin.sym} 600 3170 0 1 {name=l135 lab=ring2}
-C {devices/lab_pin.sym} 600 3230 0 1 {name=l136 lab=vss}
-C {devices/capa.sym} 600 3340 0 0 {name=Cw_osc
-m=1
-value=3f}
-C {devices/lab_pin.sym} 600 3310 0 1 {name=l137 lab=osc}
-C {devices/lab_pin.sym} 600 3370 0 1 {name=l138 lab=vss}
-C {devices/capa.sym} 600 3480 0 0 {name=Cw_ptop1
-m=1
-value=1f}
-C {devices/lab_pin.sym} 600 3450 0 1 {name=l139 lab=ptop1}
-C {devices/lab_pin.sym} 600 3510 0 1 {name=l140 lab=vss}
-C {devices/capa.sym} 1100 3060 0 0 {name=Cw_ptop2
-m=1
-value=1f}
-C {devices/lab_pin.sym} 1100 3030 0 1 {name=l141 lab=ptop2}
-C {devices/lab_pin.sym} 1100 3090 0 1 {name=l142 lab=vss}
-C {devices/capa.sym} 1100 3200 0 0 {name=Cw_ptop3
-m=1
-value=1f}
-C {devices/lab_pin.sym} 1100 3170 0 1 {name=l143 lab=ptop3}
-C {devices/lab_pin.sym} 1100 3230 0 1 {name=l144 lab=vss}
-C {devices/capa.sym} 1100 3340 0 0 {name=Cw_nbot1
-m=1
-value=1f}
-C {devices/lab_pin.sym} 1100 3310 0 1 {name=l145 lab=nbot1}
-C {devices/lab_pin.sym} 1100 3370 0 1 {name=l146 lab=vss}
-C {devices/capa.sym} 1100 3480 0 0 {name=Cw_nbot2
-m=1
-value=1f}
-C {devices/lab_pin.sym} 1100 3450 0 1 {name=l147 lab=nbot2}
-C {devices/lab_pin.sym} 1100 3510 0 1 {name=l148 lab=vss}
-C {devices/capa.sym} 1600 3060 0 0 {name=Cw_nbot3
-m=1
-value=1f}
-C {devices/lab_pin.sym} 1600 3030 0 1 {name=l149 lab=nbot3}
-C {devices/lab_pin.sym} 1600 3090 0 1 {name=l150 lab=vss}
-C {devices/capa.sym} 1600 3200 0 0 {name=Cw_dummy1
-m=1
-value=1f}
-C {devices/lab_pin.sym} 1600 3170 0 1 {name=l151 lab=dummy1}
-C {devices/lab_pin.sym} 1600 3230 0 1 {name=l152 lab=vss}
-C {devices/capa.sym} 1600 3340 0 0 {name=Cw_dummy2
-m=1
-value=1f}
-C {devices/lab_pin.sym} 1600 3310 0 1 {name=l153 lab=dummy2}
-C {devices/lab_pin.sym} 1600 3370 0 1 {name=l154 lab=vss}
-C {devices/capa.sym} 1600 3480 0 0 {name=Cw_dpup1
-m=1
-value=1f}
-C {devices/lab_pin.sym} 1600 3450 0 1 {name=l155 lab=dpup1}
-C {devices/lab_pin.sym} 1600 3510 0 1 {name=l156 lab=vss}
-C {devices/capa.sym} 2100 3060 0 0 {name=Cw_dpup2
-m=1
-value=1f}
-C {devices/lab_pin.sym} 2100 3030 0 1 {name=l157 lab=dpup2}
-C {devices/lab_pin.sym} 2100 3090 0 1 {name=l158 lab=vss}
-C {devices/capa.sym} 2100 3200 0 0 {name=Cw_dpdn1
-m=1
-value=1f}
-C {devices/lab_pin.sym} 2100 3170 0 1 {name=l159 lab=dpdn1}
-C {devices/lab_pin.sym} 2100 3230 0 1 {name=l160 lab=vss}
-C {devices/capa.sym} 2100 3340 0 0 {name=Cw_dpdn2
-m=1
-value=1f}
-C {devices/lab_pin.sym} 2100 3310 0 1 {name=l161 lab=dpdn2}
-C {devices/lab_pin.sym} 2100 3370 0 1 {name=l162 lab=vss}

@@ -6,7 +6,7 @@ S {}
 E {}
 T {ring_buffer  Squares the ring output for the logic} 0 0 0 0 0.5 0.5 {}
 T {typed out by draw_ring.py; edit the script, not this file} 0 60 0 0 0.25 0.25 {}
-L 4 0 100 2600 100 {}
+L 4 0 100 1100 100 {}
 C {devices/iopin.sym} 100 140 0 0 {name=p1 lab=vreg}
 C {devices/iopin.sym} 260 140 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} 420 140 0 0 {name=p3 lab=in}
@@ -189,31 +189,3 @@ C {devices/lab_pin.sym} 620 1110 0 1 {name=l37 lab=out}
 C {devices/lab_pin.sym} 580 1140 0 0 {name=l38 lab=sharp}
 C {devices/lab_pin.sym} 620 1170 0 1 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 620 1140 0 1 {name=l40 lab=vss}
-T {Wire loads} 0 1260 0 0 0.35 0.35 {}
-L 4 0 1300 2600 1300 {}
-T {Estimated wire capacitance, until layout} 0 1310 0 0 0.2 0.2 {}
-C {devices/capa.sym} 100 1400 0 0 {name=Cw_pup
-m=1
-value=1f}
-C {devices/lab_pin.sym} 100 1370 0 1 {name=l41 lab=pup}
-C {devices/lab_pin.sym} 100 1430 0 1 {name=l42 lab=vss}
-C {devices/capa.sym} 600 1400 0 0 {name=Cw_pdn
-m=1
-value=1f}
-C {devices/lab_pin.sym} 600 1370 0 1 {name=l43 lab=pdn}
-C {devices/lab_pin.sym} 600 1430 0 1 {name=l44 lab=vss}
-C {devices/capa.sym} 1100 1400 0 0 {name=Cw_trig
-m=1
-value=1f}
-C {devices/lab_pin.sym} 1100 1370 0 1 {name=l45 lab=trig}
-C {devices/lab_pin.sym} 1100 1430 0 1 {name=l46 lab=vss}
-C {devices/capa.sym} 1600 1400 0 0 {name=Cw_sharp
-m=1
-value=1f}
-C {devices/lab_pin.sym} 1600 1370 0 1 {name=l47 lab=sharp}
-C {devices/lab_pin.sym} 1600 1430 0 1 {name=l48 lab=vss}
-C {devices/capa.sym} 2100 1400 0 0 {name=Cw_out
-m=1
-value=2f}
-C {devices/lab_pin.sym} 2100 1370 0 1 {name=l49 lab=out}
-C {devices/lab_pin.sym} 2100 1430 0 1 {name=l50 lab=vss}
