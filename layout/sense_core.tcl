@@ -200,12 +200,57 @@ save_cell ring_buffer
 }
 
 # -----------------------------------------------------------------------------
+# vbe_stack
+# -----------------------------------------------------------------------------
+# The two pnp cells sit side by side, mirrored in their wiring. Their base and
+# collector rings are li only, so each is reached by a row of mcon under a
+# metal1 strip along its bottom side.
+
+proc mcon_row {x1 x2 y} {
+    for {set x $x1} {$x + 0.17 <= $x2} {set x [expr {$x + 0.38}]} {
+        rect mcon $x [expr {$y - 0.085}] [expr {$x + 0.17}] [expr {$y + 0.085}]
+    }
+}
+
+proc draw_vbe_stack {} {
+    start_cell vbe_stack
+
+    set pitch     7.7
+    set collector 0.38
+    set base      1.125
+    set emitter   3.35
+    foreach {name x} [list Q1 0 Q2 $pitch] {
+        box values [um $x] 0 [um $x] 0
+        magic::gencell sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40 $name
+        rect metal1 [expr {$x + 0.3}] [expr {$collector - 0.115}] \
+                    [expr {$x + 6.4}] [expr {$collector + 0.115}]
+        mcon_row [expr {$x + 0.4}] [expr {$x + 6.3}] $collector
+        rect metal1 [expr {$x + 1.1}] [expr {$base - 0.115}] \
+                    [expr {$x + 5.6}] [expr {$base + 0.115}]
+        mcon_row [expr {$x + 1.2}] [expr {$x + 5.5}] $base
+        rect metal1 [expr {$x + 2.0}] 2.0 [expr {$x + 4.7}] 4.7
+    }
+
+    # Q1 base on the collector rail, Q1 emitter to Q2 base
+    rect metal1 1.1 [expr {$collector - 0.115}] 5.6 [expr {$base + 0.115}]
+    pin vss metal1 0.3 [expr {$collector - 0.115}] [expr {$pitch + 6.4}] \
+        [expr {$collector + 0.115}] 3
+    path metal1 0.23 [list 4.5 $emitter 7.2 $emitter 7.2 $base [expr {$pitch + 1.5}] $base]
+    pin mid metal1 7.1 2.0 7.3 2.4 2
+    path metal1 0.23 [list [expr {$pitch + 4.5}] $emitter [expr {$pitch + 7.2}] $emitter]
+    pin vcs metal1 [expr {$pitch + 6.9}] [expr {$emitter - 0.2}] \
+        [expr {$pitch + 7.3}] [expr {$emitter + 0.2}] 1
+
+    save_cell vbe_stack
+}
+
+# -----------------------------------------------------------------------------
 # Build
 # -----------------------------------------------------------------------------
 
 # Magic exits 0 after a script error, so the error is caught and returned.
 if {[catch {
-    foreach cell {ring_buffer} { draw_$cell }
+    foreach cell {ring_buffer vbe_stack} { draw_$cell }
 } message]} {
     puts stderr "sense_core.tcl: $message"
     exit 1
