@@ -457,6 +457,333 @@ proc draw_ring {} {
 }
 
 # -----------------------------------------------------------------------------
+# bias
+# -----------------------------------------------------------------------------
+# Unit sizes and counts follow bias.sch. Rows from the vss rail up: the nd1
+# row (MN1 between the MN2 units, MN3 and MS2 outside them, dummies at the
+# ends), the NMOS cascodes with MNB and the kick devices, a metal3 channel,
+# the PMOS cascodes under their mirror units, the interdigitated mirror row
+# on the vdd rail, and the pull-up chain with MPB above the rail. Long nets
+# change rows on metal4 at the left edge. The 5 V devices keep 0.6 um between
+# their rings, since a shared ring leaves the tip implants too close.
+
+# W L of one unit, or a count of units
+set bias_mirror       {4 2}      ;# MP1 to MP3, MPO units
+set bias_cascode      {4 1}      ;# MPC, MPOC and MNC units
+set bias_pair         {4 2}      ;# MN1, MN2 units, MN3, MS2
+set bias_pair_units   4          ;# MN2 units against one MN1
+set bias_output_units 2          ;# MPO and MPOC units per output
+set bias_mpb          {2 16}
+set bias_mnb          {2 16}
+set bias_pullup       {0.5 20}   ;# MS1A to MS1C
+set bias_kick         {1 1}      ;# MS3, MS4
+
+# RB is bent once, so each finger is drawn long enough to extract at 57 um
+set bias_rb_finger    30.52
+
+# channel track of a net, and a strip dropped to it on metal2
+proc track {net} {
+    upvar tracks tracks nc_top nc_top
+    return [expr {$nc_top + [dict get $tracks $net]}]
+}
+
+proc drop {net x y} {
+    upvar tracks tracks nc_top nc_top reach reach
+    set ty [track $net]
+    via1 $x $y
+    via2 $x $ty
+    m2 [list $x $y $x $ty]
+    lappend reach($net) $x
+}
+
+proc draw_bias {} {
+    global bias_mirror bias_cascode bias_pair bias_pair_units bias_output_units
+    global bias_mpb bias_mnb bias_pullup bias_kick bias_rb_finger
+    start_cell bias
+    set xb 4.0
+    set gap 0.6
+    lassign $bias_mirror  mirror_w  mirror_l
+    lassign $bias_cascode cascode_w cascode_l
+    lassign $bias_pair    pair_w    pair_l
+    lassign $bias_kick    kick_w    kick_l
+
+    # nd1 row: MN3, MN2 units about MN1, MS2, dummies at the ends
+    set half [expr {$bias_pair_units / 2}]
+    set names {}
+    for {set i 0} {$i < $bias_pair_units} {incr i} {
+        lappend names MN2[format %c [expr {65 + $i}]]
+    }
+    set pair_row [concat DN1 MN3 [lrange $names 0 [expr {$half - 1}]] MN1 \
+        [lrange $names $half end] MS2 DN2]
+    set x $xb
+    foreach name $pair_row {
+        mos $name nfet_g5v0d10v5 $pair_w $pair_l $x 0 viagb 100
+        set x [expr {[dev $name right] + $gap}]
+    }
+    set pair_top [dev MN1 top]
+
+    # NMOS cascodes, each source strip over the drain strip it takes
+    set nc_y [expr {$pair_top + 1.2}]
+    set shift [expr {$pair_l / 2.0 + 0.145 + $cascode_l / 2.0 + 0.145}]
+    foreach {name under} [list MNC3 MN3 MNC2 [lindex $names 0] MNC1 MN1] {
+        set cx [expr {[dev $under x] + $shift}]
+        mos $name nfet_g5v0d10v5 $cascode_w $cascode_l \
+            [expr {$cx - $cascode_l / 2.0 - 0.815}] $nc_y viagb 100
+    }
+    foreach {name above} [list MS4 DN1 MS3 [lindex $names 1]] {
+        set cx [expr {[dev $above x] + $shift}]
+        mos $name nfet_g5v0d10v5 $kick_w $kick_l [expr {$cx - $kick_l / 2.0 - 0.815}] $nc_y viagb 100
+    }
+    lassign $bias_mnb mnb_w mnb_l
+    mos MNB nfet_g5v0d10v5 $mnb_w $mnb_l [expr {[dev MNC1 right] + 1.0}] $nc_y viagb 100
+    set nc_top [dev MNC1 top]
+
+    # PMOS mirror row with dummies at the ends, each cascode under its unit
+    set tracks {ns 0.8 vbp 1.6 vbn 2.4 pg 3.2 nd1 4.0 iota 4.8 istack2 5.6 istack1 6.4}
+    set pc_y [expr {$nc_top + 7.2}]
+    set first {}
+    set second {}
+    for {set u 0} {$u < $bias_output_units} {incr u} {
+        set letter [format %c [expr {97 + $u}]]
+        foreach k {1 2 3} {
+            if {$u < $bias_output_units / 2} {
+                lappend first MPO$k$letter
+            } else {
+                set second [linsert $second 0 MPO$k$letter]
+            }
+        }
+    }
+    set mirror_row [concat DP1 $first MP1 MP2 MP3 $second DP2]
+    set pc_h [expr {$cascode_w + 2.02}]
+    set pm_y [expr {$pc_y + $pc_h + 3.4}]
+    set x $xb
+    foreach name $mirror_row {
+        mos $name pfet_g5v0d10v5 $mirror_w $mirror_l $x $pm_y viagt 100
+        set x [expr {[dev $name right] + $gap}]
+        if {[string match D* $name]} continue
+        set cascode [string map {MPO MPOC MP MPC} $name]
+        mos $cascode pfet_g5v0d10v5 $cascode_w $cascode_l \
+            [expr {[dev $name x] - $cascode_l / 2.0 - 0.815}] $pc_y viagt 100
+    }
+    set vdd_y [dev MP1 top]
+
+    # pull-up chain and MPB above the vdd rail
+    lassign $bias_pullup pullup_w pullup_l
+    set top_y [expr {$vdd_y + 1.0}]
+    set y $top_y
+    foreach name {MS1A MS1B MS1C} {
+        mos $name pfet_g5v0d10v5 $pullup_w $pullup_l $xb $y viagb 100
+        set y [expr {[dev $name top] + 1.0}]
+    }
+    lassign $bias_mpb mpb_w mpb_l
+    mos MPB pfet_g5v0d10v5 $mpb_w $mpb_l [expr {[dev MS1A right] + 1.0}] $top_y viagb 100
+
+    # one well for every PMOS
+    set mirror_right [dev DP2 right]
+    rect nwell [expr {$xb - 0.475}] [expr {$pc_y - 0.475}] \
+        [expr {max($mirror_right, [dev MPB right]) + 0.475}] [expr {[dev MS1C top] + 0.475}]
+
+    # RB, two bent fingers, right of everything
+    set rb_x [expr {$mirror_right + 1.5}]
+    box values [um $rb_x] 0 [um $rb_x] 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 RB \
+        w 0.35 l $bias_rb_finger nx 2 snake 1 viagb 100
+    lassign [instance list abutment RB] x1 y1 x2 y2
+    set rb_cx [expr {($x1 + $x2) / 400.0}]
+    set rb_right [expr {$x2 / 200.0}]
+    set nr_y 1.645
+    foreach {side x} [list nr [expr {$rb_cx - 0.415}] vss [expr {$rb_cx + 0.415}]] {
+        foreach dy {-0.6 -0.2 0.2 0.6} {
+            set y [expr {$nr_y + $dy}]
+            rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        }
+        rect metal1 [expr {$x - 0.115}] [expr {$nr_y - 0.745}] [expr {$x + 0.115}] [expr {$nr_y + 0.745}]
+    }
+    m1 [list [expr {$rb_cx + 0.415}] $nr_y [expr {$rb_cx + 0.415}] 0]
+
+    # rails, body strips and their ties at the left edge
+    set right [expr {$rb_right + 0.5}]
+    set pc_top [dev MPC1 top]
+    pin vss metal1 0.4 -0.3 $right 0.115 2
+    rect metal1 3.0 [expr {$nc_y - 0.115}] [dev MNB right] [expr {$nc_y + 0.115}]
+    m1 [list 3.0 $nc_y 3.0 0]
+    pin vdd metal1 3.0 [expr {$vdd_y - 0.115}] $mirror_right [expr {$vdd_y + 0.3}] 1
+    rect metal1 3.0 [expr {$pc_top - 0.115}] $mirror_right [expr {$pc_top + 0.3}]
+    m1 [list 3.0 $pc_top 3.0 [dev MS1C bottom]]
+    foreach name {MS1A MS1B MS1C} {
+        m1 [list 3.0 [dev $name bottom] [expr {$xb + 0.5}] [dev $name bottom]]
+    }
+    m1 [list [expr {[dev MS1A right] - 0.5}] $top_y [expr {[dev MPB left] + 0.5}] $top_y]
+
+    # nd1 row
+    set gate_n [yof [gate MN1 top]]
+    set dmid 4.3
+    foreach name [list DN1 DN2] {
+        to_rail $name a 0
+        to_rail $name b 0
+        lassign [gate $name bottom] gx gy
+        rect metal1 [expr {$gx - $pair_l / 2.0 + 0.02}] 0 [expr {$gx + $pair_l / 2.0 - 0.02}] $gy
+    }
+    foreach name [list MN3 MN1 MS2] { to_rail $name a 0 }
+    foreach name [concat MN3 $names MN1 MS2] {
+        via1 [dev $name x] $gate_n
+        via2 [dev $name x] $gate_n
+    }
+    m3 [list [dev MN3 x] $gate_n [dev MS2 x] $gate_n]
+    set nc2_y 3.0
+    foreach name $names {
+        lassign [sd $name a] ax
+        lassign [sd $name b] bx
+        via1 $ax $nr_y
+        via2 $ax $nr_y
+        via1 $bx $nc2_y
+        via2 $bx $nc2_y
+    }
+    via1 [expr {$rb_cx - 0.415}] $nr_y
+    via2 [expr {$rb_cx - 0.415}] $nr_y
+    m3 [list [xof [sd [lindex $names 0] a]] $nr_y [expr {$rb_cx - 0.415}] $nr_y]
+    m3 [list [xof [sd [lindex $names 0] b]] $nc2_y [xof [sd [lindex $names end] b]] $nc2_y]
+
+    # NMOS cascode sources from the drains below
+    set source_y [expr {$nc_y + 1.5}]
+    foreach {cascode under y} [list MNC3 MN3 $dmid MNC1 MN1 $dmid MNC2 [lindex $names 0] $nc2_y] {
+        lassign [sd $under b] bx
+        if {$y == $dmid} { via1 $bx $dmid }
+        via1 $bx $source_y
+        m2 [list $bx $y $bx $source_y]
+    }
+    drop ns [xof [sd MS2 b]] $dmid
+    drop nd1 [dev MN1 x] $gate_n
+
+    # NMOS cascode row
+    set gate_c [yof [gate MNC1 top]]
+    set drain_c [expr {$nc_y + 4.4}]
+    foreach {name net} {MNC1 nd1 MNC2 pg MNC3 vbp} {
+        drop vbn [dev $name x] $gate_c
+        drop $net [xof [sd $name b]] $drain_c
+    }
+    foreach {name net} {MS3 pg MS4 vbp MNB vbn} {
+        to_rail $name a $nc_y
+        drop [expr {$name eq "MNB" ? "vbn" : "ns"}] [dev $name x] [yof [gate $name top]]
+        drop $net [xof [sd $name b]] [yof [sd $name b]]
+    }
+
+    # PMOS mirror row: sources up, gates on the pg line, drains down to the cascodes
+    set gate_p [yof [gate MP1 top]]
+    set drain_p [expr {$pm_y + 1.51}]
+    set jog_y [expr {$pc_top + 0.6}]
+    set source_p [expr {$pc_top - 1.51}]
+    foreach name $mirror_row {
+        to_rail $name a $vdd_y
+        if {[string match D* $name]} {
+            to_rail $name b $vdd_y
+            lassign [gate $name top] gx gy
+            rect metal1 [expr {$gx - $mirror_l / 2.0 + 0.02}] $gy [expr {$gx + $mirror_l / 2.0 - 0.02}] $vdd_y
+            continue
+        }
+        via1 [dev $name x] $gate_p
+        set cascode [string map {MPO MPOC MP MPC} $name]
+        lassign [sd $name b] bx
+        lassign [sd $cascode a] ax
+        via1 $bx $drain_p
+        via1 $ax $source_p
+        m2 [list $bx $drain_p $bx $jog_y $ax $jog_y $ax $source_p]
+        if {[string match MPO* $name]} {
+            set k [string index $name 3]
+            via2 $bx [expr {$pc_top + 0.6 + 0.7 * $k}]
+            lappend po_reach($k) $bx
+        }
+    }
+
+    # the units of each output share one mirror node
+    foreach k {1 2 3} {
+        set xs [lsort -real $po_reach($k)]
+        set y [expr {$pc_top + 0.6 + 0.7 * $k}]
+        m3 [list [lindex $xs 0] $y [lindex $xs end] $y]
+    }
+    set pg_x [expr {$mirror_right + 0.6}]
+    m2 [list [dev MPO1a x] $gate_p $pg_x $gate_p]
+    via2 $pg_x $gate_p
+    via3 $pg_x $gate_p
+    pad metal3 $pg_x $gate_p 0.25
+    via3 $pg_x [track pg]
+    m4 [list $pg_x $gate_p $pg_x [track pg]]
+    lappend reach(pg) $pg_x
+
+    # PMOS cascode row: gates on a metal1 line, drains down to the channel
+    set gate_pc [yof [gate MPC1 bottom]]
+    set drain_pc [expr {$pc_y + 1.51}]
+    set first [string map {MPO MPOC MP MPC} [lindex $mirror_row 1]]
+    set last  [string map {MPO MPOC MP MPC} [lindex $mirror_row end-1]]
+    m1 [list 3.5 $gate_pc [dev $last x] $gate_pc]
+    drop vbp 3.5 $gate_pc
+    foreach {name net} {MPC1 nd1 MPC2 pg MPC3 vbn} { drop $net [xof [sd $name b]] $drain_pc }
+    foreach name [lrange $mirror_row 1 end-1] {
+        if {![string match MPO* $name]} continue
+        set k [string index $name 3]
+        set net [lindex {x istack1 istack2 iota} $k]
+        drop $net [xof [sd [string map {MPO MPOC} $name] b]] $drain_pc
+    }
+
+    # pull-up chain: gates to vss, ns1 and ns2 between the strips
+    set chain_x [dev MS1A x]
+    set vss_y [expr {[dev MS1C top] + 0.6}]
+    foreach name {MS1A MS1B MS1C} { via1 $chain_x [yof [gate $name top]] }
+    m2 [list $chain_x [yof [gate MS1A top]] $chain_x $vss_y]
+    via2 $chain_x $vss_y
+    m3 [list $chain_x $vss_y 0.6 $vss_y]
+    to_rail MS1A a [dev MS1A bottom]
+    foreach {upper lower side} {MS1B MS1A b MS1C MS1B a} {
+        lassign [sd $lower $side] x y1
+        lassign [sd $upper $side] x y2
+        via1 $x $y1
+        via1 $x $y2
+        m2 [list $x $y1 $x $y2]
+    }
+
+    # MPB diode
+    to_rail MPB a [dev MPB bottom]
+    lassign [sd MPB b] bx by
+    lassign [gate MPB top] gx gy
+    via1 $bx $by
+    via1 $gx $gy
+    m2 [list $bx $by $bx $gy $gx $gy]
+
+    # long nets on metal4 at the left edge
+    lassign [sd MS1C b] nsx nsy
+    via1 $nsx $nsy
+    via2 $nsx $nsy
+    m3 [list $nsx $nsy 1.4 $nsy]
+    via2 $gx $gy
+    m3 [list $gx $gy 2.2 $gy]
+    foreach {x y1 y2 net} [list 0.6 $vss_y -0.1 {} 1.4 $nsy [track ns] ns 2.2 $gy [track vbp] vbp] {
+        via3 $x $y1
+        via3 $x $y2
+        m4 [list $x $y1 $x $y2]
+        if {$net ne ""} { lappend reach($net) $x }
+    }
+    via2 0.6 -0.1
+    via1 0.6 -0.1
+    pad metal3 0.6 -0.1 0.25
+
+    # tracks and outputs
+    foreach {net offset} $tracks {
+        set xs [lsort -real $reach($net)]
+        m3 [list [lindex $xs 0] [track $net] [lindex $xs end] [track $net]]
+    }
+    set index 3
+    foreach net {istack1 istack2 iota} {
+        set xs [lsort -real $reach($net)]
+        set x [lindex $xs end]
+        set y [track $net]
+        pin $net metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] $index
+        incr index
+    }
+
+    save_cell bias
+}
+
+# -----------------------------------------------------------------------------
 # vbe_stack
 # -----------------------------------------------------------------------------
 # The two pnp cells sit side by side, mirrored in their wiring. Their base and
@@ -507,7 +834,7 @@ proc draw_vbe_stack {} {
 
 # Magic exits 0 after a script error, so the error is caught and returned.
 if {[catch {
-    foreach cell {ring_buffer vbe_stack ring} { draw_$cell }
+    foreach cell {ring_buffer vbe_stack ring bias} { draw_$cell }
 } message]} {
     puts stderr "sense_core.tcl: $message"
     exit 1
