@@ -13,7 +13,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists layout setup main test signoff clean
 
-all: netlists rtl
+all: netlists layout rtl
 
 netlists: $(NETLISTS)
 

@@ -142,3 +142,33 @@ L = 20 um, the input pair eight 20/2 units and the divider units 1.41/104. The
 spread is 1.786 V to 1.815 V (0.82% at worst). Removing the degeneration
 instead doubled the unity-gain frequency and cut the phase margin to 35
 degrees, so it stays.
+
+5. Layout
+=========
+
+5.1 Shared rings on 5 V devices
+-------------------------------
+
+The bias devices were first placed with their guard rings shared, as the
+1.8 V devices of the ring are. Magic's full rules then reported HVNTM spacing
+(hvntm.2), because a shared p-tap ring leaves the tip implants of two
+nfet_g5v0d10v5 about 0.04 um apart against 0.7 um. Every 5 V device now keeps
+0.6 um between its ring and the next one, and one n-well covers all the 5 V
+PMOS, which also clears the well spacing rules.
+
+5.2 Split output units did not merge
+------------------------------------
+
+Each bias output (MPO and MPOC, two units each) was first drawn as two
+separate mirror-cascode pairs, placed symmetrically about MP1 to MP3. LVS
+found 22 PMOS in the layout against 16 in the schematic, because each pair
+had its own po node and the units could not be merged as parallel devices.
+The po nodes of the two units of each output are now joined by a metal3
+line between the mirror and cascode rows.
+
+5.3 MIM loads too close at the stage pitch
+------------------------------------------
+
+At the 13 um stage pitch the bottom plate of one MIM load came 0.84 um from
+the next MIM, against 1.34 um to unrelated metal3 (capm.11). The three bottom
+plates are vss, so they are now joined by metal3 between the caps.

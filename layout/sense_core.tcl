@@ -59,6 +59,8 @@ proc mos {name model w l x y args} {
     global device
     box values [um $x] [um $y] [um $x] [um $y]
     magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf 1 {*}$args
+
+    # the abutment box comes back in Magic's 5 nm internal units
     lassign [instance list abutment $name] x1 y1 x2 y2
     set left   [expr {$x1 / 200.0}]
     set bottom [expr {$y1 / 200.0}]
