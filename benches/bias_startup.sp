@@ -26,6 +26,13 @@ Xs3    is2d is1e 0 vbe_stack
 Xo3    iota3 iota3 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ic v(xb3.pg)={vdd} v(xb3.vbp)={vdd} v(xb3.nd1)=0 v(xb3.vbn)=0 v(xb3.ns)=0
 
+* ---------------------------------------------------------------- step control
+* The long run steps 10 us at a time, which would hide a start-up that keeps
+* oscillating. The edges of this otherwise unused pulse force steps of 5 ns
+* over its last 10 us, where the ripple of the last two copies is read.
+Vtick  tick 0 pulse(0 1 11.99m 5n 5n 5n 20n)
+Rtick  tick 0 1k
+
 .control
 save i(vm1) i(vm2) i(vm3) i(vdd1)
 tran 20n 60u 0 20n uic
@@ -40,6 +47,10 @@ if i_final > 0.1u
   meas tran settle when err=0.05 cross=last
 end
 meas tran idd_final avg i(vdd1) from=50u to=60u
+meas tran i_high max i(vm1) from=50u to=60u
+meas tran i_low min i(vm1) from=50u to=60u
+let fast_ripple_ua = (i_high - i_low) * 1e6
+set fast_ripple = "$&fast_ripple_ua"
 let settle_us = settle * 1e6
 let current_ua = i_final * 1e6
 let idd_ua = -idd_final * 1e6
@@ -51,9 +62,25 @@ echo "supply_ua = $&idd_ua"
 tran 10u 12m 0 10u uic
 meas tran i_slow avg i(vm2) from=11.5m to=12m
 meas tran i_zero avg i(vm3) from=11.5m to=12m
+meas tran slow_high max i(vm2) from=11.99m to=12m
+meas tran slow_low min i(vm2) from=11.99m to=12m
+meas tran zero_high max i(vm3) from=11.99m to=12m
+meas tran zero_low min i(vm3) from=11.99m to=12m
 let slow_ua = i_slow * 1e6
 let zero_ua = i_zero * 1e6
 echo "slow_ramp_current_ua = $&slow_ua"
 echo "zero_state_current_ua = $&zero_ua"
+
+* largest peak-to-peak stack current of the three copies
+let ripple_ua = $fast_ripple
+let slow_ripple_ua = (slow_high - slow_low) * 1e6
+let zero_ripple_ua = (zero_high - zero_low) * 1e6
+if slow_ripple_ua > ripple_ua
+  let ripple_ua = slow_ripple_ua
+end
+if zero_ripple_ua > ripple_ua
+  let ripple_ua = zero_ripple_ua
+end
+echo "ripple_ua = $&ripple_ua"
 .endc
 .end
