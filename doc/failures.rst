@@ -22,6 +22,38 @@ core in moderate inversion, where the current falls roughly as 1/RB. RB is
 now 57 um long, for 2.01 uA at typical, 1.33 uA at slow_cold and 2.80 uA at
 fast_hot.
 
+1.3 Start-up kept re-engaging at slow and cold
+----------------------------------------------
+
+At ss, -40 C and 3.6 V the start-up never released. MS2 was a 4/2 copy of MN1,
+so it sank only the core branch current (0.84 uA), while the three-part
+pull-up sourced 0.84 uA at that supply. ns therefore sat near the threshold of
+MS3 and MS4, and the start-up switched in and out at about 8.8 MHz. The stack
+current swung up to 0.58 uA peak to peak and settle_us read 59.975, but the
+band rows passed on the mean. MS2 is now 8/1, four times the W/L of MN1, and
+the pull-up is five 0.42/20 units, which pass at most 0.43 uA. After start ns
+stays below 10 mV at every corner and supply end, and the ripple reads below
+1e-4 uA.
+
+The long run of bias_startup steps 10 us at a time, and those steps held the
+slow-ramp and zero-state copies on the unstable point between the swings,
+so they showed no ripple. A pulse on an unused node now forces 5 ns steps over
+the last 10 us of that run, where the old design reads 0.58 uA.
+
+1.4 Core current spread under mismatch
+--------------------------------------
+
+Over 30 samples at slow_cold the stack currents ran from 0.91 uA to 1.89 uA
+(sigma 16%). A gate offset of 1 mV on each device in turn put most of the
+spread in the PMOS mirror, not in the 1:4 pair. The 4/2 PMOS units ran at a
+gm/ID of 14 /V, and MP2 alone gave 11% sigma, MP1 5.5% and each output 4.1%,
+against 5.4% from MN1. The mirror units are now 4/8 (gm/ID 7.4 /V, four times
+the area), each output is two repeated units, and the pair and MN3 use 8/4
+units. The estimate falls to 4.6% at slow_cold and 2.6% at fast_hot. Over 30
+samples at both supply ends the currents run from 1.24 uA to 1.59 uA at
+slow_cold and from 2.73 uA to 3.17 uA at fast_hot. MPB is now 2/20 so that
+the longer mirror keeps 0.19 V above Vdsat at slow_cold and 2.7 V.
+
 2. Ring
 =======
 

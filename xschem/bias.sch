@@ -6,7 +6,6 @@ S {}
 E {}
 T {bias.sch  Cascoded beta multiplier with start-up} 0 -900 0 0 0.5 0.5 {}
 T {1 uA a core branch, set by RB and the 4:1 ratio of MN2 to MN1} 0 -850 0 0 0.3 0.3 {}
-T {Cw_* are wire estimates} 0 -820 0 0 0.3 0.3 {}
 T {mirror units 4/8: long L for matching} 60 -680 0 0 0.25 0.25 {}
 T {outputs 2 uA, two repeated units each} 700 -680 0 0 0.25 0.25 {}
 T {W/L 5x below MP1: VSD margin for MP1} 1340 -700 0 0 0.25 0.25 {}
@@ -636,24 +635,6 @@ C {devices/lab_pin.sym} 1920 -180 0 1 {name=l136 lab=vbp}
 C {devices/lab_pin.sym} 1880 -150 0 0 {name=l137 lab=ns}
 C {devices/lab_pin.sym} 1920 -120 0 1 {name=l138 lab=vss}
 C {devices/lab_pin.sym} 1920 -150 0 1 {name=l139 lab=vss}
-C {devices/capa.sym} 2200 -600 0 0 {name=Cw1 value=2f m=1}
-C {devices/lab_pin.sym} 2200 -630 0 1 {name=l140 lab=pg}
-C {devices/lab_pin.sym} 2200 -570 0 1 {name=l141 lab=vss}
-C {devices/capa.sym} 2300 -600 0 0 {name=Cw2 value=2f m=1}
-C {devices/lab_pin.sym} 2300 -630 0 1 {name=l142 lab=nd1}
-C {devices/lab_pin.sym} 2300 -570 0 1 {name=l143 lab=vss}
-C {devices/capa.sym} 2400 -600 0 0 {name=Cw3 value=2f m=1}
-C {devices/lab_pin.sym} 2400 -630 0 1 {name=l144 lab=vbn}
-C {devices/lab_pin.sym} 2400 -570 0 1 {name=l145 lab=vss}
-C {devices/capa.sym} 2500 -600 0 0 {name=Cw4 value=2f m=1}
-C {devices/lab_pin.sym} 2500 -630 0 1 {name=l146 lab=vbp}
-C {devices/lab_pin.sym} 2500 -570 0 1 {name=l147 lab=vss}
-C {devices/capa.sym} 2600 -600 0 0 {name=Cw5 value=1f m=1}
-C {devices/lab_pin.sym} 2600 -630 0 1 {name=l148 lab=nr}
-C {devices/lab_pin.sym} 2600 -570 0 1 {name=l149 lab=vss}
-C {devices/capa.sym} 2700 -600 0 0 {name=Cw6 value=1f m=1}
-C {devices/lab_pin.sym} 2700 -630 0 1 {name=l150 lab=ns}
-C {devices/lab_pin.sym} 2700 -570 0 1 {name=l151 lab=vss}
 C {devices/iopin.sym} 2200 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 2200 -370 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} 2200 -340 0 0 {name=p3 lab=istack1}
