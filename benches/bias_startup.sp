@@ -1,4 +1,5 @@
-* bias_startup.sp  Bias and stack start-up on three supply ramps
+* =============================================================================
+* bias_startup.sp     Bias and stack start-up on three supply ramps
 * =============================================================================
 .option num_threads=1
 
