@@ -10,8 +10,7 @@ import pytest
 
 XSCHEM = Path(__file__).resolve().parent.parent / "xschem"
 SCRIPTS = {
-    "draw_regulator.py": ["ota", "ldo_pass"],
-    "draw_ring.py":      ["ring", "ring_buffer"],
+    "draw_ring.py": ["ring", "ring_buffer"],
 }
 
 

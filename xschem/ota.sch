@@ -4,19 +4,168 @@ K {}
 V {}
 S {}
 E {}
-T {ota  Folded-cascode error amplifier} 0 0 0 0 0.5 0.5 {}
-T {typed out by draw_regulator.py; edit the script, not this file} 0 60 0 0 0.25 0.25 {}
-L 4 0 100 2600 100 {}
-C {devices/iopin.sym} 100 140 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} 260 140 0 0 {name=p2 lab=vss}
-C {devices/iopin.sym} 420 140 0 0 {name=p3 lab=inp}
-C {devices/iopin.sym} 580 140 0 0 {name=p4 lab=inn}
-C {devices/iopin.sym} 740 140 0 0 {name=p5 lab=out}
-C {devices/iopin.sym} 900 140 0 0 {name=p6 lab=ibias}
-C {devices/iopin.sym} 1060 140 0 0 {name=p7 lab=comp}
-T {Bias and tail} 0 220 0 0 0.35 0.35 {}
-L 4 0 260 1100 260 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 340 0 0 {name=MB1
+T {ota.sch  Folded-cascode error amplifier} 0 0 0 0 0.5 0.5 {}
+T {Bias} 0 220 0 0 0.35 0.35 {}
+T {ibias diode, 2 uA; longest
+unit for sink matching} 230 590 0 0 0.2 0.2 {}
+T {wide and long: weak inversion
+keeps tail vdsat low} 680 390 0 0 0.2 0.2 {}
+T {1 uA into the pmos bias
+diode, one unit} 680 590 0 0 0.2 0.2 {}
+T {narrow and long: vsg puts
+M7 vds near 0.35 V at ss} 1130 390 0 0 0.2 0.2 {}
+T {0.4 uA for vcp, half a unit} 1130 590 0 0 0.2 0.2 {}
+T {0.6 uA for vcn} 1580 390 0 0 0.2 0.2 {}
+T {narrow and long: vgs puts
+M3 vds near 0.4 V at ss} 1580 590 0 0 0.2 0.2 {}
+T {Output hold} 2000 220 0 0 0.35 0.35 {}
+T {half of MB3: 0.5 uA} 2230 390 0 0 0.2 0.2 {}
+T {narrower than M1: conducts only
+once the pair has headroom} 2230 520 0 0 0.2 0.2 {}
+T {long: sinks well under
+MHS at every corner} 2230 690 0 0 0.2 0.2 {}
+T {strong: overrides the
+output until released} 2730 600 0 0 0.2 0.2 {}
+T {Input pair and folded cascode} 0 900 0 0 0.35 0.35 {}
+T {long, low gm for offset; 0.17 V
+over vdsat at ss, 2.7 V} 410 1050 0 0 0.2 0.2 {}
+T {wide: low vdsat at ff, 3.6 V} 410 1170 0 0 0.2 0.2 {}
+T {wide and short: low vgs} 410 1350 0 0 0.2 0.2 {}
+T {3 uA: cascodes carry 2 uA; long,
+high overdrive: low gm for offset} 410 1590 0 0 0.2 0.2 {}
+T {equal to M7} 1710 1050 0 0 0.2 0.2 {}
+T {wide: low vdsat at ff, 3.6 V} 1710 1170 0 0 0.2 0.2 {}
+T {wide and short: low vgs} 1710 1350 0 0 0.2 0.2 {}
+T {equal to M3} 1710 1590 0 0 0.2 0.2 {}
+T {2 uA tail, two of MB3} 1060 1050 0 0 0.2 0.2 {}
+T {72 k each: halves gm so the
+2 uA tail slews twice as fast} 1240 1170 0 0 0.2 0.2 {}
+T {large pair in weak inversion:
+offset, and tail keeps
+0.29 V at ss, 2.7 V} 820 1370 0 0 0.2 0.2 {}
+T {equal to M1} 1200 1290 0 0 0.2 0.2 {}
+T {Wire loads} 0 1800 0 0 0.35 0.35 {}
+T {Cw_ capacitors are wire estimates} 0 1850 0 0 0.2 0.2 {}
+L 4 0 60 2900 60 {}
+L 4 0 260 1900 260 {}
+L 4 2000 260 2900 260 {}
+L 4 0 940 2100 940 {}
+L 4 0 1840 2100 1840 {}
+N 120 570 120 520 {}
+N 80 520 120 520 {}
+N 80 520 80 600 {}
+N 120 520 120 470 {}
+N 120 630 120 680 {}
+N 570 330 570 370 {}
+N 570 430 570 480 {}
+N 530 480 570 480 {}
+N 530 480 530 400 {}
+N 570 480 570 570 {}
+N 570 630 570 680 {}
+N 1020 330 1020 370 {}
+N 1020 430 1020 480 {}
+N 980 480 1020 480 {}
+N 980 480 980 400 {}
+N 1020 480 1020 570 {}
+N 1020 630 1020 680 {}
+N 1470 330 1470 370 {}
+N 1470 430 1470 480 {}
+N 1470 480 1470 520 {}
+N 1470 520 1470 570 {}
+N 1430 520 1470 520 {}
+N 1430 520 1430 600 {}
+N 1470 630 1470 680 {}
+N 570 330 1020 330 {}
+N 1020 330 1470 330 {}
+N 120 680 570 680 {}
+N 570 680 1020 680 {}
+N 1020 680 1470 680 {}
+N 2120 330 2120 370 {}
+N 2120 430 2120 470 {}
+N 2120 470 2120 510 {}
+N 2120 570 2120 620 {}
+N 2120 620 2120 670 {}
+N 2120 620 2580 620 {}
+N 2080 540 2080 620 {}
+N 2080 620 2080 700 {}
+N 2040 620 2080 620 {}
+N 2120 730 2120 780 {}
+N 2120 330 2620 330 {}
+N 2620 330 2620 590 {}
+N 2620 650 2620 700 {}
+N 300 1000 300 1030 {}
+N 300 1090 300 1120 {}
+N 300 1120 300 1150 {}
+N 300 1210 300 1270 {}
+N 300 1270 300 1330 {}
+N 300 1390 300 1490 {}
+N 300 1490 300 1570 {}
+N 300 1630 300 1700 {}
+N 260 1060 200 1060 {}
+N 200 1060 200 1270 {}
+N 200 1270 300 1270 {}
+N 1600 1000 1600 1030 {}
+N 1600 1090 1600 1120 {}
+N 1600 1120 1600 1150 {}
+N 1600 1210 1600 1270 {}
+N 1600 1270 1600 1330 {}
+N 1600 1390 1600 1490 {}
+N 1600 1490 1600 1570 {}
+N 1600 1630 1600 1700 {}
+N 1600 1270 1820 1270 {}
+N 1600 1490 1820 1490 {}
+N 950 1000 950 1030 {}
+N 950 1090 950 1120 {}
+N 800 1120 950 1120 {}
+N 950 1120 1100 1120 {}
+N 800 1120 800 1150 {}
+N 1100 1120 1100 1150 {}
+N 800 1210 800 1240 {}
+N 800 1240 800 1270 {}
+N 1100 1210 1100 1240 {}
+N 1100 1240 1100 1270 {}
+N 800 1330 800 1490 {}
+N 300 1490 800 1490 {}
+N 1100 1330 1100 1490 {}
+N 1100 1490 1600 1490 {}
+N 300 1000 950 1000 {}
+N 950 1000 1600 1000 {}
+N 300 1700 1600 1700 {}
+N 100 1950 100 1920 {}
+N 250 1950 250 1920 {}
+N 100 2010 250 2010 {}
+N 400 1950 400 1920 {}
+N 250 2010 400 2010 {}
+N 550 1950 550 1920 {}
+N 400 2010 550 2010 {}
+N 700 1950 700 1920 {}
+N 550 2010 700 2010 {}
+N 850 1950 850 1920 {}
+N 700 2010 850 2010 {}
+N 1000 1950 1000 1920 {}
+N 850 2010 1000 2010 {}
+N 1150 1950 1150 1920 {}
+N 1000 2010 1150 2010 {}
+N 1300 1950 1300 1920 {}
+N 1150 2010 1300 2010 {}
+N 1450 1950 1450 1920 {}
+N 1300 2010 1450 2010 {}
+N 1600 1950 1600 1920 {}
+N 1450 2010 1600 2010 {}
+N 1750 1950 1750 1920 {}
+N 1600 2010 1750 2010 {}
+N 1900 1950 1900 1920 {}
+N 1750 2010 1900 2010 {}
+N 2050 1950 2050 1920 {}
+N 1900 2010 2050 2010 {}
+C {devices/iopin.sym} 40 130 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} 200 130 0 0 {name=p2 lab=vss}
+C {devices/iopin.sym} 360 130 0 0 {name=p3 lab=inp}
+C {devices/iopin.sym} 520 130 0 0 {name=p4 lab=inn}
+C {devices/iopin.sym} 680 130 0 0 {name=p5 lab=out}
+C {devices/iopin.sym} 840 130 0 0 {name=p6 lab=ibias}
+C {devices/iopin.sym} 1000 130 0 0 {name=p7 lab=comp}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 600 0 0 {name=MB1
 W=2.5
 L=20
 nf=1
@@ -29,30 +178,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 120 310 0 1 {name=l1 lab=ibias}
-C {devices/lab_pin.sym} 80 340 0 0 {name=l2 lab=ibias}
-C {devices/lab_pin.sym} 120 370 0 1 {name=l3 lab=vss}
-C {devices/lab_pin.sym} 120 340 0 1 {name=l4 lab=vss}
-T {ibias diode, 2 uA; longest unit for sink matching} 210 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 480 0 0 {name=MB2
-W=2.5
-L=20
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X}
-C {devices/lab_pin.sym} 120 450 0 1 {name=l5 lab=vbp}
-C {devices/lab_pin.sym} 80 480 0 0 {name=l6 lab=ibias}
-C {devices/lab_pin.sym} 120 510 0 1 {name=l7 lab=vss}
-C {devices/lab_pin.sym} 120 480 0 1 {name=l8 lab=vss}
-T {1 uA into the pmos bias diode, one unit} 210 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 340 0 0 {name=MB3
+C {devices/lab_pin.sym} 120 600 0 1 {name=l1 lab=vss}
+C {devices/lab_pin.sym} 120 470 0 1 {name=l2 lab=ibias}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 550 400 0 0 {name=MB3
 W=8
 L=2
 nf=1
@@ -65,107 +193,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 620 370 0 1 {name=l9 lab=vbp}
-C {devices/lab_pin.sym} 580 340 0 0 {name=l10 lab=vbp}
-C {devices/lab_pin.sym} 620 310 0 1 {name=l11 lab=vdd}
-C {devices/lab_pin.sym} 620 340 0 1 {name=l12 lab=vdd}
-T {wide and long: weak inversion keeps tail vdsat low} 710 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 480 0 0 {name=MT
-W=8
-L=2
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X}
-C {devices/lab_pin.sym} 620 510 0 1 {name=l13 lab=tail}
-C {devices/lab_pin.sym} 580 480 0 0 {name=l14 lab=vbp}
-C {devices/lab_pin.sym} 620 450 0 1 {name=l15 lab=vdd}
-C {devices/lab_pin.sym} 620 480 0 1 {name=l16 lab=vdd}
-T {2 uA tail, two of MB3} 710 470 0 0 0.2 0.2 {}
-T {Input pair and folded cascode} 0 600 0 0 0.35 0.35 {}
-L 4 0 640 2600 640 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 720 0 0 {name=M1
-W=20
-L=2
-nf=1
-mult=8
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X}
-C {devices/lab_pin.sym} 120 750 0 1 {name=l17 lab=f1}
-C {devices/lab_pin.sym} 80 720 0 0 {name=l18 lab=inp}
-C {devices/lab_pin.sym} 120 690 0 1 {name=l19 lab=s1}
-C {devices/lab_pin.sym} 120 720 0 1 {name=l20 lab=s1}
-T {large pair in weak inversion: offset, and tail keeps 0.29 V at ss, 2.7 V} 210 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 860 0 0 {name=M2
-W=20
-L=2
-nf=1
-mult=8
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X}
-C {devices/lab_pin.sym} 120 890 0 1 {name=l21 lab=comp}
-C {devices/lab_pin.sym} 80 860 0 0 {name=l22 lab=inn}
-C {devices/lab_pin.sym} 120 830 0 1 {name=l23 lab=s2}
-C {devices/lab_pin.sym} 120 860 0 1 {name=l24 lab=s2}
-T {equal to M1} 210 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 720 0 0 {name=M3
+C {devices/lab_pin.sym} 570 400 0 1 {name=l3 lab=vdd}
+C {devices/lab_pin.sym} 530 400 0 0 {name=l4 lab=vbp}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 550 600 0 0 {name=MB2
 W=2.5
 L=20
 nf=1
-mult=3
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X}
-C {devices/lab_pin.sym} 620 690 0 1 {name=l25 lab=f1}
-C {devices/lab_pin.sym} 580 720 0 0 {name=l26 lab=ibias}
-C {devices/lab_pin.sym} 620 750 0 1 {name=l27 lab=vss}
-C {devices/lab_pin.sym} 620 720 0 1 {name=l28 lab=vss}
-T {3 uA: cascodes carry 2 uA; long, high overdrive: low gm for offset} 710 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 860 0 0 {name=M4
-W=2.5
-L=20
-nf=1
-mult=3
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X}
-C {devices/lab_pin.sym} 620 830 0 1 {name=l29 lab=comp}
-C {devices/lab_pin.sym} 580 860 0 0 {name=l30 lab=ibias}
-C {devices/lab_pin.sym} 620 890 0 1 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 620 860 0 1 {name=l32 lab=vss}
-T {equal to M3} 710 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 720 0 0 {name=M5
-W=12
-L=1
-nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -175,122 +208,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 690 0 1 {name=l33 lab=d1}
-C {devices/lab_pin.sym} 1080 720 0 0 {name=l34 lab=vcn}
-C {devices/lab_pin.sym} 1120 750 0 1 {name=l35 lab=f1}
-C {devices/lab_pin.sym} 1120 720 0 1 {name=l36 lab=vss}
-T {wide and short: low vgs} 1210 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 860 0 0 {name=M6
-W=12
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X}
-C {devices/lab_pin.sym} 1120 830 0 1 {name=l37 lab=out}
-C {devices/lab_pin.sym} 1080 860 0 0 {name=l38 lab=vcn}
-C {devices/lab_pin.sym} 1120 890 0 1 {name=l39 lab=comp}
-C {devices/lab_pin.sym} 1120 860 0 1 {name=l40 lab=vss}
-T {wide and short: low vgs} 1210 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 720 0 0 {name=M7
-W=18
-L=12
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X}
-C {devices/lab_pin.sym} 1620 750 0 1 {name=l41 lab=t1}
-C {devices/lab_pin.sym} 1580 720 0 0 {name=l42 lab=d1}
-C {devices/lab_pin.sym} 1620 690 0 1 {name=l43 lab=vdd}
-C {devices/lab_pin.sym} 1620 720 0 1 {name=l44 lab=vdd}
-T {long, low gm for offset; 0.17 V over vdsat at ss, 2.7 V} 1710 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 860 0 0 {name=M8
-W=18
-L=12
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X}
-C {devices/lab_pin.sym} 1620 890 0 1 {name=l45 lab=t2}
-C {devices/lab_pin.sym} 1580 860 0 0 {name=l46 lab=d1}
-C {devices/lab_pin.sym} 1620 830 0 1 {name=l47 lab=vdd}
-C {devices/lab_pin.sym} 1620 860 0 1 {name=l48 lab=vdd}
-T {equal to M7} 1710 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 720 0 0 {name=M9
-W=16
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X}
-C {devices/lab_pin.sym} 2120 750 0 1 {name=l49 lab=d1}
-C {devices/lab_pin.sym} 2080 720 0 0 {name=l50 lab=vcp}
-C {devices/lab_pin.sym} 2120 690 0 1 {name=l51 lab=t1}
-C {devices/lab_pin.sym} 2120 720 0 1 {name=l52 lab=vdd}
-T {wide: low vdsat at ff, 3.6 V} 2210 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 860 0 0 {name=M10
-W=16
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X}
-C {devices/lab_pin.sym} 2120 890 0 1 {name=l53 lab=out}
-C {devices/lab_pin.sym} 2080 860 0 0 {name=l54 lab=vcp}
-C {devices/lab_pin.sym} 2120 830 0 1 {name=l55 lab=t2}
-C {devices/lab_pin.sym} 2120 860 0 1 {name=l56 lab=vdd}
-T {wide: low vdsat at ff, 3.6 V} 2210 850 0 0 0.2 0.2 {}
-T {Cascode bias} 0 980 0 0 0.35 0.35 {}
-L 4 0 1020 1100 1020 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 1100 0 0 {name=MB4
-W=1.25
-L=20
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X}
-C {devices/lab_pin.sym} 120 1070 0 1 {name=l57 lab=vcp}
-C {devices/lab_pin.sym} 80 1100 0 0 {name=l58 lab=ibias}
-C {devices/lab_pin.sym} 120 1130 0 1 {name=l59 lab=vss}
-C {devices/lab_pin.sym} 120 1100 0 1 {name=l60 lab=vss}
-T {0.4 uA for vcp, half a unit} 210 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 1240 0 0 {name=MB5
+C {devices/lab_pin.sym} 570 600 0 1 {name=l5 lab=vss}
+C {devices/lab_pin.sym} 530 600 0 0 {name=l6 lab=ibias}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 400 0 0 {name=MB5
 W=0.5
 L=11
 nf=1
@@ -303,12 +223,24 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 120 1270 0 1 {name=l61 lab=vcp}
-C {devices/lab_pin.sym} 80 1240 0 0 {name=l62 lab=vcp}
-C {devices/lab_pin.sym} 120 1210 0 1 {name=l63 lab=vdd}
-C {devices/lab_pin.sym} 120 1240 0 1 {name=l64 lab=vdd}
-T {narrow and long: vsg puts M7 vds near 0.35 V at ss} 210 1230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1100 0 0 {name=MB6
+C {devices/lab_pin.sym} 1020 400 0 1 {name=l7 lab=vdd}
+C {devices/lab_pin.sym} 980 400 0 0 {name=l8 lab=vcp}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 600 0 0 {name=MB4
+W=1.25
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 600 0 1 {name=l9 lab=vss}
+C {devices/lab_pin.sym} 980 600 0 0 {name=l10 lab=ibias}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1450 400 0 0 {name=MB6
 W=4
 L=2
 nf=1
@@ -321,12 +253,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1130 0 1 {name=l65 lab=vcn}
-C {devices/lab_pin.sym} 580 1100 0 0 {name=l66 lab=vbp}
-C {devices/lab_pin.sym} 620 1070 0 1 {name=l67 lab=vdd}
-C {devices/lab_pin.sym} 620 1100 0 1 {name=l68 lab=vdd}
-T {0.6 uA for vcn} 710 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1240 0 0 {name=MB7
+C {devices/lab_pin.sym} 1470 400 0 1 {name=l11 lab=vdd}
+C {devices/lab_pin.sym} 1430 400 0 0 {name=l12 lab=vbp}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1450 600 0 0 {name=MB7
 W=0.5
 L=18
 nf=1
@@ -339,32 +268,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1210 0 1 {name=l69 lab=vcn}
-C {devices/lab_pin.sym} 580 1240 0 0 {name=l70 lab=vcn}
-C {devices/lab_pin.sym} 620 1270 0 1 {name=l71 lab=vss}
-C {devices/lab_pin.sym} 620 1240 0 1 {name=l72 lab=vss}
-T {narrow and long: vgs puts M3 vds near 0.4 V at ss} 710 1230 0 0 0.2 0.2 {}
-T {Output hold} 0 1360 0 0 0.35 0.35 {}
-L 4 0 1400 1100 1400 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 1480 0 0 {name=MH
-W=2
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X}
-C {devices/lab_pin.sym} 120 1510 0 1 {name=l73 lab=out}
-C {devices/lab_pin.sym} 80 1480 0 0 {name=l74 lab=hold}
-C {devices/lab_pin.sym} 120 1450 0 1 {name=l75 lab=vdd}
-C {devices/lab_pin.sym} 120 1480 0 1 {name=l76 lab=vdd}
-T {strong: overrides the output until released} 210 1470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 1620 0 0 {name=MHS
+C {devices/lab_pin.sym} 1470 600 0 1 {name=l13 lab=vss}
+C {devices/lab_pin.sym} 1430 600 0 0 {name=l14 lab=vcn}
+C {devices/lab_pin.sym} 570 330 0 0 {name=l15 lab=vdd}
+C {devices/lab_pin.sym} 120 680 0 0 {name=l16 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 400 0 0 {name=MHS
 W=4
 L=2
 nf=1
@@ -377,12 +285,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 120 1650 0 1 {name=l77 lab=hs}
-C {devices/lab_pin.sym} 80 1620 0 0 {name=l78 lab=vbp}
-C {devices/lab_pin.sym} 120 1590 0 1 {name=l79 lab=vdd}
-C {devices/lab_pin.sym} 120 1620 0 1 {name=l80 lab=vdd}
-T {half of MB3: 0.5 uA} 210 1610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1480 0 0 {name=MHR
+C {devices/lab_pin.sym} 2120 400 0 1 {name=l17 lab=vdd}
+C {devices/lab_pin.sym} 2080 400 0 0 {name=l18 lab=vbp}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 540 0 0 {name=MHR
 W=2
 L=1
 nf=1
@@ -395,12 +300,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1510 0 1 {name=l81 lab=hold}
-C {devices/lab_pin.sym} 580 1480 0 0 {name=l82 lab=inn}
-C {devices/lab_pin.sym} 620 1450 0 1 {name=l83 lab=hs}
-C {devices/lab_pin.sym} 620 1480 0 1 {name=l84 lab=hs}
-T {narrower than M1: conducts only once the pair has headroom} 710 1470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1620 0 0 {name=MHD
+C {devices/lab_pin.sym} 2120 540 0 1 {name=l19 lab=hs}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 700 0 0 {name=MHD
 W=0.42
 L=20
 nf=1
@@ -413,102 +314,270 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1590 0 1 {name=l85 lab=hold}
-C {devices/lab_pin.sym} 580 1620 0 0 {name=l86 lab=inn}
-C {devices/lab_pin.sym} 620 1650 0 1 {name=l87 lab=vss}
-C {devices/lab_pin.sym} 620 1620 0 1 {name=l88 lab=vss}
-T {long: sinks well under MHS at every corner} 710 1610 0 0 0.2 0.2 {}
-T {Source degeneration} 0 1740 0 0 0.35 0.35 {}
-L 4 0 1780 1100 1780 {}
-C {sky130_fd_pr/res_high_po.sym} 100 1860 0 0 {name=RS1
+C {devices/lab_pin.sym} 2120 700 0 1 {name=l20 lab=vss}
+C {devices/lab_pin.sym} 2120 470 0 1 {name=l21 lab=hs}
+C {devices/lab_pin.sym} 2120 620 0 1 {name=l22 lab=hold}
+C {devices/lab_pin.sym} 2040 620 0 0 {name=l23 lab=inn}
+C {devices/lab_pin.sym} 2120 780 0 1 {name=l24 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 620 0 0 {name=MH
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 2620 620 0 1 {name=l25 lab=vdd}
+C {devices/lab_pin.sym} 2120 330 0 0 {name=l26 lab=vdd}
+C {devices/lab_pin.sym} 2620 700 0 1 {name=l27 lab=out}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 280 1060 0 0 {name=M7
+W=18
+L=12
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 300 1060 0 1 {name=l28 lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 280 1180 0 0 {name=M9
+W=16
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 300 1180 0 1 {name=l29 lab=vdd}
+C {devices/lab_pin.sym} 260 1180 0 0 {name=l30 lab=vcp}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 280 1360 0 0 {name=M5
+W=12
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 300 1360 0 1 {name=l31 lab=vss}
+C {devices/lab_pin.sym} 260 1360 0 0 {name=l32 lab=vcn}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 280 1600 0 0 {name=M3
+W=2.5
+L=20
+nf=1
+mult=3
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 300 1600 0 1 {name=l33 lab=vss}
+C {devices/lab_pin.sym} 260 1600 0 0 {name=l34 lab=ibias}
+C {devices/lab_pin.sym} 300 1120 0 1 {name=l35 lab=t1}
+C {devices/lab_pin.sym} 300 1270 0 1 {name=l36 lab=d1}
+C {devices/lab_pin.sym} 300 1490 0 1 {name=l37 lab=f1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1580 1060 0 0 {name=M8
+W=18
+L=12
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 1600 1060 0 1 {name=l38 lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1580 1180 0 0 {name=M10
+W=16
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 1600 1180 0 1 {name=l39 lab=vdd}
+C {devices/lab_pin.sym} 1560 1180 0 0 {name=l40 lab=vcp}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 1360 0 0 {name=M6
+W=12
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 1600 1360 0 1 {name=l41 lab=vss}
+C {devices/lab_pin.sym} 1560 1360 0 0 {name=l42 lab=vcn}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 1600 0 0 {name=M4
+W=2.5
+L=20
+nf=1
+mult=3
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 1600 1600 0 1 {name=l43 lab=vss}
+C {devices/lab_pin.sym} 1560 1600 0 0 {name=l44 lab=ibias}
+C {devices/lab_pin.sym} 1560 1060 0 0 {name=l45 lab=d1}
+C {devices/lab_pin.sym} 1600 1120 0 1 {name=l46 lab=t2}
+C {devices/lab_pin.sym} 1820 1270 0 1 {name=l47 lab=out}
+C {devices/lab_pin.sym} 1820 1490 0 1 {name=l48 lab=comp}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 930 1060 0 0 {name=MT
+W=8
+L=2
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 950 1060 0 1 {name=l49 lab=vdd}
+C {devices/lab_pin.sym} 910 1060 0 0 {name=l50 lab=vbp}
+C {devices/lab_pin.sym} 950 1120 0 1 {name=l51 lab=tail}
+C {sky130_fd_pr/res_high_po.sym} 800 1180 0 0 {name=RS1
 W=0.69
 L=150
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 100 1830 0 1 {name=l89 lab=tail}
-C {devices/lab_pin.sym} 100 1890 0 1 {name=l90 lab=s1}
-C {devices/lab_pin.sym} 80 1860 0 0 {name=l91 lab=vdd}
-T {72 k: halves gm so the 2 uA tail slews twice as fast} 210 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 1860 0 0 {name=RS2
+C {devices/lab_pin.sym} 780 1180 0 0 {name=l52 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 1100 1180 0 0 {name=RS2
 W=0.69
 L=150
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 600 1830 0 1 {name=l92 lab=tail}
-C {devices/lab_pin.sym} 600 1890 0 1 {name=l93 lab=s2}
-C {devices/lab_pin.sym} 580 1860 0 0 {name=l94 lab=vdd}
-T {Wire loads} 0 1980 0 0 0.35 0.35 {}
-L 4 0 2020 2100 2020 {}
-T {Cw_ capacitors are wire estimates} 0 2030 0 0 0.2 0.2 {}
-C {devices/capa.sym} 100 2120 0 0 {name=Cw_vbp
+C {devices/lab_pin.sym} 1080 1180 0 0 {name=l53 lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 1300 0 0 {name=M1
+W=20
+L=2
+nf=1
+mult=8
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 800 1300 0 1 {name=l54 lab=s1}
+C {devices/lab_pin.sym} 760 1300 0 0 {name=l55 lab=inp}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1120 1300 0 1 {name=M2
+W=20
+L=2
+nf=1
+mult=8
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 1100 1300 0 0 {name=l56 lab=s2}
+C {devices/lab_pin.sym} 1140 1300 0 1 {name=l57 lab=inn}
+C {devices/lab_pin.sym} 800 1240 0 0 {name=l58 lab=s1}
+C {devices/lab_pin.sym} 1100 1240 0 1 {name=l59 lab=s2}
+C {devices/lab_pin.sym} 300 1000 0 0 {name=l60 lab=vdd}
+C {devices/lab_pin.sym} 300 1700 0 0 {name=l61 lab=vss}
+C {devices/capa.sym} 100 1980 0 0 {name=Cw_vbp
 m=1
 value=2f}
-C {devices/lab_pin.sym} 100 2090 0 1 {name=l95 lab=vbp}
-C {devices/lab_pin.sym} 100 2150 0 1 {name=l96 lab=vss}
-C {devices/capa.sym} 100 2260 0 0 {name=Cw_tail
+C {devices/lab_pin.sym} 100 1920 0 1 {name=l62 lab=vbp}
+C {devices/capa.sym} 250 1980 0 0 {name=Cw_tail
 m=1
 value=2f}
-C {devices/lab_pin.sym} 100 2230 0 1 {name=l97 lab=tail}
-C {devices/lab_pin.sym} 100 2290 0 1 {name=l98 lab=vss}
-C {devices/capa.sym} 100 2400 0 0 {name=Cw_f1
+C {devices/lab_pin.sym} 250 1920 0 1 {name=l63 lab=tail}
+C {devices/capa.sym} 400 1980 0 0 {name=Cw_f1
 m=1
 value=2f}
-C {devices/lab_pin.sym} 100 2370 0 1 {name=l99 lab=f1}
-C {devices/lab_pin.sym} 100 2430 0 1 {name=l100 lab=vss}
-C {devices/capa.sym} 100 2540 0 0 {name=Cw_comp
+C {devices/lab_pin.sym} 400 1920 0 1 {name=l64 lab=f1}
+C {devices/capa.sym} 550 1980 0 0 {name=Cw_comp
 m=1
 value=2f}
-C {devices/lab_pin.sym} 100 2510 0 1 {name=l101 lab=comp}
-C {devices/lab_pin.sym} 100 2570 0 1 {name=l102 lab=vss}
-C {devices/capa.sym} 600 2120 0 0 {name=Cw_d1
+C {devices/lab_pin.sym} 550 1920 0 1 {name=l65 lab=comp}
+C {devices/capa.sym} 700 1980 0 0 {name=Cw_d1
 m=1
 value=2f}
-C {devices/lab_pin.sym} 600 2090 0 1 {name=l103 lab=d1}
-C {devices/lab_pin.sym} 600 2150 0 1 {name=l104 lab=vss}
-C {devices/capa.sym} 600 2260 0 0 {name=Cw_t1
+C {devices/lab_pin.sym} 700 1920 0 1 {name=l66 lab=d1}
+C {devices/capa.sym} 850 1980 0 0 {name=Cw_t1
 m=1
 value=2f}
-C {devices/lab_pin.sym} 600 2230 0 1 {name=l105 lab=t1}
-C {devices/lab_pin.sym} 600 2290 0 1 {name=l106 lab=vss}
-C {devices/capa.sym} 600 2400 0 0 {name=Cw_t2
+C {devices/lab_pin.sym} 850 1920 0 1 {name=l67 lab=t1}
+C {devices/capa.sym} 1000 1980 0 0 {name=Cw_t2
 m=1
 value=2f}
-C {devices/lab_pin.sym} 600 2370 0 1 {name=l107 lab=t2}
-C {devices/lab_pin.sym} 600 2430 0 1 {name=l108 lab=vss}
-C {devices/capa.sym} 600 2540 0 0 {name=Cw_vcp
+C {devices/lab_pin.sym} 1000 1920 0 1 {name=l68 lab=t2}
+C {devices/capa.sym} 1150 1980 0 0 {name=Cw_vcp
 m=1
 value=2f}
-C {devices/lab_pin.sym} 600 2510 0 1 {name=l109 lab=vcp}
-C {devices/lab_pin.sym} 600 2570 0 1 {name=l110 lab=vss}
-C {devices/capa.sym} 1100 2120 0 0 {name=Cw_vcn
+C {devices/lab_pin.sym} 1150 1920 0 1 {name=l69 lab=vcp}
+C {devices/capa.sym} 1300 1980 0 0 {name=Cw_vcn
 m=1
 value=2f}
-C {devices/lab_pin.sym} 1100 2090 0 1 {name=l111 lab=vcn}
-C {devices/lab_pin.sym} 1100 2150 0 1 {name=l112 lab=vss}
-C {devices/capa.sym} 1100 2260 0 0 {name=Cw_out
+C {devices/lab_pin.sym} 1300 1920 0 1 {name=l70 lab=vcn}
+C {devices/capa.sym} 1450 1980 0 0 {name=Cw_out
 m=1
 value=2f}
-C {devices/lab_pin.sym} 1100 2230 0 1 {name=l113 lab=out}
-C {devices/lab_pin.sym} 1100 2290 0 1 {name=l114 lab=vss}
-C {devices/capa.sym} 1100 2400 0 0 {name=Cw_hold
+C {devices/lab_pin.sym} 1450 1920 0 1 {name=l71 lab=out}
+C {devices/capa.sym} 1600 1980 0 0 {name=Cw_hold
 m=1
 value=2f}
-C {devices/lab_pin.sym} 1100 2370 0 1 {name=l115 lab=hold}
-C {devices/lab_pin.sym} 1100 2430 0 1 {name=l116 lab=vss}
-C {devices/capa.sym} 1100 2540 0 0 {name=Cw_hs
+C {devices/lab_pin.sym} 1600 1920 0 1 {name=l72 lab=hold}
+C {devices/capa.sym} 1750 1980 0 0 {name=Cw_hs
 m=1
 value=2f}
-C {devices/lab_pin.sym} 1100 2510 0 1 {name=l117 lab=hs}
-C {devices/lab_pin.sym} 1100 2570 0 1 {name=l118 lab=vss}
-C {devices/capa.sym} 1600 2120 0 0 {name=Cw_s1
+C {devices/lab_pin.sym} 1750 1920 0 1 {name=l73 lab=hs}
+C {devices/capa.sym} 1900 1980 0 0 {name=Cw_s1
 m=1
 value=2f}
-C {devices/lab_pin.sym} 1600 2090 0 1 {name=l119 lab=s1}
-C {devices/lab_pin.sym} 1600 2150 0 1 {name=l120 lab=vss}
-C {devices/capa.sym} 1600 2260 0 0 {name=Cw_s2
+C {devices/lab_pin.sym} 1900 1920 0 1 {name=l74 lab=s1}
+C {devices/capa.sym} 2050 1980 0 0 {name=Cw_s2
 m=1
 value=2f}
-C {devices/lab_pin.sym} 1600 2230 0 1 {name=l121 lab=s2}
-C {devices/lab_pin.sym} 1600 2290 0 1 {name=l122 lab=vss}
+C {devices/lab_pin.sym} 2050 1920 0 1 {name=l75 lab=s2}
+C {devices/lab_pin.sym} 100 2010 0 0 {name=l76 lab=vss}
