@@ -109,6 +109,54 @@ Vdsat at ss, -40 C and 2.7 V.
 The rail took about 30 us to settle at slow_cold, set by the tail current
 over the capacitors. A degenerated input pair with a 2 uA tail halved it.
 
+3.6 Rail offset under mismatch
+------------------------------
+
+The first sign-off run missed the rail_mismatch row: over 30 samples at
+slow_cold, at -40 C and 125 C, vreg spread from 1.757 V to 1.863 V (3.5% at
+worst), almost all of it DC offset. Switching mismatch off one group at a time
+showed the PMOS mirror (14.9 mV sigma at vreg) and the fold sinks (11.8 mV)
+dominant, because the degenerated input pair refers their current errors to
+the input with little gm. The mirror is now 18/12, the sinks and bias mirrors
+L = 20 um, the input pair eight 20/2 units and the divider units 1.41/104. The
+spread is 1.786 V to 1.815 V (0.82% at worst). Removing the degeneration
+instead doubled the unity-gain frequency and cut the phase margin to 35
+degrees, so it stays.
+
+3.7 Phase margin with every loop open
+-------------------------------------
+
+The probe at the pass gate opens the main loop and the inner cascode loop at
+once, so it sees the sum of their return ratios. With the divider alone at
+fast_hot, the inner loop by itself crossed at 0.36 MHz with 97 degrees, but
+the main loop's unity-gain frequency of 0.26 MHz sat too close below it. The
+sum crossed at 0.51 MHz with 53.1 degrees. The divider load is the worst
+case because the pass device's gm, and with it the inner crossing, is
+lowest there. With the heavy load the fold node (gm of M6 over CC) is the
+next limit.
+
+CC is now three units and CG five. The larger CC lowers the main unity-gain
+frequency to 0.11 to 0.19 MHz, and the larger CG holds the inner crossing
+near where it was. The worst margin is 56.3 degrees (slow_cold, heavy load,
+gate probe), and the heavy-load crossing at the gate fell from 0.81 MHz to
+0.67 MHz. A fold current of 4 uA in M3 and M4 gained 3 to 4 degrees, but it
+cost 2 uA of supply and 2 dB of gain, so it was not kept. The larger
+capacitors slow the start-up at slow_cold, where vreg now comes within 0.3%
+of 1.8 V at 29 us after a 10 us ramp instead of 22 us.
+
+3.8 Output cascode at fast and hot
+----------------------------------
+
+With the divider alone at fast_hot, the pass gate sits 0.92 V below vdd, and
+that drop must hold both M8 and M10. The cascode bias vcp comes from MB5, a
+narrow, long and strongly inverted diode whose VSG grows much faster from
+slow_cold to fast_hot than that of M10. M8 then takes 0.81 V and M10 is left
+37 mV inside triode (44 mV above Vdsat with the heavy load). The DC gain
+there falls to 80 dB, which still clears 60 dB. Resizing MB5 only moves the
+headroom between corners, because every size that gives M10 margin at
+fast_hot takes M7 and M8 below the 150 mV that slow_cold needs. A vcp bias
+that tracks M10 is needed, and until then the triode margin stands.
+
 4. Benches
 ==========
 
@@ -128,17 +176,3 @@ bias_startup first stopped with an error when the core did not start, so a
 bias with no start-up gave no figure at all instead of a failing one. The
 bench now reports a core that never starts as settling no sooner than the end
 of its 60 us run, with its current, which fails the band rows.
-
-3.6 Rail offset under mismatch
-------------------------------
-
-The first sign-off run missed the rail_mismatch row: over 30 samples at
-slow_cold, at -40 C and 125 C, vreg spread from 1.757 V to 1.863 V (3.5% at
-worst), almost all of it DC offset. Switching mismatch off one group at a time
-showed the PMOS mirror (14.9 mV sigma at vreg) and the fold sinks (11.8 mV)
-dominant, because the degenerated input pair refers their current errors to
-the input with little gm. The mirror is now 18/12, the sinks and bias mirrors
-L = 20 um, the input pair eight 20/2 units and the divider units 1.41/104. The
-spread is 1.786 V to 1.815 V (0.82% at worst). Removing the degeneration
-instead doubled the unity-gain frequency and cut the phase margin to 35
-degrees, so it stays.

@@ -6,12 +6,12 @@ S {}
 E {}
 T {ldo_pass.sch  Pass device, divider and load} 0 0 0 0 0.5 0.5 {}
 T {Pass device, compensation and load} 0 220 0 0 0.35 0.35 {}
-T {gate to vdd: damps the inner
-loop, gate follows vdd steps} 320 380 0 0 0.2 0.2 {}
+T {gate to vdd: gate-probe crossing near
+0.4 MHz, gate follows vdd steps} 320 380 0 0 0.2 0.2 {}
 T {20/1: gate stays near 1.3 V
 at 33 uA, ss, 2.7 V} 760 470 0 0 0.2 0.2 {}
 T {cascode compensation into the
-fold node: main UGF near 0.25 MHz} 420 670 0 0 0.2 0.2 {}
+fold node: main UGF near 0.15 MHz} 420 670 0 0 0.2 0.2 {}
 T {ring charge pulses
 dip under 1 percent} 1010 670 0 0 0.2 0.2 {}
 T {Feedback divider} 1200 220 0 0 0.35 0.35 {}
@@ -101,7 +101,7 @@ C {devices/iopin.sym} 520 130 0 0 {name=p4 lab=vreg}
 C {devices/iopin.sym} 680 130 0 0 {name=p5 lab=fb}
 C {devices/iopin.sym} 840 130 0 0 {name=p6 lab=comp}
 C {devices/lab_pin.sym} 200 320 0 0 {name=l1 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=CG model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=CG model=cap_mim_m3_1 W=30 L=30 MF=5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 630 480 0 0 {name=MP
 W=10
 L=1
@@ -118,7 +118,7 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 650 480 0 1 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} 100 480 0 0 {name=l3 lab=gate}
 C {devices/lab_pin.sym} 650 600 0 1 {name=l4 lab=vreg}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 680 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 680 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
 C {devices/lab_pin.sym} 300 760 0 1 {name=l5 lab=comp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 680 0 0 {name=CL model=cap_mim_m3_1 W=30 L=30 MF=13 spiceprefix=X}
 C {devices/lab_pin.sym} 900 760 0 1 {name=l6 lab=vss}
