@@ -65,9 +65,12 @@ save vreg_l vreg_h fb_l inp_l out_l gate_l fb_h inp_h out_h gate_h ring_out_r i(
 + i(Vf_l) i(Vg_l) i(Vf_h) i(Vg_h) i(Vsink)
 
 * mean ring current over whole cycles
+* Thirty cycles fit the run down to 1.4 MHz. Fifty did not fit the extracted
+* ring at ff, 125 C with res and cap high, and the failed measure left the sink
+* at its deck value.
 tran 1n 30u
 meas tran ring_start when v(ring_out_r)=0.9 rise=10
-meas tran ring_end   when v(ring_out_r)=0.9 rise=60
+meas tran ring_end   when v(ring_out_r)=0.9 rise=40
 if ring_end <= ring_start
   echo "error: ring did not run"
   quit 1
