@@ -204,3 +204,12 @@ line between the mirror and cascode rows.
 At the 13 um stage pitch the bottom plate of one MIM load came 0.84 um from
 the next MIM, against 1.34 um to unrelated metal3 (capm.11). The three bottom
 plates are vss, so they are now joined by metal3 between the caps.
+
+5.4 Single-device output tracks under the metal3 area
+-----------------------------------------------------
+
+With each bias output cascode drawn as one 8/1 device, the istack1, istack2
+and iota channel tracks each reach a single drain, so the track shrank to the
+via2 pad of 0.16 um2 against 0.24 um2 (m3.6). The ns via stack at the left
+edge had the same fault. The output pins are now 0.5 um squares of metal3 and
+the ns stack carries a metal3 pad of the same size.

@@ -462,26 +462,29 @@ proc draw_ring {} {
 # bias
 # -----------------------------------------------------------------------------
 # Unit sizes and counts follow bias.sch. Rows from the vss rail up: the nd1
-# row (MN1 between the MN2 units, MN3 and MS2 outside them, dummies at the
-# ends), the NMOS cascodes with MNB and the kick devices, a metal3 channel,
-# the PMOS cascodes under their mirror units, the interdigitated mirror row
-# on the vdd rail, and the pull-up chain with MPB above the rail. Long nets
-# change rows on metal4 at the left edge. The 5 V devices keep 0.6 um between
-# their rings, since a shared ring leaves the tip implants too close.
+# row (MN2 units in common centroid about MN1, MN3 beside them, dummies at
+# the ends, MS2 outside), the NMOS cascodes with MNB and the kick devices, a
+# metal3 channel, the PMOS cascodes with MPB, the interdigitated mirror row
+# under the vdd rail, and the pull-up chain above it. Long nets change rows
+# on metal4 at the left edge. The 5 V devices keep 0.6 um between their
+# rings, since a shared ring leaves the tip implants too close.
 
 # W L of one unit, or a count of units
-set bias_mirror       {4 2}      ;# MP1 to MP3, MPO units
-set bias_cascode      {4 1}      ;# MPC, MPOC and MNC units
-set bias_pair         {4 2}      ;# MN1, MN2 units, MN3, MS2
-set bias_pair_units   4          ;# MN2 units against one MN1
-set bias_output_units 2          ;# MPO and MPOC units per output
-set bias_mpb          {2 16}
-set bias_mnb          {2 16}
-set bias_pullup       {0.5 20}   ;# MS1A to MS1C
-set bias_kick         {1 1}      ;# MS3, MS4
+set bias_mirror         {4 8}      ;# MP1 to MP3, MPO units
+set bias_cascode        {4 1}      ;# MPC and MNC
+set bias_output_cascode {8 1}      ;# MPOC
+set bias_pair           {8 4}      ;# MN1, MN2 units, MN3
+set bias_pair_units     4          ;# MN2 units against one MN1
+set bias_output_units   2          ;# MPO units per output
+set bias_sense          {8 1}      ;# MS2
+set bias_mpb            {2 20}
+set bias_mnb            {2 16}
+set bias_pullup         {0.42 20}  ;# MS1A to MS1E
+set bias_pullup_units   5
+set bias_kick           {1 1}      ;# MS3, MS4
 
 # RB is bent once, so each finger is drawn long enough to extract at 57 um
-set bias_rb_finger    30.52
+set bias_rb_finger      30.52
 
 # channel track of a net, and a strip dropped to it on metal2
 proc track {net} {
@@ -499,29 +502,32 @@ proc drop {net x y} {
 }
 
 proc draw_bias {} {
-    global bias_mirror bias_cascode bias_pair bias_pair_units bias_output_units
-    global bias_mpb bias_mnb bias_pullup bias_kick bias_rb_finger
+    global bias_mirror bias_cascode bias_output_cascode bias_pair bias_pair_units
+    global bias_output_units bias_sense bias_mpb bias_mnb bias_pullup bias_pullup_units
+    global bias_kick bias_rb_finger
     start_cell bias
     set xb 4.0
     set gap 0.6
     lassign $bias_mirror  mirror_w  mirror_l
     lassign $bias_cascode cascode_w cascode_l
     lassign $bias_pair    pair_w    pair_l
+    lassign $bias_sense   sense_w   sense_l
     lassign $bias_kick    kick_w    kick_l
 
-    # nd1 row: MN3, MN2 units about MN1, MS2, dummies at the ends
+    # nd1 row: MN3, MN2 units about MN1, dummies at the ends, MS2 outside
     set half [expr {$bias_pair_units / 2}]
     set names {}
     for {set i 0} {$i < $bias_pair_units} {incr i} {
         lappend names MN2[format %c [expr {65 + $i}]]
     }
     set pair_row [concat DN1 MN3 [lrange $names 0 [expr {$half - 1}]] MN1 \
-        [lrange $names $half end] MS2 DN2]
+        [lrange $names $half end] DN2]
     set x $xb
     foreach name $pair_row {
         mos $name nfet_g5v0d10v5 $pair_w $pair_l $x 0 viagb 100
         set x [expr {[dev $name right] + $gap}]
     }
+    mos MS2 nfet_g5v0d10v5 $sense_w $sense_l $x 0 viagb 100
     set pair_top [dev MN1 top]
 
     # NMOS cascodes, each source strip over the drain strip it takes
@@ -540,13 +546,12 @@ proc draw_bias {} {
     mos MNB nfet_g5v0d10v5 $mnb_w $mnb_l [expr {[dev MNC1 right] + 1.0}] $nc_y viagb 100
     set nc_top [dev MNC1 top]
 
-    # PMOS mirror row with dummies at the ends, each cascode under its unit
+    # PMOS mirror row with dummies at the ends, outputs split about MP1 to MP3
     set tracks {ns 0.8 vbp 1.6 vbn 2.4 pg 3.2 nd1 4.0 iota 4.8 istack2 5.6 istack1 6.4}
-    set pc_y [expr {$nc_top + 7.2}]
     set first {}
     set second {}
     for {set u 0} {$u < $bias_output_units} {incr u} {
-        set letter [format %c [expr {97 + $u}]]
+        set letter [format %c [expr {65 + $u}]]
         foreach k {1 2 3} {
             if {$u < $bias_output_units / 2} {
                 lappend first MPO$k$letter
@@ -556,34 +561,53 @@ proc draw_bias {} {
         }
     }
     set mirror_row [concat DP1 $first MP1 MP2 MP3 $second DP2]
-    set pc_h [expr {$cascode_w + 2.02}]
-    set pm_y [expr {$pc_y + $pc_h + 3.4}]
+
+    # a cascode under MP1 to MP3 and under the first unit of each output
+    set cascodes {MP1 MPC1 MP2 MPC2 MP3 MPC3 MPO1A MPOC1 MPO2A MPOC2 MPO3A MPOC3}
+    lassign $bias_output_cascode output_cascode_w output_cascode_l
+    set pc_y [expr {$nc_top + 7.2}]
+    set pc_h [expr {max($cascode_w, $output_cascode_w) + 2.02}]
+    set pc_top [expr {$pc_y + $pc_h}]
+    set pm_y [expr {$pc_top + 3.4}]
     set x $xb
     foreach name $mirror_row {
         mos $name pfet_g5v0d10v5 $mirror_w $mirror_l $x $pm_y viagt 100
         set x [expr {[dev $name right] + $gap}]
-        if {[string match D* $name]} continue
-        set cascode [string map {MPO MPOC MP MPC} $name]
-        mos $cascode pfet_g5v0d10v5 $cascode_w $cascode_l \
-            [expr {[dev $name x] - $cascode_l / 2.0 - 0.815}] $pc_y viagt 100
+        if {![dict exists $cascodes $name]} continue
+        set cascode [dict get $cascodes $name]
+        if {[string match MPOC* $cascode]} {
+            set w $output_cascode_w
+            set l $output_cascode_l
+        } else {
+            set w $cascode_w
+            set l $cascode_l
+        }
+        mos $cascode pfet_g5v0d10v5 $w $l [expr {[dev $name x] - $l / 2.0 - 0.815}] $pc_y viagb 100
     }
     set vdd_y [dev MP1 top]
+    set mirror_right [dev DP2 right]
 
-    # pull-up chain and MPB above the vdd rail
-    lassign $bias_pullup pullup_w pullup_l
-    set top_y [expr {$vdd_y + 1.0}]
-    set y $top_y
-    foreach name {MS1A MS1B MS1C} {
-        mos $name pfet_g5v0d10v5 $pullup_w $pullup_l $xb $y viagb 100
-        set y [expr {[dev $name top] + 1.0}]
-    }
+    # MPB in the cascode row, under the second output units
     lassign $bias_mpb mpb_w mpb_l
-    mos MPB pfet_g5v0d10v5 $mpb_w $mpb_l [expr {[dev MS1A right] + 1.0}] $top_y viagb 100
+    mos MPB pfet_g5v0d10v5 $mpb_w $mpb_l [dev [lindex $second 0] left] $pc_y viagb 100 viagt 100
+
+    # pull-up chain above the vdd rail, MS1A on the right
+    lassign $bias_pullup pullup_w pullup_l
+    set chain {}
+    for {set i 0} {$i < $bias_pullup_units} {incr i} {
+        set chain [linsert $chain 0 MS1[format %c [expr {65 + $i}]]]
+    }
+    set chain_y [expr {$vdd_y + 1.0}]
+    set x $xb
+    foreach name $chain {
+        mos $name pfet_g5v0d10v5 $pullup_w $pullup_l $x $chain_y viagb 100
+        set x [expr {[dev $name right] + 1.0}]
+    }
+    set chain_top [dev [lindex $chain 0] top]
 
     # one well for every PMOS
-    set mirror_right [dev DP2 right]
     rect nwell [expr {$xb - 0.475}] [expr {$pc_y - 0.475}] \
-        [expr {max($mirror_right, [dev MPB right]) + 0.475}] [expr {[dev MS1C top] + 0.475}]
+        [expr {$mirror_right + 0.475}] [expr {$chain_top + 0.475}]
 
     # RB, two bent fingers, right of everything
     set rb_x [expr {$mirror_right + 1.5}]
@@ -605,17 +629,12 @@ proc draw_bias {} {
 
     # rails, body strips and their ties at the left edge
     set right [expr {$rb_right + 0.5}]
-    set pc_top [dev MPC1 top]
     pin vss metal1 0.4 -0.3 $right 0.115 2
     rect metal1 3.0 [expr {$nc_y - 0.115}] [dev MNB right] [expr {$nc_y + 0.115}]
     m1 [list 3.0 $nc_y 3.0 0]
-    pin vdd metal1 3.0 [expr {$vdd_y - 0.115}] $mirror_right [expr {$vdd_y + 0.3}] 1
-    rect metal1 3.0 [expr {$pc_top - 0.115}] $mirror_right [expr {$pc_top + 0.3}]
-    m1 [list 3.0 $pc_top 3.0 [dev MS1C bottom]]
-    foreach name {MS1A MS1B MS1C} {
-        m1 [list 3.0 [dev $name bottom] [expr {$xb + 0.5}] [dev $name bottom]]
-    }
-    m1 [list [expr {[dev MS1A right] - 0.5}] $top_y [expr {[dev MPB left] + 0.5}] $top_y]
+    pin vdd metal1 3.0 [expr {$vdd_y - 0.115}] $mirror_right [expr {$chain_y + 0.115}] 1
+    rect metal1 3.0 [expr {$pc_y - 0.115}] [dev MPB right] [expr {$pc_y + 0.115}]
+    m1 [list 3.0 $pc_y 3.0 $vdd_y]
 
     # nd1 row
     set gate_n [yof [gate MN1 top]]
@@ -670,11 +689,11 @@ proc draw_bias {} {
         drop $net [xof [sd $name b]] [yof [sd $name b]]
     }
 
-    # PMOS mirror row: sources up, gates on the pg line, drains down to the cascodes
+    # PMOS mirror row: sources up, gates on the pg line, drains down
     set gate_p [yof [gate MP1 top]]
     set drain_p [expr {$pm_y + 1.51}]
     set jog_y [expr {$pc_top + 0.6}]
-    set source_p [expr {$pc_top - 1.51}]
+    set source_p [expr {$pc_y + $cascode_w + 0.51}]
     foreach name $mirror_row {
         to_rail $name a $vdd_y
         if {[string match D* $name]} {
@@ -684,27 +703,30 @@ proc draw_bias {} {
             continue
         }
         via1 [dev $name x] $gate_p
-        set cascode [string map {MPO MPOC MP MPC} $name]
         lassign [sd $name b] bx
-        lassign [sd $cascode a] ax
         via1 $bx $drain_p
-        via1 $ax $source_p
-        m2 [list $bx $drain_p $bx $jog_y $ax $jog_y $ax $source_p]
+        if {[dict exists $cascodes $name]} {
+            lassign [sd [dict get $cascodes $name] a] ax
+            via1 $ax $source_p
+            m2 [list $bx $drain_p $bx $jog_y $ax $jog_y $ax $source_p]
+        }
         if {[string match MPO* $name]} {
             set k [string index $name 3]
-            via2 $bx [expr {$pc_top + 0.6 + 0.7 * $k}]
+            set y [expr {$pc_top + 0.6 + 0.7 * $k}]
+            m2 [list $bx $drain_p $bx $y]
+            via2 $bx $y
             lappend po_reach($k) $bx
         }
     }
 
-    # the units of each output share one mirror node
+    # the units of each output share one node above the cascode row
     foreach k {1 2 3} {
         set xs [lsort -real $po_reach($k)]
         set y [expr {$pc_top + 0.6 + 0.7 * $k}]
         m3 [list [lindex $xs 0] $y [lindex $xs end] $y]
     }
     set pg_x [expr {$mirror_right + 0.6}]
-    m2 [list [dev MPO1a x] $gate_p $pg_x $gate_p]
+    m2 [list [dev [lindex $first 0] x] $gate_p $pg_x $gate_p]
     via2 $pg_x $gate_p
     via3 $pg_x $gate_p
     pad metal3 $pg_x $gate_p 0.25
@@ -712,53 +734,46 @@ proc draw_bias {} {
     m4 [list $pg_x $gate_p $pg_x [track pg]]
     lappend reach(pg) $pg_x
 
-    # PMOS cascode row: gates on a metal1 line, drains down to the channel
+    # PMOS cascode row: gates on a metal1 line into MPB, drains down to the channel
     set gate_pc [yof [gate MPC1 bottom]]
     set drain_pc [expr {$pc_y + 1.51}]
-    set first [string map {MPO MPOC MP MPC} [lindex $mirror_row 1]]
-    set last  [string map {MPO MPOC MP MPC} [lindex $mirror_row end-1]]
-    m1 [list 3.5 $gate_pc [dev $last x] $gate_pc]
+    m1 [list 3.5 $gate_pc [dev MPB x] $gate_pc]
     drop vbp 3.5 $gate_pc
-    foreach {name net} {MPC1 nd1 MPC2 pg MPC3 vbn} { drop $net [xof [sd $name b]] $drain_pc }
-    foreach name [lrange $mirror_row 1 end-1] {
-        if {![string match MPO* $name]} continue
-        set k [string index $name 3]
-        set net [lindex {x istack1 istack2 iota} $k]
-        drop $net [xof [sd [string map {MPO MPOC} $name] b]] $drain_pc
+    foreach {name net} {MPC1 nd1 MPC2 pg MPC3 vbn MPOC1 istack1 MPOC2 istack2 MPOC3 iota} {
+        drop $net [xof [sd $name b]] $drain_pc
     }
 
-    # pull-up chain: gates to vss, ns1 and ns2 between the strips
-    set chain_x [dev MS1A x]
-    set vss_y [expr {[dev MS1C top] + 0.6}]
-    foreach name {MS1A MS1B MS1C} { via1 $chain_x [yof [gate $name top]] }
-    m2 [list $chain_x [yof [gate MS1A top]] $chain_x $vss_y]
-    via2 $chain_x $vss_y
-    m3 [list $chain_x $vss_y 0.6 $vss_y]
-    to_rail MS1A a [dev MS1A bottom]
-    foreach {upper lower side} {MS1B MS1A b MS1C MS1B a} {
-        lassign [sd $lower $side] x y1
-        lassign [sd $upper $side] x y2
-        via1 $x $y1
-        via1 $x $y2
-        m2 [list $x $y1 $x $y2]
-    }
-
-    # MPB diode
-    to_rail MPB a [dev MPB bottom]
+    # MPB diode. The cascode gate line holds the bottom side, so the source is
+    # tied to the top ring, which reaches the vdd rail through the ring itself.
+    to_rail MPB a [dev MPB top]
     lassign [sd MPB b] bx by
     lassign [gate MPB top] gx gy
     via1 $bx $by
     via1 $gx $gy
     m2 [list $bx $by $bx $gy $gx $gy]
 
+    # pull-up chain: gates to vss, links between neighbouring strips
+    set vss_x 2.2
+    set gate_s [yof [gate MS1A top]]
+    set link_y [yof [sd MS1A a]]
+    set vss_y [expr {$chain_top + 0.6}]
+    m1 [list $vss_x $gate_s [dev MS1A x] $gate_s]
+    via1 $vss_x $gate_s
+    m2 [list $vss_x $gate_s $vss_x $vss_y]
+    via2 $vss_x $vss_y
+    m3 [list $vss_x $vss_y 0.6 $vss_y]
+    to_rail MS1A b $chain_y
+    foreach left [lrange $chain 0 end-1] right [lrange $chain 1 end] {
+        m1 [list [xof [sd $left b]] $link_y [xof [sd $right a]] $link_y]
+    }
+
     # long nets on metal4 at the left edge
-    lassign [sd MS1C b] nsx nsy
-    via1 $nsx $nsy
-    via2 $nsx $nsy
-    m3 [list $nsx $nsy 1.4 $nsy]
-    via2 $gx $gy
-    m3 [list $gx $gy 2.2 $gy]
-    foreach {x y1 y2 net} [list 0.6 $vss_y -0.1 {} 1.4 $nsy [track ns] ns 2.2 $gy [track vbp] vbp] {
+    set ns_y $link_y
+    m1 [list [xof [sd [lindex $chain 0] a]] $ns_y 1.4 $ns_y]
+    via1 1.4 $ns_y
+    via2 1.4 $ns_y
+    pad metal3 1.4 $ns_y 0.25
+    foreach {x y1 y2 net} [list 0.6 $vss_y -0.1 {} 1.4 $ns_y [track ns] ns] {
         via3 $x $y1
         via3 $x $y2
         m4 [list $x $y1 $x $y2]
@@ -778,7 +793,7 @@ proc draw_bias {} {
         set xs [lsort -real $reach($net)]
         set x [lindex $xs end]
         set y [track $net]
-        pin $net metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] $index
+        pin $net metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}] $index
         incr index
     }
 
