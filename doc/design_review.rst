@@ -89,9 +89,9 @@ The table gives each finding with its failing case, severity, fix and cover.
        saturation.
      - medium
      - At least 150 mV above saturation there, or a folded converter.
-     - Operating point of the ring at ss, -40 C, vreg 1.764 V, run once
-       outside CI with the stack fed from 2 uA bench sources: VDS 0.538 V
-       against a Vdsat of 0.349 V. To be repeated with the other crossings.
+     - ring_margin among the crossings, vreg at 1.764 V with the bias and
+       stack on the schematic: 0.20 V above Vdsat at ss, -40 C and 0.195 V
+       with res and cap low (crossing record, Section 2).
    * - R10
      - AC analysis with the ring as load linearises it at its metastable
        point.
@@ -128,8 +128,9 @@ The table gives each finding with its failing case, severity, fix and cover.
    * - R15
      - No configuration judges the drawn core.
      - low
-     - A configuration of kind analog once the core is drawn.
-     - Layout build (pending).
+     - A configuration of kind analog for the drawn core.
+     - The sense_core configuration in CI: DRC, LVS and extraction of the
+       four leaves, and the core_supply row on the extracted core.
 
 2. Second review
 ================
@@ -175,3 +176,78 @@ plan as written. The fix of each is covered by the run named in the table.
      - bias_startup also runs a 10 ms ramp and a forced zero-current start,
        and each final current must lie in a band around 2 uA.
      - bias_startup rows bias_current, bias_slow_ramp, bias_zero_state.
+
+3. Review of the first build
+============================
+
+The first build was run at crossings that CI does not reach and read as
+netlists. Each finding below was shown in simulation, and its fix is in the
+build that draws the sense core. The table gives each with its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - At ss, -40 C and 3.6 V the bias start-up never released. ``ns``
+       swung at 8.8 MHz and the stack current by 0.58 uA peak to peak,
+       while the band rows passed on the mean.
+     - high
+     - MS2 sinks four times the core branch current (8/1), and the
+       pull-up is five 0.42/20 units. ``ns`` stays below 10 mV after
+       start at every corner and supply end.
+     - bias_startup at both supply ends in CI, with the ripple row
+       bias_ripple (at most 0.05 uA) and its mismatch row.
+   * - B2
+     - 30 samples at slow_cold gave stack currents from 0.91 uA to
+       1.89 uA, four of 90 below the 1.0 uA band.
+     - medium
+     - The PMOS mirror, found to be the main source, is made of 4/8
+       units with each output two repeated units, and the pair of 8/4
+       units. The drawn pair is common-centroid and the mirror
+       interdigitated.
+     - Mismatch rows of bias_startup, 30 samples at slow_cold and
+       fast_hot at both supply ends, on the extracted bias.
+   * - B3
+     - The regulator's schematics were typed out by a script, so an edit
+       in xschem was lost at the next run.
+     - low
+     - ota.sch and ldo_pass.sch are drawn schematics and are the sources.
+       The script is retired.
+     - Reading.
+   * - B4
+     - The phase margin was 53.1 degrees at fast_hot.
+     - low
+     - The gate probe with the divider alone set it, where the main loop
+       crossed too close below the inner loop. CC has three MIM units
+       and CG five.
+     - regulator_loop at every corner in CI and at the crossings.
+
+4. Crossings
+============
+
+The crossings of the specification's ranges were run once outside CI (record
+of crossings, Section 3). One case failed, and it is kept in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At ff, 125 C, 3.6 V with res and cap high, the extracted ring ran at
+       1.9 MHz, and regulator_loop's 50-cycle measure of the ring current
+       did not fit its 30 us run. The heavy-load sink kept its deck value.
+     - medium
+     - The ring current is taken over 30 cycles, which fit down to
+       1.4 MHz.
+     - regulator_loop at the fast passive crossing (56.8 degrees).
