@@ -81,6 +81,15 @@ Two commands do all set-up on a fresh machine with the tools of Section 3.
 
 `.ci/run` installs missing Debian packages and then calls `make test`.
 
+The records below are kept outside CI, because they take longer than CI allows
+or cover cases beyond the sign-off corners. Their results are in
+`doc/crossings.rst`.
+
+| Command | What it does |
+|---|---|
+| `make crossings` | Runs each block's shortest bench at the corner crossings (slow and cold at both supply ends, fast and hot at 2.7 V, passives against transistors), and the converter's headroom. |
+| `make trim-mismatch` | Runs `temperature_sweep` over 10 fixed-seed mismatch samples at the typical corner, each sample with its own trim. |
+
 ## 3. Tools
 
 | Tool | Use |
@@ -88,6 +97,7 @@ Two commands do all set-up on a fresh machine with the tools of Section 3.
 | `signoff` | The project's sign-off. It runs the benches at every corner and judges each figure against the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything failing is on the pending list. |
 | ngspice 45 with XSPICE `d_cosim` | Every bench. The logic is co-simulated through Icarus (`ivlng.so`). |
 | xschem | Netlists of the leaf cells, made by the Makefile. |
+| Magic, Netgen, KLayout | The drawn sense core (`make layout`), its DRC, LVS and extraction inside `signoff`, and the layout picture. |
 | Icarus Verilog, Yosys | The conversion logic, its smoke bench and its arithmetic harness. |
 | Python 3 with pytest and numpy | Command benches, measurement code and tests. |
 
@@ -97,12 +107,13 @@ The SKY130 kit is read from `PDK_ROOT` (default `/opt/pdk`).
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | Leaf cells. `bias.sch` and `vbe_stack.sch` are drawn by hand. `ota.sch`, `ldo_pass.sch`, `ring.sch` and `ring_buffer.sch` are typed out by `draw_regulator.py` and `draw_ring.py` (edit the scripts, not the schematics). |
+| `xschem/` | Leaf cells. `bias.sch`, `vbe_stack.sch`, `ota.sch` and `ldo_pass.sch` are drawn by hand. `ring.sch` and `ring_buffer.sch` are typed out by `draw_ring.py` (edit the script, not the schematics). |
+| `layout/` | `sense_core.tcl`, the Magic script that draws the four sense core leaves into `build/layout/`, and `render.py`, which makes the layout picture. |
 | `netlist/` | Hand-written SPICE levels: `sense_core`, `regulator`, `riotherm`. |
 | `rtl/` | Conversion logic in SystemVerilog, its d_cosim wrapper and the arithmetic harness. |
-| `benches/` | ngspice decks and the Python command benches. |
-| `signoff/` | Sign-off configuration, the locked limits and the pending list. |
-| `doc/` | Design review record and design failures. |
+| `benches/` | ngspice decks, the Python command benches, and `records.toml` for the runs kept outside CI. |
+| `signoff/` | Sign-off configurations (`riotherm` of kind models, `sense_core` of kind analog), the locked limits and the pending list. |
+| `doc/` | Design review record, design failures, the crossing record and the layout picture. |
 | `tests/` | Unit tests of the measurement code and the logic's smoke benches. |
 
 ## 5. Run time
