@@ -209,6 +209,16 @@ bias with no start-up gave no figure at all instead of a failing one. The
 bench now reports a core that never starts as settling no sooner than the end
 of its 60 us run, with its current, which fails the band rows.
 
+4.3 A schematic fault on a drawn cell
+-------------------------------------
+
+The dead_startup fault first tied the gates of MS3 and MS4 to vss in the
+schematic alone. Once the bias was drawn, the benches simulated its extracted
+layout, which still had its start-up, and the layout no longer matched the
+changed schematic. signoff then lost the inner net names, the .ic line of
+bias_startup failed, and the fault was not caught. The fault now ties the two
+gates in the schematic and in the layout script alike.
+
 5. Layout
 =========
 
