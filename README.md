@@ -27,45 +27,83 @@ hysteresis.
 ## 1. Results
 
 The table below lists every row of the specification with its latest figure.
-All analog blocks are simulated as transistors from their schematics, with
-junction areas and estimated wire loads. The sense core is not drawn yet, so
-no figure comes from an extracted layout, and the model is not built yet.
+The sense core (bias, stack, ring and buffer) is drawn in Magic, and every row
+simulates its extracted netlist with wiring capacitance. The regulator (ota and
+ldo_pass) and the logic's input cell are simulated from their netlists, which
+is why signoff prints these rows as met on the schematic. The model is not
+built yet.
 
-The figures come from one whole `signoff run signoff/riotherm.toml` on commit
-690b872. Where a row runs at several corners, the figures are given as
+The figures come from one whole `signoff run signoff/riotherm.toml`, made by
+`.ci/run` in a clean clone of main at d896db3. The design has not changed
+since then. Where a row runs at several corners, the figures are given as
 typical / slow_cold / fast_hot.
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
-| supply_sensitivity | at most 0.5 % | 0.0069 / 0.0082 / 0.0087 % | all, 27 C | schematic |
-| trimmed_error | at most 3 C | 0.50 / 0.75 / 1.00 C | all, 2.7 V and 3.6 V | schematic |
-| function_typical | at most 3 C | 0.50 C at 0 C, 0.125 C at 125 C | typical | schematic |
-| function_corners | at most 2 counts | 0.49 / 0.34 / 0.26 | all | schematic |
-| first_conversion | at most 100 us | 79.5 / 79.5 / 79.5 us | all | schematic |
-| supply_current | at most 80 uA | 41.2 uA | typical | schematic |
-| bias_startup | at most 20 us | 4.6 / 10.0 / 3.9 us | all | schematic |
-| phase_margin | at least 50 deg | 54.9 / 55.3 / 53.1 deg | all | schematic |
-| rail_mismatch | at most 2 % | 0.82 % worst of 60 samples | slow_cold, -40 C and 125 C | schematic |
+| supply_sensitivity | at most 0.5 % | 0.0031 / 0.0056 / 0.0067 % | all, 27 C | extracted core |
+| trimmed_error | at most 3 C | 0.625 / 0.625 / 0.75 C | all, 2.7 V and 3.6 V | extracted core |
+| function_typical | at most 3 C | 0.625 C at 0 C, 0.125 C at 125 C | typical | extracted core |
+| function_corners | at most 2 counts | 0.28 / 0.14 / 0.10 | all | extracted core |
+| first_conversion | at most 100 us | 79.5 / 79.5 / 79.5 us | all | extracted core |
+| supply_current | at most 80 uA | 41.5 uA | typical | extracted core |
+| bias_startup | at most 20 us | 10.0 / 10.0 / 5.8 us | all | extracted core |
+| phase_margin | at least 50 deg | 56.5 / 56.0 / 57.7 deg | all | extracted core |
+| rail_mismatch | at most 2 % | 1.03 % worst of 60 samples | slow_cold, -40 C and 125 C | extracted core |
 | model_agreement | at most 2 % | not built | | model |
 | trimmed_error_wide (stretch) | at most 3 C | not built | | model |
 | logic_failures, logic_reset | 0 | not built | | |
 | setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0 | not built | | |
 
-The project adds rows of its own, listed in the table below.
+The drawn core is also judged alone, in the configuration `sense_core` of kind
+analog. Its leaves pass DRC (the kit's KLayout deck and Magic's full rules) and
+match their schematics in LVS, and its locked row is given in the table below.
+These figures come from the whole `signoff run signoff/sense_core.toml` of
+`.ci/run` in a clean clone of main at 10da417, which ended with
+`SIGNOFF PASS`.
+
+| Row | Limit | Figure | Corners | Source |
+|---|---|---|---|---|
+| core_supply_sensitivity | at most 0.5 % | 0.0059 / 0.0039 / 0.0023 % | all, 27 C | extracted core |
+
+The drawn leaves are listed in the table below with the area and wiring
+capacitance that the same run extracted. `doc/sense_core_layout.png` shows
+them.
+
+| Leaf | Area | Wiring capacitance |
+|---|---|---|
+| bias | 5790 um2 | 595 fF |
+| ring | 5470 um2 | 235 fF |
+| ring_buffer | 120 um2 | 21 fF |
+| vbe_stack | 101 um2 | 4 fF |
+
+The project adds rows of its own, listed in the table below. The bias rows run
+at both supply ends, and the mismatch rows with 30 fixed-seed samples at
+slow_cold and fast_hot.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| supply_low_half (2.7 V against 3.3 V) | at most 0.1 % | 0.0049 / 0.0013 / 0.0079 % | schematic |
-| supply_high_half (3.6 V against 3.3 V) | at most 0.1 % | 0.0015 / 0.0023 / 0.0008 % | schematic |
-| rail_peak (10 us ramp) | at most 1.95 V | 1.803 / 1.803 / 1.804 V | schematic |
-| power_up_peak | at most 1.95 V | 1.803 / 1.803 / 1.804 V | schematic |
-| line_step_peak (1 us ramp, 0.9 V step) | at most 1.95 V | 1.833 / 1.840 / 1.833 V | schematic |
-| first_conversion_valid (fault at first EOC) | 0 | 0 / 0 / 0 | schematic |
-| bias_current, bias_slow_ramp, bias_zero_state | 1.0 uA to 3.5 uA | 2.01 / 1.41 / 2.98 uA each | schematic |
+| supply_low_half (2.7 V against 3.3 V) | at most 0.1 % | 0.0029 / 0.0024 / 0.0003 % | extracted core |
+| supply_high_half (3.6 V against 3.3 V) | at most 0.1 % | 0.0002 / 0.0032 / 0.0063 % | extracted core |
+| rail_peak (10 us ramp) | at most 1.95 V | 1.804 / 1.803 / 1.805 V | extracted core |
+| power_up_peak | at most 1.95 V | 1.804 / 1.803 / 1.804 V | extracted core |
+| line_step_peak (1 us ramp, 0.9 V step) | at most 1.95 V | 1.837 / 1.844 / 1.838 V | extracted core |
+| first_conversion_valid (fault at first EOC) | 0 | 0 / 0 / 0 | extracted core |
+| bias_current, bias_slow_ramp, bias_zero_state | 1.0 uA to 3.5 uA | 2.00 / 1.41 / 2.94 uA each | extracted core |
+| bias_ripple (stack current peak to peak) | at most 0.05 uA | 4.6e-5 / 8.1e-5 / 1.7e-5 uA | extracted core |
+| bias mismatch rows (three currents, 120 runs each) | 1.0 uA to 3.5 uA | 1.28 uA to 3.13 uA | extracted core |
+| bias_ripple_mismatch | at most 0.05 uA | 1.2e-4 uA worst | extracted core |
 
-The ring runs at 3.98 MHz at 27 C (typical), falling to 2.24 MHz at 125 C,
-with the regulator's DC loop gain between 80 dB and 103 dB and its main-loop
-unity-gain frequency at most 0.29 MHz.
+The ring runs at 3.71 MHz at 27 C (typical), falling to 2.09 MHz at 125 C.
+The extracted wiring adds about 20 fF to each ring node, which lowers the
+frequency from the schematic's 3.98 MHz, and the trim takes it out. The
+regulator's DC loop gain lies between 81 dB and 103 dB and its main-loop
+unity-gain frequency is at most 0.19 MHz.
+
+The blocks were also run at the crossings of the specification's ranges (slow
+and cold at both supply ends, fast and hot at 2.7 V, passives against
+transistors), and every row held there. `doc/crossings.rst` records those
+figures with their commands, together with the trimmed error of 10 mismatch
+samples (1.125 C at worst).
 
 Rows that are not met, or not built yet, stand in `signoff/pending` with their
 reasons. `signoff run` prints every row at every corner.
@@ -118,24 +156,28 @@ The SKY130 kit is read from `PDK_ROOT` (default `/opt/pdk`).
 
 ## 5. Run time
 
-The table below gives the CPU time of each bench at the typical corner, from
-`signoff sim signoff/riotherm.toml BENCH --corner typical` on this machine,
-summed over the runs that the bench makes there. rail_startup runs only at
-slow_cold, 60 times (30 samples at two temperatures).
+The table below gives the time of each bench in the whole `signoff run
+signoff/riotherm.toml` of the clean-clone run at d896db3, on the extracted
+core. Each run is one ngspice thread, so the time from its deck to its last
+output is close to its CPU time on the loaded 8-core machine. The total sums
+every run of the bench over its corners, supply and temperature points and
+samples.
 
-| Bench | Runs at typical | CPU time |
-|---|---|---|
-| bias_startup | 1 | 4 s |
-| supply_current | 1 | 31 s |
-| supply_step | 1 | 99 s |
-| regulator_loop | 1 | 74 s |
-| line_step | 1 | 15 s |
-| power_up | 1 | 171 s |
-| temperature_sweep | 2 | 319 s |
-| conversion | 2 | 734 s |
-| rail_startup | 60 at slow_cold | about 37 s each |
+| Bench | Runs | One run at typical | Total |
+|---|---|---|---|
+| bias_startup | 129 | 7 s | 16 min |
+| supply_current | 1 | 22 s | 0.4 min |
+| supply_step | 3 | 98 s | 5.0 min |
+| regulator_loop | 3 | 55 s | 2.8 min |
+| line_step | 3 | 12 s | 0.6 min |
+| power_up | 3 | 114 s | 5.5 min |
+| temperature_sweep | 6 | 146 s | 14 min |
+| conversion | 2 | 201 s and 316 s | 8.6 min |
+| rail_startup | 63, at slow_cold | 27 s on average | 29 min |
 
-The whole `signoff run` took 9.9 minutes of wall time on 8 cores, with
-77 CPU minutes. On 2 cores it is expected to take about 40 minutes.
-A whole `.ci/run` in a fresh clone, with an empty `HOME`, took 9.9 minutes of
-wall time on the same machine and ended with `SIGNOFF OPEN`.
+The riotherm configuration took 10.7 minutes of wall time on 8 cores, with
+about 82 CPU minutes, so a 2-core machine is expected to need about
+45 minutes for it. A whole `.ci/run` in a clean clone of main at 10da417,
+with an empty `HOME`, took 12.6 minutes of wall time on the same machine and
+89 CPU minutes. It ended with `SIGNOFF OPEN` for riotherm, where only the
+pending rows fail, and `SIGNOFF PASS` for sense_core.
