@@ -34,8 +34,8 @@ is why signoff prints these rows as met on the schematic. The model is not
 built yet.
 
 The figures come from one whole `signoff run signoff/riotherm.toml`, made by
-`.ci/run` in a clean clone of main at d896db3. The design has not changed
-since then. Where a row runs at several corners, the figures are given as
+`.ci/run` in a clean clone of main at 10da417. Where a row runs at several
+corners, the figures are given as
 typical / slow_cold / fast_hot.
 
 | Row | Limit | Figure | Corners | Source |
@@ -157,8 +157,8 @@ The SKY130 kit is read from `PDK_ROOT` (default `/opt/pdk`).
 ## 5. Run time
 
 The table below gives the time of each bench in the whole `signoff run
-signoff/riotherm.toml` of the clean-clone run at d896db3, on the extracted
-core. Each run is one ngspice thread, so the time from its deck to its last
+signoff/riotherm.toml` of an earlier clean-clone run at d896db3, on the
+extracted core, which gave the same figures as the run at 10da417. Each run is one ngspice thread, so the time from its deck to its last
 output is close to its CPU time on the loaded 8-core machine. The total sums
 every run of the bench over its corners, supply and temperature points and
 samples.
