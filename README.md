@@ -158,10 +158,10 @@ The SKY130 kit is read from `PDK_ROOT` (default `/opt/pdk`).
 
 The table below gives the time of each bench in the whole `signoff run
 signoff/riotherm.toml` of an earlier clean-clone run at d896db3, on the
-extracted core, which gave the same figures as the run at 10da417. Each run is one ngspice thread, so the time from its deck to its last
-output is close to its CPU time on the loaded 8-core machine. The total sums
-every run of the bench over its corners, supply and temperature points and
-samples.
+extracted core, which gave the same figures as the run at 10da417. Each run is
+one ngspice thread, so the time from its deck to its last output is close to
+its CPU time on the loaded 8-core machine. The total sums every run of the
+bench over its corners, supply and temperature points and samples.
 
 | Bench | Runs | One run at typical | Total |
 |---|---|---|---|
