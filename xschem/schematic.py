@@ -77,12 +77,6 @@ KINDS = {
 Device = namedtuple("Device", "name path attributes connections reason")
 
 
-def wire_loads(nets, value):
-    """Estimated wire capacitance from each net to vss."""
-    return [("capa", "Cw_" + net, net + " vss", "value=" + value, "")
-            for net in nets.split()]
-
-
 def parse_size(kind, name, text, defaults):
     size = dict(defaults)
     for field in text.split():
