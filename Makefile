@@ -26,6 +26,7 @@ build/netlist/%.spice: xschem/%.sch
 	@test -s $@
 
 include rtl/rtl.mk
+include flow/flow.mk
 
 # Magic draws the sense core leaves into build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
