@@ -41,7 +41,7 @@ module conversion_sequencer (
     localparam logic [8:0] SETTLE_LAST      = 9'd39;
     localparam logic [8:0] SHORT_LAST       = 9'd31;
     localparam logic [8:0] LONG_LAST        = 9'd255;
-    localparam logic [8:0] ACKNOWLEDGE_LAST = 9'd4;
+    localparam logic [8:0] ACKNOWLEDGE_LAST = 9'd5;
     localparam logic [8:0] STOP_LAST        = 9'd7;
     localparam logic [8:0] COMPUTE_LAST     = 9'd1;
 
@@ -160,6 +160,9 @@ module conversion_sequencer (
         end else begin
             acknowledge_previous <= acknowledge_synced;
 
+            // The acknowledge is in time when the first synchroniser flop
+            // takes it high by the fourth clk edge after the gate rises. The
+            // two flops add two edges, so its rise is accepted up to step 5.
             if (state == CLEAR)
                 acknowledge_rose <= 1'b0;
             else if (state == WINDOW && step <= ACKNOWLEDGE_LAST &&

@@ -24,8 +24,8 @@ module temperature_arithmetic (
 
     localparam int ROUND_SHIFT = 13;
 
-    localparam logic signed [19:0] READING_MIN  = -20'sd512;     //  -64 C
-    localparam logic signed [19:0] READING_MAX  =  20'sd1600;    // +200 C
+    localparam logic signed [32:0] WIDE_MIN     = -33'sd4194304;   //  -64 C
+    localparam logic signed [32:0] WIDE_MAX     =  33'sd13107200;  // +200 C
     localparam logic signed [19:0] CODE_MIN     = -20'sd2048;
     localparam logic signed [19:0] CODE_MAX     =  20'sd2047;
 
@@ -63,7 +63,7 @@ module temperature_arithmetic (
     // ---------------------------------------------------------------------
 
     assign implausible   = (count < COUNT_MIN) || (count > COUNT_MAX) ||
-                           (reading < READING_MIN) || (reading > READING_MAX);
+                           (wide < WIDE_MIN) || (wide > WIDE_MAX);
 
     assign trip_level    = 20'(trip) <<< 3;
     assign release_level = 20'(\release ) <<< 3;

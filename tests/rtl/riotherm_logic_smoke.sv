@@ -24,6 +24,11 @@ module riotherm_logic_smoke;
 
     localparam realtime CLOCK_HALF   = 500.0;
     localparam realtime BURST_HALF   = 10.0;
+
+    // The ring-side acknowledge rises at the second burst edge and must be
+    // high at the fourth clk edge after the gate rises.
+    localparam realtime ACKNOWLEDGE_EDGE     = 3.0 * BURST_HALF;
+    localparam realtime ACKNOWLEDGE_DEADLINE = 4_000.0;
     localparam realtime EOC_TIMEOUT  = 400_000.0;
 
     typedef enum int { SILENT, PERIODIC, BURST } ring_mode_t;
@@ -166,13 +171,13 @@ module riotherm_logic_smoke;
         return code;
     endfunction
 
+    // Range judged on the wide result, in 2^-16 C
     function automatic bit expected_fault(input int counts, input int slope,
                                           input int offset);
-        real celsius;
-        celsius = $floor((offset / 32.0 + slope * counts / 65536.0) * 8.0
-                         + 0.5) / 8.0;
-        return counts < 64 || counts > 4095 || celsius < -64.0 ||
-               celsius > 200.0;
+        longint wide;
+        wide = longint'(offset) * 2048 + longint'(slope) * counts;
+        return counts < 64 || counts > 4095 || wide < -64 * 65536 ||
+               wide > 200 * 65536;
     endfunction
 
     // Wait for EOC and sample the results while it is high
@@ -224,7 +229,7 @@ module riotherm_logic_smoke;
         check({name, " fault"},
               fault == (expected_fault(scaled, trim_slope, trim_offset) ||
                         (!long_window && edges > 511) ||
-                        burst_delay > 4_000.0));
+                        burst_delay + ACKNOWLEDGE_EDGE > ACKNOWLEDGE_DEADLINE));
     endtask
 
     // ---------------------------------------------------------------------
@@ -299,6 +304,9 @@ module riotherm_logic_smoke;
         burst_delay = 1_500.0;
         burst_conversion("acknowledge in time", 520, 1'b1);
         check("acknowledge in time valid", !shdn && !fault);
+        burst_delay = 3_500.0;
+        burst_conversion("acknowledge in the fourth cycle", 520, 1'b1);
+        check("acknowledge in the fourth cycle valid", !shdn && !fault);
         burst_delay = 0.0;
 
         // Line that used to wrap, 256-cycle window
