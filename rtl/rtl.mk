@@ -18,7 +18,7 @@ RTL_COSIM      := $(RTL_BUILD)/riotherm_cosim.vvp
 RTL_HARNESS    := $(RTL_BUILD)/arithmetic_harness.vvp
 RTL_SMOKE      := $(RTL_BUILD)/riotherm_logic_smoke.vvp
 
-.PHONY: rtl rtl-harness rtl-smoke rtl-synth
+.PHONY: rtl rtl-harness rtl-smoke rtl-synth logic-bench
 
 rtl: $(RTL_COSIM) $(RTL_HARNESS)
 
@@ -48,3 +48,7 @@ RTL_SYNTH      := read_slang $(RTL_SOURCES); synth -top riotherm_logic; \
 rtl-synth: $(RTL_SOURCES)
 	@mkdir -p $(RTL_BUILD)
 	yosys -q -l $(RTL_BUILD)/synth.log -p '$(RTL_SYNTH)'
+
+# cocotb bench and reset test, built in build/logic_bench
+logic-bench: $(RTL_SOURCES)
+	python3 benches/logic_bench.py
