@@ -76,10 +76,14 @@ def saturated(reading_code):
 
 
 def conversion(raw, window_long, slope, offset, trip, release, acknowledged=True):
-    """Outputs of one conversion: count, temp code, fault, at_trip, below_release."""
+    """Outputs of one conversion: count, temp code, fault, at_trip, below_release.
+
+    An acknowledge that rose late still hands over its count, with fault set.
+    A STOP timeout is a raw count of 0 that was not acknowledged.
+    """
     check_code(trip, THRESHOLD_BITS, name="trip")
     check_code(release, THRESHOLD_BITS, name="release")
-    count, overflow = scaled_count(raw if acknowledged else 0, window_long)
+    count, overflow = scaled_count(raw, window_long)
     result = wide(count, slope, offset)
     code = reading(result)
     implausible = (count < COUNT_MIN or count > COUNT_MAX
