@@ -37,18 +37,19 @@ The table gives each finding with its failing case, severity, fix and cover.
      - high
      - The acknowledge must rise in WINDOW and fall in STOP of one
        conversion. The counter is cleared from the clk domain.
-     - RTL smoke bench now; logic_bench cases with the ring stopped in each
-       state in a later build (pending).
+     - logic_bench, the ring stopped in SETTLE, CLEAR, mid-WINDOW, STOP,
+       COMPUTE and after EOC in both windows (12 cases), each with fault
+       and shdn at the next EOC that the stop touched.
    * - R3
      - A far too fast ring wraps the temperature to a plausible value and
        clears shdn.
      - high
      - Range faults on the scaled count, the 32-cycle count and the wide
        result. Temperature saturates.
-     - RTL smoke bench directed case (trim_slope -15906, trim_offset 8768):
+     - logic_bench directed case (trim_slope -15906, trim_offset 8768):
        count 70 saturates at +255.875 C, and count 100 reads +249.75 C, not
-       the +255.875 C first written, both with fault and shdn. Frequency
-       sweep in logic_bench later (pending).
+       the +255.875 C first written, both with fault and shdn. The ring
+       swept from 0.1 MHz to 300 MHz in both windows (28 cases).
    * - R4
      - At slow_cold, one count of phase error at each trim point and at the
        reading costs 0.83 C, and the total reaches 3.0 C.
@@ -76,8 +77,8 @@ The table gives each finding with its failing case, severity, fix and cover.
      - medium
      - A ring-clocked watchdog asserts shdn and fault after 8192 ring cycles
        without a window start.
-     - RTL smoke bench now; logic_bench with clk held for 5 ms later
-       (pending).
+     - logic_bench holds clk for 5 ms after a cold EOC. shdn and fault
+       rise after 7662 ring cycles at 2.03 MHz and stay high.
    * - R8
      - With a 5 pF load the ring's charge pulses dip the rail 4%.
      - medium
@@ -112,7 +113,8 @@ The table gives each finding with its failing case, severity, fix and cover.
      - Every count is in 256-cycle units and thresholds apply after
        scaling.
      - power_up compares count/8 with the settled frequency times 32 us.
-       RTL smoke bench raw counts 7, 8 and 47.
+       logic_bench raw counts 7, 8 and 47 in both windows (only 7
+       faults).
    * - R13
      - A 0.45% supply shift passes the supply row and costs 1.2 C.
      - medium
@@ -154,7 +156,9 @@ plan as written. The fix of each is covered by the run named in the table.
      - One stored shutdown state, set by reset, any fault and the watchdog,
        cleared only by a valid reading below release. The watchdog request
        is held until the clk domain has taken it.
-     - RTL smoke bench, three cases in the band.
+     - logic_bench, 110 C inside a 100 C to 120 C band keeps shdn high
+       after a reset, a fault and a watchdog shutdown, and low after a
+       cold reading.
    * - S2
      - No bench applies the 1 us ramp or the line step, and no row holds
        vreg to 1.95 V.
@@ -251,3 +255,49 @@ of crossings, Section 3). One case failed, and it is kept in the table below.
      - The ring current is taken over 30 cycles, which fit down to
        1.4 MHz.
      - regulator_loop at the fast passive crossing (56.8 degrees).
+
+5. Review of the conversion logic
+=================================
+
+The first RTL was read against the design and run in Icarus. Three low
+findings were shown, and each is settled in the RTL and covered by a case of
+logic_bench, as the table below gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With 3,200 edges, trim_slope 4096 and trim_offset 1 the wide result
+       is 200.03 C, but the range was judged on the rounded reading
+       (200.000 C), so fault stayed low. The same held at -64 C.
+     - low
+     - The range fault compares the wide result, in 2^-16 C, with -64 C
+       and +200 C, as the design states.
+     - logic_bench, 200.03 C, one wide LSB above 200 C, -64.002 C and one
+       wide LSB below -64 C fault, and exactly +200 C and -64 C do not.
+   * - L2
+     - A ring burst 3.0 us after the gate faulted, while the design allows
+       four cycles. The RTL counted the four cycles after the clk-side
+       synchroniser.
+     - low
+     - The four cycles are counted on the ring side. The acknowledge must
+       be high when the first synchroniser flop samples it at the fourth
+       clk edge after the gate rises, so it must rise less than 4.0 us
+       after the gate.
+     - logic_bench, bursts at 50 MHz delayed 2.5, 3.0, 3.5 and 3.95 us pass
+       and 4.05 and 4.5 us fault, in both windows.
+   * - L3
+     - With rst_n low from time zero and a silent ring, the ring-domain
+       flops stayed unknown in Icarus, and shdn and fault read X.
+     - low
+     - Benches apply reset as an edge after time zero. Silicon clears the
+       flops on the level.
+     - The reset test of logic_bench, every input driven, reset as an edge
+       at 1.3 us, once with the ring running and once silent. No output
+       is unknown after the edge.
