@@ -85,3 +85,22 @@ def read_waveform(path):
     if len(times) < 2:
         raise SimulationError("%s: no waveform" % path)
     return times, values
+
+
+def read_columns(path, vectors, rows=None):
+    """Vectors that wrdata wrote side by side, each after its own scale column."""
+    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if not lines:
+        raise SimulationError("%s: no data" % path)
+    table = []
+    for number, fields in enumerate(lines, 1):
+        if len(fields) != 2 * vectors:
+            raise SimulationError("%s:%d: %d columns, not %d" % (path, number, len(fields), 2 * vectors))
+        try:
+            table.append([float(field) for field in fields])
+        except ValueError:
+            raise SimulationError("%s:%d: garbled line" % (path, number)) from None
+    if rows is not None and len(table) != rows:
+        raise SimulationError("%s: %d rows, not %d" % (path, len(table), rows))
+    scale = [row[0] for row in table]
+    return scale, [[row[2 * index + 1] for row in table] for index in range(vectors)]

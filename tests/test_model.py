@@ -1,0 +1,300 @@
+# =============================================================================
+# test_model.py       Sensor model equations, counts and inputs
+# =============================================================================
+
+import importlib.util
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import sensor   # noqa: E402
+import spice               # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "model_parameters.json"
+
+
+def case_data():
+    return json.loads(CASE.read_text())
+
+
+def bench():
+    """benches/model.py under another name, since the model package is 'model'."""
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# -----------------------------------------------------------------------------
+# Known answers
+# -----------------------------------------------------------------------------
+# The case has VGS 0.6 V and Rs 200 kOhm, so vcs 1.4 V at 30 C and 3.3 V gives
+# 4 uA in the converter and 8 uA in each stage. VGSn 0.8 V and VSGp 1.2 V make
+# Veff 2.0 V, and with C 250 fF the ring runs at 8 uA / (3 x 250 fF x 2.0 V).
+
+def test_converter_current_solves_its_equation():
+    parameters = sensor.Parameters.load(CASE)
+    assert sensor.converter_current(parameters, 1.4, 30.0) == pytest.approx(4e-6, rel=1e-6)
+    assert sensor.converter_current(parameters, 1.0, 30.0) == pytest.approx(2e-6, rel=1e-6)
+
+
+def test_frequency_of_known_case():
+    parameters = sensor.Parameters.load(CASE)
+    assert sensor.stage_current(parameters, 30.0, 3.3) == pytest.approx(8e-6, rel=1e-6)
+    assert sensor.effective_swing(parameters, 8e-6, 30.0) == pytest.approx(2.0, rel=1e-6)
+    assert sensor.frequency(parameters, 30.0, 3.3) == pytest.approx(16e6 / 3, rel=1e-6)
+
+
+def test_frequency_follows_the_supply_tables():
+    parameters = sensor.Parameters.load(CASE)
+    # vcs is 1 mV lower at 2.7 V, so the converter carries 5 nA less
+    assert sensor.frequency(parameters, 30.0, 2.7) == pytest.approx(
+        16e6 / 3 * 3.995 / 4.0, rel=1e-6)
+
+
+def test_frequency_falls_with_temperature():
+    parameters = sensor.Parameters.load(CASE)
+    cold = sensor.frequency(parameters, -40.0, 3.3)
+    hot = sensor.frequency(parameters, 125.0, 3.3)
+    assert cold == pytest.approx(2 * 4.7e-6 / (3 * 250e-15 * 2.0), rel=1e-6)
+    assert hot == pytest.approx(2 * 3.05e-6 / (3 * 250e-15 * 2.0), rel=1e-6)
+
+
+def test_fit_recovers_capacitance():
+    data = case_data()
+    temps = [-40.0, 0.0, 30.0, 65.0, 100.0, 125.0]
+    known = sensor.Parameters(data)
+    known.coefficients = np.array([250e-15, -5e-15, 8e-15, 1e-15])
+    rings = [sensor.frequency(known, temp, 2.7) for temp in temps]
+    del data["capacitance"]
+    fitted = sensor.Parameters(data)
+    capacitances, residuals = sensor.fit_capacitance(fitted, temps, rings)
+    assert fitted.capacitance(30.0) == pytest.approx(250e-15, rel=1e-9)
+    assert fitted.capacitance(125.0) == pytest.approx(known.capacitance(125.0), rel=1e-9)
+    assert np.max(np.abs(residuals)) < 1e-9
+
+
+# -----------------------------------------------------------------------------
+# Counts, trim and readings
+# -----------------------------------------------------------------------------
+
+def test_window_counts_by_phase():
+    assert sensor.window_counts(4e6) == [(1024, (1024, False))]
+    assert sensor.window_counts(4.001e6) == [(1024, (1024, False)), (1025, (1025, False))]
+    assert sensor.window_counts(4.001e6, 32) == [(128, (1024, False)), (129, (1032, False))]
+
+
+def test_window_counts_reject_other_windows():
+    with pytest.raises(sensor.ParameterError):
+        sensor.window_counts(4e6, 64)
+
+
+def test_trimmed_error_of_a_straight_line_is_quantisation():
+    parameters = sensor.Parameters.load(CASE)
+    trim = [sensor.frequency(parameters, temp, 3.3) for temp in sensor.TRIM_TEMPS]
+    reads = {temp: sensor.frequency(parameters, temp, 3.3) for temp in (0.0, 65.0, 125.0)}
+    slope, offset, errors = sensor.trimmed_errors(trim, reads)
+    assert slope < 0
+    per_degree = sensor.counts_per_degree(parameters, 65.0, 3.3)
+    for error in errors.values():
+        assert abs(error) <= 1.0 / per_degree + 0.125
+
+
+def test_reading_error_sign_and_size():
+    parameters = sensor.Parameters.load(CASE)
+    trim = [sensor.frequency(parameters, temp, 3.3) for temp in sensor.TRIM_TEMPS]
+    slope, offset = sensor.trim_codes(*[sensor.mean_count(ring) for ring in trim])
+    ring = sensor.frequency(parameters, 65.0, 3.3)
+    per_degree = sensor.counts_per_degree(parameters, 65.0, 3.3)
+    # A ring 1% fast reads cold by 1% of its count over the counts per degree
+    expected = -0.01 * sensor.mean_count(ring) / per_degree
+    error = sensor.reading_error(ring * 1.01, 65.0, slope, offset)
+    assert error == pytest.approx(expected, abs=1.0 / per_degree + 0.125)
+    assert expected < -2.0
+
+
+def test_reading_error_refuses_a_faulted_count():
+    with pytest.raises(sensor.ParameterError):
+        sensor.reading_error(100e3, 30.0, -15438, 8033)
+
+
+# -----------------------------------------------------------------------------
+# Jitter estimate
+# -----------------------------------------------------------------------------
+
+def test_count_spread_of_white_noise():
+    # White density s gives a window mean of variance s^2 / (2 T)
+    noise_hz = np.logspace(0, 10, 2001)
+    density = np.full(noise_hz.size, 1e-12)
+    current, ring, cycles = 8e-6, 4e6, 256
+    window = cycles / sensor.CLOCK_HZ
+    expected = 1024 * (1e-12 / current) / math.sqrt(2 * window)
+    spread = sensor.count_spread(noise_hz, density, current, ring, cycles)
+    assert spread == pytest.approx(expected, rel=0.02)
+
+
+def test_short_window_spread_is_in_long_window_units():
+    noise_hz = np.logspace(0, 10, 2001)
+    density = np.full(noise_hz.size, 1e-12)
+    long_spread = sensor.count_spread(noise_hz, density, 8e-6, 4e6, 256)
+    short_spread = sensor.count_spread(noise_hz, density, 8e-6, 4e6, 32)
+    # one eighth of the window: sqrt(8) more fractional noise, times the scale of 8
+    assert short_spread / long_spread == pytest.approx(math.sqrt(8), rel=0.02)
+
+
+def test_ring_spread_is_the_mean_of_its_sides():
+    noise_hz = list(np.logspace(0, 10, 2001))
+    quiet = {"frequency": noise_hz, "spectrum": [1e-12] * 2001, "current": 8e-6}
+    loud = {"frequency": noise_hz, "spectrum": [3e-12] * 2001, "current": 8e-6}
+    single = sensor.count_spread(noise_hz, quiet["spectrum"], 8e-6, 4e6, 256)
+    assert sensor.ring_count_spread(quiet, loud, 4e6, 256) == pytest.approx(2 * single, rel=1e-9)
+
+
+def test_count_spread_rejects_negative_density():
+    with pytest.raises(sensor.ParameterError):
+        sensor.count_spread([1.0, 10.0], [1e-12, -1e-12], 8e-6, 4e6, 256)
+
+
+# -----------------------------------------------------------------------------
+# Missing and garbled inputs
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("key", ["temps", "supplies", "converter", "switches", "vdd", "corner"])
+def test_missing_section_fails(key):
+    data = case_data()
+    del data[key]
+    with pytest.raises(sensor.ParameterError):
+        sensor.Parameters(data)
+
+
+def test_garbled_number_fails():
+    data = case_data()
+    data["converter"]["current"][2][4] = "fast"
+    with pytest.raises(sensor.ParameterError):
+        sensor.Parameters(data)
+
+
+def test_short_table_fails():
+    data = case_data()
+    data["switches"]["vgsn"][1] = data["switches"]["vgsn"][1][:-1]
+    with pytest.raises(sensor.ParameterError):
+        sensor.Parameters(data)
+
+
+def test_missing_trim_supply_fails():
+    data = case_data()
+    del data["supplies"]["3.3"]
+    with pytest.raises(sensor.ParameterError):
+        sensor.Parameters(data)
+
+
+def test_truncated_file_fails(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text(CASE.read_text()[:200])
+    with pytest.raises(sensor.ParameterError):
+        sensor.Parameters.load(path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(sensor.ParameterError):
+        sensor.Parameters.load(tmp_path / "absent.json")
+
+
+def test_unfitted_capacitance_fails():
+    data = case_data()
+    del data["capacitance"]
+    with pytest.raises(sensor.ParameterError):
+        sensor.frequency(sensor.Parameters(data), 30.0, 3.3)
+
+
+def test_temperature_outside_tables_fails():
+    parameters = sensor.Parameters.load(CASE)
+    with pytest.raises(sensor.ParameterError):
+        sensor.frequency(parameters, 130.0, 3.3)
+
+
+def test_saved_parameters_read_back(tmp_path):
+    parameters = sensor.Parameters.load(CASE)
+    path = tmp_path / "parameters.json"
+    parameters.save(path)
+    again = sensor.Parameters.load(path)
+    assert sensor.frequency(again, 30.0, 3.3) == pytest.approx(16e6 / 3, rel=1e-9)
+
+
+# -----------------------------------------------------------------------------
+# Ring cell devices and block run files
+# -----------------------------------------------------------------------------
+
+RING_TEXT = """* ring, extracted
+.subckt ring vreg vss vcs osc
+X0 ring2 ring1 nbot2 vss sky130_fd_pr__nfet_01v8 ad=0.12 pd=1.42
++ as=0.12 ps=1.42 w=0.42 l=0.5
+X1 ring1 osc nbot1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+X2 ring1 osc ptop1 vreg sky130_fd_pr__pfet_01v8 w=2 l=0.5
+X3 pbias vcs degen vss sky130_fd_pr__nfet_01v8 w=0.7 l=4
+.ends ring
+.subckt other a b
+X9 a osc b b sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends other
+"""
+
+
+def test_ring_devices_are_found(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(RING_TEXT)
+    devices = bench().ring_devices({"netlist": str(path)})
+    assert devices["converter"][0] == "x3"
+    assert devices["nswitch"] == ("x1", "sky130_fd_pr__nfet_01v8", "w=0.42 l=0.5")
+    assert devices["pswitch"][0] == "x2"
+
+
+def test_continuation_lines_are_joined(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(RING_TEXT)
+    lines = bench().cell_lines(path, "ring")
+    assert lines[0].endswith("ps=1.42 w=0.42 l=0.5")
+
+
+def test_missing_switch_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(RING_TEXT.replace("X2 ring1 osc", "X2 ring1 ring2"))
+    module = bench()
+    with pytest.raises(module.NetlistError):
+        module.ring_devices({"netlist": str(path)})
+
+
+def test_missing_ring_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(RING_TEXT.replace(".subckt ring", ".subckt gnir"))
+    module = bench()
+    with pytest.raises(module.NetlistError):
+        module.cell_lines(path, "ring")
+
+
+def test_columns_are_read(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(" 1.0 2.0 1.0 3.0\n 2.0 4.0 2.0 5.0\n")
+    scale, (first, second) = spice.read_columns(path, 2, 2)
+    assert scale == [1.0, 2.0] and first == [2.0, 4.0] and second == [3.0, 5.0]
+
+
+@pytest.mark.parametrize("text", ["", " 1.0 2.0 1.0\n", " 1.0 x 1.0 3.0\n"])
+def test_garbled_columns_fail(tmp_path, text):
+    path = tmp_path / "sweep.txt"
+    path.write_text(text)
+    with pytest.raises(spice.SimulationError):
+        spice.read_columns(path, 2)
+
+
+def test_short_sweep_fails(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(" 1.0 2.0 1.0 3.0\n")
+    with pytest.raises(spice.SimulationError):
+        spice.read_columns(path, 2, 34)
