@@ -27,6 +27,7 @@ build/netlist/%.spice: xschem/%.sch
 
 include rtl/rtl.mk
 include flow/flow.mk
+include model/model.mk
 
 # Magic draws the sense core leaves into build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
