@@ -16,7 +16,7 @@ import spice                            # noqa: E402
 
 TRIM_SUPPLY         = 3.3
 GRID_C              = (-40.0, 125.0, 5.0)
-RING_TEMPS          = (-40.0, 0.0, 30.0, 65.0, 100.0, 125.0)
+RING_TEMPS          = (-40.0, -15.0, 15.0, 55.0, 80.0, 125.0)
 REFERENCE_TEMPS     = (-40.0, 0.0, 30.0, 100.0, 125.0)
 READ_TEMPS          = (0.0, 125.0)
 NOISE_TEMPS         = (-40.0, 30.0, 125.0)
