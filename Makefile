@@ -11,7 +11,7 @@ CELLS    := bias vbe_stack ring ring_buffer ota ldo_pass
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout setup main test signoff crossings trim-mismatch clean
+.PHONY: all netlists layout setup main test signoff crossings trim-mismatch plots clean
 
 all: netlists layout rtl
 
@@ -76,6 +76,19 @@ crossings: all
 
 trim-mismatch: all
 	-signoff sim $(RECORDS) temperature_sweep --corner typical --samples 10 --out build/records/trim_mismatch
+
+# -----------------------------------------------------------------------------
+# Datasheet curves
+# -----------------------------------------------------------------------------
+# The model records give the frequency and error curves, a typical power-up
+# gives the vreg and EOC waveform, and the drawn leaves give the layout picture.
+
+PYTHON_EXE ?= python3
+
+plots: model-records
+	signoff sim signoff/riotherm.toml power_up --corner typical --out build/plots/power_up
+	python3 doc/plots.py
+	$(PYTHON_EXE) layout/render.py build/layout doc/sense_core_layout.png
 
 clean:
 	rm -rf build
