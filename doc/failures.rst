@@ -257,3 +257,37 @@ and iota channel tracks each reach a single drain, so the track shrank to the
 via2 pad of 0.16 um2 against 0.24 um2 (m3.6). The ns via stack at the left
 edge had the same fault. The output pins are now 0.5 um squares of metal3 and
 the ns stack carries a metal3 pad of the same size.
+
+6. Logic
+========
+
+6.1 Range fault judged on the rounded reading
+---------------------------------------------
+
+The range fault first compared the reading, rounded to 0.125 C, with -64 C and
++200 C. A wide result of 200.03 C (3,200 edges, trim_slope 4096, trim_offset
+1) then rounded to 200.000 C and passed with fault low, and -64.002 C passed
+at the other end. The compare now takes the wide result in 2^-16 C, as the
+design states, and logic_bench holds both edges.
+
+6.2 Acknowledge deadline one cycle short
+----------------------------------------
+
+The acknowledge was tested on the clk side after its two-flop synchroniser by
+step 4 of WINDOW, so a ring burst 3.0 us after the gate faulted, about one
+cycle short of the four cycles of the design. The four cycles are now counted
+on the ring side. The first synchroniser flop must see the acknowledge high at
+the fourth clk edge after the gate rises, so the clk side waits until step 5.
+
+7. Model
+========
+
+7.1 Swing term of the planned frequency law
+-------------------------------------------
+
+The plan wrote the ring frequency as I / (3 C Veff) with Veff near
+2 vreg - VGSn - VSGp, which rises with temperature. The six ring transients of
+the extracted ring at the typical corner gave a product C Veff that falls by
+26% from -40 C to 125 C, as VGSn + VSGp of the switches does. The model now
+takes Veff = VGSn + VSGp at the stage current, and the capacitance left over,
+250 fF to 261 fF, is fitted as a cubic in temperature.
