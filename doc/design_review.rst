@@ -119,14 +119,15 @@ The table gives each finding with its failing case, severity, fix and cover.
      - A 0.45% supply shift passes the supply row and costs 1.2 C.
      - medium
      - A 0.1% budget, DC loop gain of at least 60 dB.
-     - supply_step prints both halves, each held to 0.1% by a goal of the
+     - supply_step prints both halves, each held to 0.1% by a row of the
        project's own.
    * - R14
      - A curved model error of 2% passes model agreement and leaves 8 C
        after trim.
      - low
      - The model bench also compares trimmed errors.
-     - model bench in a later build (pending).
+     - model bench, with the row model_trimmed_agreement of the project's
+       own (at most 0.5 C) at every corner.
    * - R15
      - No configuration judges the drawn core.
      - low
