@@ -30,13 +30,13 @@ The table below lists every row of the specification with its latest figure.
 The sense core (bias, stack, ring and buffer) is drawn in Magic, and every row
 simulates its extracted netlist with wiring capacitance. The regulator (ota and
 ldo_pass) and the logic's input cell are simulated from their netlists, which
-is why signoff prints these rows as met on the schematic. The model is not
-built yet.
+is why signoff prints these rows as met on the schematic. The datasheet
+(`doc/datasheet.rst`) gives the same figures with their conditions, and the
+model's records and curves.
 
 The figures come from one whole `signoff run signoff/riotherm.toml`, made by
-`.ci/run` in a clean clone of main at 10da417. Where a row runs at several
-corners, the figures are given as
-typical / slow_cold / fast_hot.
+`.ci/run` in a clean clone of main at b36709f. Where a row runs at several
+corners, the figures are given as typical / slow_cold / fast_hot.
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
@@ -49,17 +49,16 @@ typical / slow_cold / fast_hot.
 | bias_startup | at most 20 us | 10.0 / 10.0 / 5.8 us | all | extracted core |
 | phase_margin | at least 50 deg | 56.5 / 56.0 / 57.7 deg | all | extracted core |
 | rail_mismatch | at most 2 % | 1.03 % worst of 60 samples | slow_cold, -40 C and 125 C | extracted core |
-| model_agreement | at most 2 % | not built | | model |
-| trimmed_error_wide (stretch) | at most 3 C | not built | | model |
-| logic_failures, logic_reset | 0 | not built | | |
-| setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0 | not built | | |
+| model_agreement | at most 2 % | 0.147 / 0.147 / 0.233 % | all | model against extracted core |
+| trimmed_error_wide (stretch) | at most 3 C | 1.25 / 1.375 / 0.625 C | all, 2.7 V and 3.6 V | model |
+| logic_failures, logic_reset | 0 | 0, 0 (393 cases, 2494 checks) | once | RTL in Icarus |
+| setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0 | 14.70 ns, 0.114 ns, 0 | ss and ff at -40 C, 5% derate | routed logic |
 
 The drawn core is also judged alone, in the configuration `sense_core` of kind
 analog. Its leaves pass DRC (the kit's KLayout deck and Magic's full rules) and
 match their schematics in LVS, and its locked row is given in the table below.
-These figures come from the whole `signoff run signoff/sense_core.toml` of
-`.ci/run` in a clean clone of main at 10da417, which ended with
-`SIGNOFF PASS`.
+These figures come from the whole `signoff run signoff/sense_core.toml` of the
+same `.ci/run`, which ended with `SIGNOFF PASS`.
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
@@ -92,6 +91,7 @@ slow_cold and fast_hot.
 | bias_ripple (stack current peak to peak) | at most 0.05 uA | 4.6e-5 / 8.1e-5 / 1.7e-5 uA | extracted core |
 | bias mismatch rows (three currents, 120 runs each) | 1.0 uA to 3.5 uA | 1.28 uA to 3.13 uA | extracted core |
 | bias_ripple_mismatch | at most 0.05 uA | 1.2e-4 uA worst | extracted core |
+| model_trimmed_agreement (model against transistors after trim) | at most 0.5 C | 0.25 / 0.375 / 0.125 C | model against extracted core |
 
 The ring runs at 3.71 MHz at 27 C (typical), falling to 2.09 MHz at 125 C.
 The extracted wiring adds about 20 fF to each ring node, which lowers the
@@ -99,14 +99,18 @@ frequency from the schematic's 3.98 MHz, and the trim takes it out. The
 regulator's DC loop gain lies between 81 dB and 103 dB and its main-loop
 unity-gain frequency is at most 0.19 MHz.
 
+The four planted faults (a dead start-up and a half-length bias resistor in
+the bias, an open via in the drawn ring, and a release compare taken at or
+below in the logic) are each caught by the check that they aim at.
+
 The blocks were also run at the crossings of the specification's ranges (slow
 and cold at both supply ends, fast and hot at 2.7 V, passives against
 transistors), and every row held there. `doc/crossings.rst` records those
 figures with their commands, together with the trimmed error of 10 mismatch
 samples (1.125 C at worst).
 
-Rows that are not met, or not built yet, stand in `signoff/pending` with their
-reasons. `signoff run` prints every row at every corner.
+Every row is built and met, so `signoff/pending` lists none. `signoff run`
+prints every row at every corner.
 
 ## 2. Use
 
@@ -120,13 +124,16 @@ Two commands do all set-up on a fresh machine with the tools of Section 3.
 `.ci/run` installs missing Debian packages and then calls `make test`.
 
 The records below are kept outside CI, because they take longer than CI allows
-or cover cases beyond the sign-off corners. Their results are in
-`doc/crossings.rst`.
+or cover cases beyond the sign-off corners. The results of the first two are
+in `doc/crossings.rst`, and those of the model in the datasheet.
 
 | Command | What it does |
 |---|---|
 | `make crossings` | Runs each block's shortest bench at the corner crossings (slow and cold at both supply ends, fast and hot at 2.7 V, passives against transistors), and the converter's headroom. |
 | `make trim-mismatch` | Runs `temperature_sweep` over 10 fixed-seed mismatch samples at the typical corner, each sample with its own trim. |
+| `make model-records` | Runs the model bench at every corner and both supply ends and writes the model's errors before and after trim from -40 C to 125 C in 5 C steps, with quantisation and the jitter estimate at both windows, into `build/records/model/`. |
+| `make plots` | Runs `make model-records` and a typical power-up, then writes the datasheet's curves into `doc/` with `doc/plots.py`. |
+| `make logic-bench`, `make logic-flow` | Run the logic's cocotb bench and its OpenROAD flow alone. |
 
 ## 3. Tools
 
@@ -137,7 +144,9 @@ or cover cases beyond the sign-off corners. Their results are in
 | xschem | Netlists of the leaf cells, made by the Makefile. |
 | Magic, Netgen, KLayout | The drawn sense core (`make layout`), its DRC, LVS and extraction inside `signoff`, and the layout picture. |
 | Icarus Verilog, Yosys | The conversion logic, its smoke bench and its arithmetic harness. |
-| Python 3 with pytest and numpy | Command benches, measurement code and tests. |
+| cocotb 2.1 on Icarus | The logic's self-checking bench and reset test (`logic_bench`). |
+| OpenROAD flow scripts (`FLOW_HOME`, default `/opt/orfs/flow`) | The kit's stock flow for the logic on sky130hd (`logic_flow`). |
+| Python 3 with pytest, numpy, scipy and matplotlib | Command benches, the model, measurement code, tests and the datasheet's curves. |
 
 The SKY130 kit is read from `PDK_ROOT` (default `/opt/pdk`).
 
@@ -149,35 +158,37 @@ The SKY130 kit is read from `PDK_ROOT` (default `/opt/pdk`).
 | `layout/` | `sense_core.tcl`, the Magic script that draws the four sense core leaves into `build/layout/`, and `render.py`, which makes the layout picture. |
 | `netlist/` | Hand-written SPICE levels: `sense_core`, `regulator`, `riotherm`. |
 | `rtl/` | Conversion logic in SystemVerilog, its d_cosim wrapper and the arithmetic harness. |
-| `benches/` | ngspice decks, the Python command benches, and `records.toml` for the runs kept outside CI. |
+| `model/` | The Python model of the sensor (`sensor.py`), the bit-exact arithmetic of the logic (`arithmetic.py`) and the model records (`records.py`). |
+| `flow/` | ORFS configuration, constraints and the flow script of the logic. |
+| `benches/` | ngspice decks, the Python command benches (with the model bench and the logic bench), and `records.toml` for the runs kept outside CI. |
 | `signoff/` | Sign-off configurations (`riotherm` of kind models, `sense_core` of kind analog), the locked limits and the pending list. |
-| `doc/` | Design review record, design failures, the crossing record and the layout picture. |
-| `tests/` | Unit tests of the measurement code and the logic's smoke benches. |
+| `doc/` | The datasheet with its curves, the design review record, design failures, the crossing record and `plots.py`, which makes the curves. |
+| `tests/` | Unit tests of the measurement code, the model and the flow's figure reader, the logic's smoke benches, and the planted faults. |
 
 ## 5. Run time
 
 The table below gives the time of each bench in the whole `signoff run
-signoff/riotherm.toml` of an earlier clean-clone run at d896db3, on the
-extracted core, which gave the same figures as the run at 10da417. Each run is
-one ngspice thread, so the time from its deck to its last output is close to
-its CPU time on the loaded 8-core machine. The total sums every run of the
-bench over its corners, supply and temperature points and samples.
+signoff/riotherm.toml` of the clean-clone run at b36709f. Each run is one
+thread, so the time from its deck to its last output is close to its CPU time
+on the loaded 8-core machine. The total sums every run of the bench over its
+corners, supply and temperature points and samples.
 
 | Bench | Runs | One run at typical | Total |
 |---|---|---|---|
-| bias_startup | 129 | 7 s | 16 min |
-| supply_current | 1 | 22 s | 0.4 min |
-| supply_step | 3 | 98 s | 5.0 min |
-| regulator_loop | 3 | 55 s | 2.8 min |
+| bias_startup | 129 | 7 s | 17 min |
+| supply_current | 1 | 24 s | 0.4 min |
+| supply_step | 3 | 104 s | 5.2 min |
+| regulator_loop | 3 | 54 s | 2.7 min |
 | line_step | 3 | 12 s | 0.6 min |
-| power_up | 3 | 114 s | 5.5 min |
-| temperature_sweep | 6 | 146 s | 14 min |
-| conversion | 2 | 201 s and 316 s | 8.6 min |
-| rail_startup | 63, at slow_cold | 27 s on average | 29 min |
+| power_up | 3 | 118 s | 5.5 min |
+| temperature_sweep | 6 | 161 s | 15 min |
+| conversion | 2 | 316 s and 200 s | 8.6 min |
+| rail_startup | 63, at slow_cold | 27 s on average | 28 min |
+| model | 9 | 79 s to 105 s | 15 min |
+| logic_bench | 1 | 55 s | 0.9 min |
+| logic_flow | 1 | 199 s (OpenROAD on 2 threads) | 3.3 min |
 
-The riotherm configuration took 10.7 minutes of wall time on 8 cores, with
-about 82 CPU minutes, so a 2-core machine is expected to need about
-45 minutes for it. A whole `.ci/run` in a clean clone of main at 10da417,
-with an empty `HOME`, took 12.6 minutes of wall time on the same machine and
-89 CPU minutes. It ended with `SIGNOFF OPEN` for riotherm, where only the
-pending rows fail, and `SIGNOFF PASS` for sense_core.
+A whole `.ci/run` in a clean clone of main at b36709f, with an empty `HOME`,
+took 15.6 minutes of wall time on 8 cores and 108 CPU minutes, so a 2-core
+machine is expected to need about 55 minutes. It ended with `SIGNOFF PASS` for
+both riotherm and sense_core, and 122 unit tests passed.

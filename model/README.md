@@ -44,7 +44,7 @@ The runs are listed in the table below.
 | supply | analog top `riotherm` | DC from -40 C to 125 C in 5 C steps, at the run's supply and at 3.3 V | vcs(T), vreg(T) |
 | converter | ring cell with `osc` held at 0.3 V | DC, vcs from 0.85 V to 1.9 V at each temperature | VGS(I, T), Rs(I, T) |
 | switches | the ring's two switch devices, diode-connected in series | DC, 0.5 uA to 30 uA at each temperature | VGSn(I, T), VSGp(I, T) |
-| ring | ring cell, buffer and logic input cell, fed at the supply run's vcs and vreg | 8 us transients at -40, 0, 30, 65, 100 and 125 C | C(T) |
+| ring | ring cell, buffer and logic input cell, fed at the supply run's vcs and vreg | 8 us transients at -40, -15, 15, 55, 80 and 125 C | C(T) |
 | noise | ring cell with `osc` held 0.3 V from either rail | `.noise` of the stage current at -40, 30 and 125 C | jitter estimate |
 | reference | analog top `riotherm`, ring kicked | 12 us transients at -40, 0, 30, 100 and 125 C, with 30 C and 100 C also at 3.3 V | transistor frequencies |
 
@@ -111,24 +111,8 @@ The unit tests of the model run in about a second without ngspice:
 
 ## 6. Results
 
-The figures below come from `signoff sim signoff/riotherm.toml model` at each
-corner, with the sense core extracted and the regulator as schematic. Each
-corner ran at its own supply and at 2.7 V and 3.6 V, and the table gives the
-run at the corner's own supply.
-
-| Figure | typical | slow_cold | fast_hot |
-|---|---|---|---|
-| frequency_error_pct (model against extracted transistors) | 0.153 % | 0.161 % | 0.190 % |
-| model_error_0c / transistor_error_0c | 0.875 / 0.625 C | 0.875 / 0.625 C | 0.125 / 0.250 C |
-| model_error_125c / transistor_error_125c | 0.250 / 0.250 C | 0.500 / 0.375 C | -0.625 / -0.750 C |
-| trimmed_difference_c | 0.25 C | 0.25 C | 0.125 C |
-| trimmed_error_wide_c (model) | 1.125 C | 1.25 C | 0.625 C |
-| model_fastest_mhz (at -40 C) | 4.814 MHz | 3.787 MHz | 6.157 MHz |
-| quantisation_256_c / quantisation_32_c | 0.242 / 1.94 C | 0.306 / 2.45 C | 0.198 / 1.59 C |
-| jitter_estimate_3sigma_256_c / jitter_estimate_3sigma_32_c (estimate) | 0.272 / 0.341 C | 0.283 / 0.355 C | 0.264 / 0.331 C |
-
-The model reads 0.1% to 0.2% faster than the extracted core at every point.
-The ring transients feed the ring cell from a stiff rail at the supply run's DC
-values, while in the core the rail carries the ring's ripple on its MIM load.
-Which of the two differences sets the offset has not been traced. The offset
-is nearly the same at every temperature, so the trim removes most of it.
+The ring transients that fit C(T) are taken away from the reference points at
+0 C, 30 C and 100 C, so the comparison there tests the interpolated law and
+not a fitted point. The figures of the model and of the records are given in
+the Riotherm datasheet, Section 4 and Section 8, each with the run that made
+it.
