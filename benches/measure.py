@@ -3,13 +3,16 @@
 # =============================================================================
 
 import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import arithmetic as logic_arithmetic  # noqa: E402
 
 WINDOW_US = 256.0
-SLOPE_LSB = 2.0 ** -16
-OFFSET_LSB = 2.0 ** -5
-TEMP_LSB = 0.125
-SLOPE_BITS = 18
-OFFSET_BITS = 16
+SLOPE_LSB = logic_arithmetic.SLOPE_LSB
+OFFSET_LSB = logic_arithmetic.OFFSET_LSB
 
 
 class MeasureError(ValueError):
@@ -65,22 +68,12 @@ def window_count(frequency_hz, window_us=WINDOW_US):
     return frequency_hz * window_us * 1e-6
 
 
-def signed_code(value, bits):
-    limit = 2 ** (bits - 1)
-    if not -limit <= value < limit:
-        raise MeasureError("%d does not fit %d signed bits" % (value, bits))
-    return value
-
-
 def trim_pins(count_low, count_high, temp_low=30.0, temp_high=100.0):
     """trim_slope and trim_offset codes of the line through two trim counts."""
-    if count_low == count_high:
-        raise MeasureError("trim counts are equal")
-    slope = (temp_high - temp_low) / (count_high - count_low)
-    offset = temp_low - slope * count_low
-    slope_code = signed_code(int(round(slope / SLOPE_LSB)), SLOPE_BITS)
-    offset_code = signed_code(int(round(offset / OFFSET_LSB)), OFFSET_BITS)
-    return slope_code, offset_code
+    try:
+        return logic_arithmetic.trim_pins(count_low, count_high, temp_low, temp_high)
+    except logic_arithmetic.CodeError as error:
+        raise MeasureError(str(error)) from None
 
 
 def reading_counts(mean_count):

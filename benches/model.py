@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 from model import arithmetic, sensor   # noqa: E402
 import measure                          # noqa: E402
 import spice                            # noqa: E402
+import temperature_sweep                # noqa: E402
 
 TRIM_SUPPLY         = 3.3
 GRID_C              = (-40.0, 125.0, 5.0)
@@ -113,13 +114,7 @@ def preamble(settings, title, levels=()):
 
 
 def top_circuit(settings, title):
-    return preamble(settings, title, ["sense_core", "regulator", "riotherm"]) + [
-        "Vdd    vdd    0 {vdd}",
-        "Vccd   vccd   0 {vccd}",
-        "Vref   vref_s 0 {vref}",
-        "Rref   vref_s vref 1k",
-        "Xdut   vdd 0 vccd vref ring_logic riotherm",
-        "Cclock ring_logic 0 2f"]
+    return temperature_sweep.circuit(settings, title, kicked=False) + ["Cclock ring_logic 0 2f"]
 
 
 def supply_deck(settings, supplies):
@@ -224,20 +219,6 @@ def noise_deck(settings, points):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def reference_deck(settings, points):
-    lines = top_circuit(settings, "* extracted core reference at %s" % settings["corner"])
-    lines += [".ic v(xdut.xcore.xring.ring1)=0", ".control", "save ring_logic"]
-    for index, (temp, supply) in enumerate(points):
-        # reset restores the deck's .temp, so the temperature is set after it
-        lines += ["alterparam vdd = %g" % supply,
-                  "reset",
-                  "option temp = %g" % temp,
-                  "tran 1n %g" % REFERENCE_RUN_S,
-                  "wrdata reference_%d.txt v(ring_logic)" % index,
-                  "destroy all"]
-    return "\n".join(lines + [".endc", ".end", ""])
-
-
 # -----------------------------------------------------------------------------
 # Block runs
 # -----------------------------------------------------------------------------
@@ -314,9 +295,7 @@ def run_reference(settings):
     points = [(temp, settings["vdd"]) for temp in REFERENCE_TEMPS]
     if abs(settings["vdd"] - TRIM_SUPPLY) > 1e-6:
         points += [(temp, TRIM_SUPPLY) for temp in sensor.TRIM_TEMPS]
-    spice.run(reference_deck(settings, points), "reference", settings["dir"])
-    measured = frequencies(settings["dir"], "reference", len(points),
-                           settings["vccd"] / 2.0, REFERENCE_SETTLED_S)
+    measured = temperature_sweep.sweep(settings, points, REFERENCE_RUN_S, REFERENCE_SETTLED_S)
     return dict(zip(points, measured))
 
 

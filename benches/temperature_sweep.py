@@ -15,20 +15,22 @@ SETTLED_S = 8e-6
 RUN_S = 24e-6
 
 
-def circuit(settings, title):
+def circuit(settings, title, kicked=True):
     """Title, models, supplies and the analog top, with its ring kicked."""
-    return [title,
-            spice.header(settings, ["sense_core", "regulator", "riotherm"]),
-            ".option num_threads=1",
-            "Vdd    vdd    0 {vdd}",
-            "Vccd   vccd   0 {vccd}",
-            "Vref   vref_s 0 {vref}",
-            "Rref   vref_s vref 1k",
-            "Xdut   vdd 0 vccd vref ring_logic riotherm",
-            ".ic v(xdut.xcore.xring.ring1)=0"]
+    lines = [title,
+             spice.header(settings, ["sense_core", "regulator", "riotherm"]),
+             ".option num_threads=1",
+             "Vdd    vdd    0 {vdd}",
+             "Vccd   vccd   0 {vccd}",
+             "Vref   vref_s 0 {vref}",
+             "Rref   vref_s vref 1k",
+             "Xdut   vdd 0 vccd vref ring_logic riotherm"]
+    if kicked:
+        lines.append(".ic v(xdut.xcore.xring.ring1)=0")
+    return lines
 
 
-def sweep_deck(settings, points):
+def sweep_deck(settings, points, run_s=RUN_S):
     """One deck that runs a transient at each (temperature, supply) point."""
     lines = circuit(settings, "* temperature sweep at %s" % settings["corner"])
     lines += ["Cclock ring_logic 0 2f",
@@ -39,22 +41,22 @@ def sweep_deck(settings, points):
         lines += ["alterparam vdd = %g" % supply,
                   "reset",
                   "option temp = %g" % temp,
-                  "tran 1n %g" % RUN_S,
+                  "tran 1n %g" % run_s,
                   "wrdata point_%d.txt v(ring_logic)" % index,
                   "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def sweep(settings, points):
+def sweep(settings, points, run_s=RUN_S, settled_s=SETTLED_S):
     """Ring frequency at each point, in Hz."""
     folder = settings["dir"]
-    spice.run(sweep_deck(settings, points), "sweep", folder)
+    spice.run(sweep_deck(settings, points, run_s), "sweep", folder)
     threshold = settings["vccd"] / 2.0
     frequencies = []
     for index in range(len(points)):
         times, values = spice.read_waveform("%s/point_%d.txt" % (folder, index))
-        frequencies.append(measure.frequency(times, values, threshold, start=SETTLED_S))
+        frequencies.append(measure.frequency(times, values, threshold, start=settled_s))
     return frequencies
 
 
