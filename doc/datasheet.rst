@@ -176,7 +176,7 @@ The table below gives every row of the specification after trim, with its
 conditions, its limit and the figure of the sign-off run. Where a row runs at
 several corners, the figures are given as typical / slow_cold / fast_hot. The
 figures marked CI come from the whole ``signoff run`` of ``.ci/run`` in a
-clean clone of main at b36709f. The sense core (bias, stack, ring and buffer) is
+clean clone of main at 86d1ab3. The sense core (bias, stack, ring and buffer) is
 simulated from its extracted layout with wiring capacitance, the regulator and
 the logic's input cell from their schematics, and the logic through d_cosim
 on Icarus. Figures marked model come from the model with its parameters set
@@ -498,7 +498,7 @@ each stage's pair placed symmetrically about them.
    :alt: drawn sense core leaves
 
 The leaves have the area and wiring capacitance in the table below, from the
-extraction of the CI run at b36709f.
+extraction of the CI run at 86d1ab3.
 
 .. list-table::
    :header-rows: 1
@@ -562,6 +562,6 @@ voltage of 1.432 V at 30 C against 1.386 V and a ring frequency of 3.884 MHz
 at 30 C against 3.665 MHz, so the fault moves the model's figures as well as
 failing the bias row.
 
-The CI run at b36709f ended with ``SIGNOFF PASS`` for both configurations.
+The CI run at 86d1ab3 ended with ``SIGNOFF PASS`` for both configurations.
 Every row of the specification is built and met, and the pending list of
 sign-off holds no row.

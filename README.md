@@ -35,7 +35,7 @@ is why signoff prints these rows as met on the schematic. The datasheet
 model's records and curves.
 
 The figures come from one whole `signoff run signoff/riotherm.toml`, made by
-`.ci/run` in a clean clone of main at b36709f. Where a row runs at several
+`.ci/run` in a clean clone of main at 86d1ab3. Where a row runs at several
 corners, the figures are given as typical / slow_cold / fast_hot.
 
 | Row | Limit | Figure | Corners | Source |
@@ -168,7 +168,7 @@ The SKY130 kit is read from `PDK_ROOT` (default `/opt/pdk`).
 ## 5. Run time
 
 The table below gives the time of each bench in the whole `signoff run
-signoff/riotherm.toml` of the clean-clone run at b36709f. Each run is one
+signoff/riotherm.toml` of the clean-clone run at 86d1ab3. Each run is one
 thread, so the time from its deck to its last output is close to its CPU time
 on the loaded 8-core machine. The total sums every run of the bench over its
 corners, supply and temperature points and samples.
@@ -176,19 +176,19 @@ corners, supply and temperature points and samples.
 | Bench | Runs | One run at typical | Total |
 |---|---|---|---|
 | bias_startup | 129 | 7 s | 17 min |
-| supply_current | 1 | 24 s | 0.4 min |
-| supply_step | 3 | 104 s | 5.2 min |
-| regulator_loop | 3 | 54 s | 2.7 min |
+| supply_current | 1 | 22 s | 0.4 min |
+| supply_step | 3 | 92 s | 4.8 min |
+| regulator_loop | 3 | 58 s | 2.9 min |
 | line_step | 3 | 12 s | 0.6 min |
-| power_up | 3 | 118 s | 5.5 min |
-| temperature_sweep | 6 | 161 s | 15 min |
-| conversion | 2 | 316 s and 200 s | 8.6 min |
+| power_up | 3 | 114 s | 5.4 min |
+| temperature_sweep | 6 | 145 s | 15 min |
+| conversion | 2 | 312 s and 196 s | 8.5 min |
 | rail_startup | 63, at slow_cold | 27 s on average | 28 min |
-| model | 9 | 79 s to 105 s | 15 min |
-| logic_bench | 1 | 55 s | 0.9 min |
+| model | 9 | 76 s to 105 s | 15 min |
+| logic_bench | 1 | 57 s | 1.0 min |
 | logic_flow | 1 | 199 s (OpenROAD on 2 threads) | 3.3 min |
 
-A whole `.ci/run` in a clean clone of main at b36709f, with an empty `HOME`,
-took 15.6 minutes of wall time on 8 cores and 108 CPU minutes, so a 2-core
+A whole `.ci/run` in a clean clone of main at 86d1ab3, with an empty `HOME`,
+took 15.3 minutes of wall time on 8 cores and 106 CPU minutes, so a 2-core
 machine is expected to need about 55 minutes. It ended with `SIGNOFF PASS` for
 both riotherm and sense_core, and 122 unit tests passed.
