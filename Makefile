@@ -71,8 +71,13 @@ crossings: all
 	-signoff sim $(RECORDS) $(CROSSING_BENCHES) --corner slow_cold --at vdd=2.7,3.6 --out build/crossings/slow_cold
 	-signoff sim $(RECORDS) $(CROSSING_BENCHES) --corner fast_hot --at vdd=2.7 --out build/crossings/fast_hot_2v7
 	-signoff sim $(RECORDS) $(CROSSING_BENCHES) --corner slow_passive_low,fast_passive_high --out build/crossings/passives
-	-signoff sim $(RECORDS) ring_margin --schematic --corner slow_cold,fast_hot,slow_passive_low,fast_passive_high --out build/crossings/ring_margin
+	-signoff sim $(RECORDS) ring_margin --schematic --corner slow_cold,fast_hot,slow_passive_low,fast_passive_high,skewed_sf,skewed_fs --out build/crossings/ring_margin
+	-signoff sim $(RECORDS) ring_margin --schematic --corner fast_hot_165 --out build/crossings/ring_leakage
+	-signoff sim $(RECORDS) regulator_op --schematic --corner slow_cold,fast_hot --at vdd=2.7,3.6 --samples 0 --out build/crossings/regulator_op
+	-signoff sim $(RECORDS) regulator_op --schematic --corner typical,slow_passive_low,fast_passive_high --samples 0 --out build/crossings/regulator_op_passives
 	-signoff sim $(RECORDS) supply_step --corner typical --at temp=0,125 --out build/crossings/supply_temperature
+	-signoff sim $(RECORDS) temperature_sweep --corner skewed_sf,skewed_fs --at vdd=2.7,3.6 --samples 0 --out build/crossings/skewed
+	-signoff sim $(RECORDS) power_up_ramp_33us --corner slow_cold --samples 0 --out build/records/power_up_ramp_33us
 
 trim-mismatch: all
 	-signoff sim $(RECORDS) temperature_sweep --corner typical --samples 10 --out build/records/trim_mismatch

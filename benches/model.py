@@ -17,6 +17,7 @@ import temperature_sweep                # noqa: E402
 
 TRIM_SUPPLY         = 3.3
 GRID_C              = (-40.0, 125.0, 5.0)
+WIDE_C              = (-40.0, 125.0)
 RING_TEMPS          = (-40.0, -15.0, 15.0, 55.0, 80.0, 125.0)
 REFERENCE_TEMPS     = (-40.0, 0.0, 30.0, 100.0, 125.0)
 READ_TEMPS          = (0.0, 125.0)
@@ -25,12 +26,19 @@ NOISE_TEMPS         = (-40.0, 30.0, 125.0)
 CONVERTER_SWEEP     = (0.85, 1.9, 0.01)         # vcs, V
 SWITCH_SWEEP        = (0.5e-6, 30e-6, 0.5e-6)   # diode current, A
 HOLD_OFFSET_V       = 0.3                       # osc held this far from a rail
+MIRROR_TOLERANCE    = 0.4                       # stage over converter current, relative
 NOISE_SWEEP         = "dec 10 1 1g"
 
-RING_RUN_S          = 8e-6
-RING_SETTLED_S      = 1.5e-6
-REFERENCE_RUN_S     = 12e-6
-REFERENCE_SETTLED_S = 4e-6
+RING_RUN_S          = 12e-6
+RING_SETTLED_S      = 4e-6
+
+# Ring cell nodes and its place in the analog top
+CONVERTER_GATE      = "vcs"
+CONVERTER_SOURCE    = "degen"
+SWITCH_GATE         = "osc"
+SWITCH_DRAIN        = "ring1"
+RING_PATH           = "xdut.xcore.xring"
+HOLD_NODE           = "xdut.xcore.osc"
 
 
 class NetlistError(RuntimeError):
@@ -40,6 +48,12 @@ class NetlistError(RuntimeError):
 def grid():
     low, high, step = GRID_C
     return np.arange(low, high + step / 2, step)
+
+
+def wide_grid():
+    """Table temperatures within the range of the wide-range figures."""
+    temps = grid()
+    return temps[(temps >= WIDE_C[0] - 1e-9) & (temps <= WIDE_C[1] + 1e-9)]
 
 
 def sweep_points(sweep):
@@ -95,9 +109,22 @@ def transistor(lines, model, gate, drain=None, source=None):
 
 def ring_devices(settings):
     lines = cell_lines(settings["netlist"], "ring")
-    return {"converter": transistor(lines, "nfet_01v8", "vcs", source="degen"),
-            "nswitch": transistor(lines, "nfet_01v8", "osc", drain="ring1"),
-            "pswitch": transistor(lines, "pfet_01v8", "osc", drain="ring1")}
+    return {"converter": transistor(lines, "nfet_01v8", CONVERTER_GATE, source=CONVERTER_SOURCE),
+            "nswitch": transistor(lines, "nfet_01v8", SWITCH_GATE, drain=SWITCH_DRAIN),
+            "pswitch": transistor(lines, "pfet_01v8", SWITCH_GATE, drain=SWITCH_DRAIN)}
+
+
+def resistors(settings):
+    """Paths in the top of the ring cell's resistors, whatever their kit device."""
+    found = []
+    for line in cell_lines(settings["netlist"], "ring"):
+        fields = line.split()
+        if fields[0].lower().startswith("x") and any("__res_" in field for field in fields[1:]
+                                                      if "=" not in field):
+            found.append("%s.%s" % (RING_PATH, fields[0].lower()))
+    if not found:
+        raise NetlistError("the ring holds no resistor")
+    return found
 
 
 def current_probe(path, device):
@@ -167,56 +194,87 @@ def switch_deck(settings, devices, vreg):
     return "\n".join(lines)
 
 
-def ring_cell():
-    """Ring cell with its buffer and logic input, fed at the block run's vcs and vreg."""
-    return [
-        "Vreg  vreg_s 0 1.8",
-        "Rreg  vreg_s vreg 1",
-        "Vcs   vcs_s  0 1.4",
-        "Rcs   vcs_s  vcs 20k",
-        "Vccd  vccd   0 {vccd}",
-        "xring   vreg 0 vcs osc ring",
-        "xbuffer vreg 0 osc ring_out ring_buffer",
-        "xinput  ring_out 0 0 vccd vccd ring_logic sky130_fd_sc_hd__clkbuf_1",
-        "Cclock  ring_logic 0 2f"]
-
-
-def ring_deck(settings, points):
-    lines = preamble(settings, "* ring transients at %s" % settings["corner"]) + ring_cell()
-    lines += [".ic v(xring.ring1)=0", ".control", "save ring_logic"]
-    for index, (temp, vcs, vreg) in enumerate(points):
-        lines += ["alter Vcs dc = %.6f" % vcs,
-                  "alter Vreg dc = %.6f" % vreg,
-                  "option temp = %g" % temp,
-                  "tran 1n %g" % RING_RUN_S,
-                  "wrdata ring_%d.txt v(ring_logic)" % index,
-                  "destroy all"]
-    return "\n".join(lines + [".endc", ".end", ""])
-
-
-def noise_deck(settings, points):
-    """Stage current noise with osc held near each rail, one stage pulling against it."""
-    lines = preamble(settings, "* stage current noise at %s" % settings["corner"]) + [
-        "Vreg   vreg  0 1.8",
-        "Vcs    vcs   0 dc 1.4 ac 0",
-        "Vosc   osc   0 %g" % HOLD_OFFSET_V,
+def noise_deck(settings, points, converter):
+    """Stage current noise of the ring in the top, osc held near each rail."""
+    lines = top_circuit(settings, "* stage current noise at %s" % settings["corner"]) + [
+        "Vosc   %s 0 dc %g ac 0" % (HOLD_NODE, HOLD_OFFSET_V),
         "Hsense sense 0 Vosc 1",
         "Rsense sense 0 1meg",
-        "xring  vreg 0 vcs osc ring",
         ".control"]
-    for index, (temp, vcs, vreg, held) in enumerate(points):
-        lines += ["alter Vcs dc = %.6f" % vcs,
-                  "alter Vreg dc = %.6f" % vreg,
-                  "alter Vosc dc = %.6f" % held,
+    for index, (temp, held) in enumerate(points):
+        lines += ["alter Vosc dc = %.6f" % held,
                   "option temp = %g" % temp,
                   "op",
                   "let stage_%d = abs(i(Vosc))" % index,
-                  "print stage_%d" % index,
-                  "noise v(sense) Vcs %s" % NOISE_SWEEP,
+                  "let converter_%d = abs(%s)" % (index, current_probe(RING_PATH, converter)),
+                  "print stage_%d converter_%d" % (index, index),
+                  "noise v(sense) Vosc %s 1" % NOISE_SWEEP,
+                  "print all > totals_%d.txt" % index,
                   "setplot noise1",
                   "wrdata noise_%d.txt onoise_spectrum" % index,
                   "destroy all"]
     return "\n".join(lines + [".endc", ".end", ""])
+
+
+def noise_totals(path):
+    """Integrated output noise of every device, as ngspice prints the summary."""
+    totals = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split("=")
+        if len(fields) != 2 or not fields[0].strip():
+            raise spice.SimulationError("%s:%d: garbled line" % (path, number))
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise spice.SimulationError("%s:%d: garbled line" % (path, number)) from None
+        name = fields[0].strip()
+        if name.startswith("onoise_total"):
+            totals[name] = value
+    if "onoise_total" not in totals:
+        raise spice.SimulationError("%s: no onoise_total" % path)
+    return totals
+
+
+def mirror_ratio(stage, converter):
+    """Stage over converter current, which must match the model's mirror.
+
+    At a held point the stage sources see another VDS than the diode, so the
+    ratio runs 1.8 to 2.6 over the corners. The tolerance is wide for that, and still
+    catches a mirror redrawn to another ratio, which C(T) would otherwise absorb.
+    """
+    if not converter > 0:
+        raise spice.SimulationError("converter current is %g" % converter)
+    ratio = stage / converter
+    if abs(ratio / sensor.STAGE_MIRROR - 1.0) > MIRROR_TOLERANCE:
+        raise spice.SimulationError("a stage carries %.3f times the converter current, not %g"
+                                    % (ratio, sensor.STAGE_MIRROR))
+    return ratio
+
+
+def resistor_share(totals, paths):
+    """Share of the output noise power from the ring's resistors, checked first.
+
+    Every device total must be finite and non-negative, because the kit's fully-on
+    nfet_g5v0d10v5 can give negative thermal noise. Every ring resistor must show
+    thermal noise, because a silent model would leave it out of the estimate.
+    """
+    for name, value in totals.items():
+        if not np.isfinite(value) or value < 0:
+            raise spice.SimulationError("noise of %s is %g" % (name, value))
+    power = 0.0
+    for path in paths:
+        prefix = "onoise_total_r.%s." % path
+        thermal = [value for name, value in totals.items()
+                   if name.startswith(prefix) and name.endswith("_thermal")]
+        if not thermal or not max(thermal) > 0:
+            raise spice.SimulationError("resistor %s makes no thermal noise in .noise" % path)
+        power += sum(value ** 2 for value in thermal)
+    total = totals["onoise_total"]
+    if not total > 0:
+        raise spice.SimulationError("output noise is %g" % total)
+    return power / total ** 2
 
 
 # -----------------------------------------------------------------------------
@@ -259,44 +317,40 @@ def run_switches(settings, devices, vreg):
             "vsgp": np.reshape(vsgp, (rows, columns)).tolist()}
 
 
-def frequencies(folder, prefix, count, threshold, start):
-    result = []
-    for index in range(count):
-        times, values = spice.read_waveform("%s/%s_%d.txt" % (folder, prefix, index))
-        result.append(measure.frequency(times, values, threshold, start=start))
-    return result
-
-
-def run_ring(settings, parameters):
-    points = [(temp, parameters.vcs(temp, parameters.vdd), parameters.vreg(temp, parameters.vdd))
-              for temp in RING_TEMPS]
-    spice.run(ring_deck(settings, points), "ring", settings["dir"])
-    return frequencies(settings["dir"], "ring", len(points), settings["vccd"] / 2.0, RING_SETTLED_S)
-
-
-def run_noise(settings, parameters):
+def run_noise(settings, parameters, devices, paths):
     points = []
     for temp in NOISE_TEMPS:
-        vcs = parameters.vcs(temp, parameters.vdd)
         vreg = parameters.vreg(temp, parameters.vdd)
-        points += [(temp, vcs, vreg, HOLD_OFFSET_V), (temp, vcs, vreg, vreg - HOLD_OFFSET_V)]
-    figures = spice.run(noise_deck(settings, points), "noise", settings["dir"],
-                        expect=["stage_%d" % index for index in range(len(points))])
+        points += [(temp, HOLD_OFFSET_V), (temp, vreg - HOLD_OFFSET_V)]
+    names = ["%s_%d" % (name, index) for index in range(len(points)) for name in ("stage", "converter")]
+    figures = spice.run(noise_deck(settings, points, devices["converter"]), "noise",
+                        settings["dir"], expect=names)
     results = []
-    for index, (temp, _, _, held) in enumerate(points):
+    for index, (temp, held) in enumerate(points):
         scale, (density,) = spice.read_columns("%s/noise_%d.txt" % (settings["dir"], index), 1)
+        totals = noise_totals("%s/totals_%d.txt" % (settings["dir"], index))
         results.append({"temp": temp, "side": "p" if held < 0.9 else "n",
                         "current": figures["stage_%d" % index],
+                        "mirror": mirror_ratio(figures["stage_%d" % index],
+                                               figures["converter_%d" % index]),
+                        "resistor_share": resistor_share(totals, paths),
                         "frequency": scale, "spectrum": density})
     return results
 
 
-def run_reference(settings):
-    points = [(temp, settings["vdd"]) for temp in REFERENCE_TEMPS]
+def run_transistors(settings):
+    """Ring frequencies of the extracted top, for the fit and for the reference."""
+    points = [(temp, settings["vdd"]) for temp in sorted(set(RING_TEMPS) | set(REFERENCE_TEMPS))]
     if abs(settings["vdd"] - TRIM_SUPPLY) > 1e-6:
         points += [(temp, TRIM_SUPPLY) for temp in sensor.TRIM_TEMPS]
-    measured = temperature_sweep.sweep(settings, points, REFERENCE_RUN_S, REFERENCE_SETTLED_S)
+    measured = temperature_sweep.sweep(settings, points, RING_RUN_S, RING_SETTLED_S)
     return dict(zip(points, measured))
+
+
+def reference_points(transistors, supply):
+    """The sweep's points that the model is judged at, fit-only temperatures left out."""
+    return {point: frequency for point, frequency in transistors.items()
+            if point[0] in REFERENCE_TEMPS or abs(point[1] - supply) > 1e-6}
 
 
 # -----------------------------------------------------------------------------
@@ -333,23 +387,24 @@ def main():
     devices = ring_devices(settings)
     data = {"corner": settings["corner"], "process": settings["process"],
             "vdd": settings["vdd"], "trim_vdd": TRIM_SUPPLY,
-            "temps": grid().tolist(), "source": "block runs of the extracted sense core"}
+            "temps": grid().tolist(),
+            "source": "block runs of the extracted sense core, ring fitted in the analog top"}
     data["supplies"] = run_supplies(settings, supplies)
     rail = float(np.interp(30.0, grid(), data["supplies"]["%g" % settings["vdd"]]["vreg"]))
     data["converter"] = run_converter(settings, devices, rail)
     data["switches"] = run_switches(settings, devices, rail)
     parameters = sensor.Parameters(data)
 
-    ring = run_ring(settings, parameters)
+    # Ring in the top, which fits C(T) and is the reference
+    transistors = run_transistors(settings)
+    ring = [transistors[(temp, settings["vdd"])] for temp in RING_TEMPS]
     capacitances, residuals = sensor.fit_capacitance(parameters, RING_TEMPS, ring)
     data["ring"] = {"temps": list(RING_TEMPS), "frequency": ring}
-    noise = run_noise(settings, parameters)
+    noise = run_noise(settings, parameters, devices, resistors(settings))
     data["noise"] = noise
     parameters = sensor.Parameters(dict(data, capacitance=parameters.coefficients.tolist()))
     parameters.save(Path(folder) / "model_parameters.json")
-
-    # Transistor reference
-    reference = run_reference(settings)
+    reference = reference_points(transistors, settings["vdd"])
 
     # Model against transistors
     modelled = {(temp, supply): sensor.frequency(parameters, temp, supply)
@@ -364,10 +419,11 @@ def main():
     _, _, transistor_errors = sensor.trimmed_errors(trim_transistors, read_transistors)
     difference = max(abs(model_errors[temp] - transistor_errors[temp]) for temp in READ_TEMPS)
 
-    wide = {float(temp): sensor.frequency(parameters, temp, settings["vdd"]) for temp in grid()}
+    wide = {float(temp): sensor.frequency(parameters, temp, settings["vdd"]) for temp in wide_grid()}
     slope, offset, wide_errors = sensor.trimmed_errors(trim_model, wide)
     fastest = max(wide.values())
-    per_degree = min(sensor.counts_per_degree(parameters, temp, settings["vdd"]) for temp in grid())
+    per_degree = min(sensor.counts_per_degree(parameters, temp, settings["vdd"])
+                     for temp in wide_grid())
     spread = jitter(parameters, noise)
 
     # Block parameters
@@ -405,6 +461,9 @@ def main():
     print("jitter_estimate_3sigma_256_c = %.5f" % (3 * spread[sensor.LONG_CYCLES][0]))
     print("jitter_estimate_32_counts = %.5f" % spread[sensor.SHORT_CYCLES][1])
     print("jitter_estimate_3sigma_32_c = %.5f" % (3 * spread[sensor.SHORT_CYCLES][0]))
+    print("noise_ring_resistors_pct = %.3f" % (100 * min(point["resistor_share"] for point in noise)))
+    print("noise_mirror_low = %.4f" % min(point["mirror"] for point in noise))
+    print("noise_mirror_high = %.4f" % max(point["mirror"] for point in noise))
 
 
 if __name__ == "__main__":

@@ -11,8 +11,10 @@ a three-stage current-starved ring oscillator. The stack is fed by a cascoded
 beta multiplier with a start-up branch, and the ring runs from its own 1.8 V
 rail, made by a folded-cascode regulator from the 2.7 V to 3.6 V supply. A
 1.8 V NMOS with a degenerated source turns the stack voltage into the starving
-current, and the mix of a res_high_po and a diffusion resistor in its source
-cancels the curvature of the ring against temperature.
+current. Its source resistor is res_high_po in series with res_generic_po on
+field oxide, so no junction leaks its current when hot, and the mix of the two
+sets the curvature of the ring against temperature. The reading holds within
+3 C after trim from -40 C to 165 C, which covers the trip range of a PMIC.
 
 The conversion logic runs on the 1.8 V logic rail. It counts ring edges over
 32 or 256 cycles of the 1 MHz clock, maps the count to temperature through a
@@ -164,9 +166,17 @@ and capacitors low, vccd 1.95 V).
      - -40 C
      -
      - 125 C
-   * - Supply ramp at power-up
+   * - Junction temperature, reading within 3 C after trim
+     - -40 C
+     -
+     - 165 C
+   * - Supply ramp at power-up, rst_n released at its start
      - 1 us
      - 10 us
+     - 10 us
+   * - Supply ramp at power-up, rst_n released once vdd is above 2.7 V
+     - 1 us
+     -
      -
 
 4. Electrical characteristics
@@ -176,7 +186,7 @@ The table below gives every row of the specification after trim, with its
 conditions, its limit and the figure of the sign-off run. Where a row runs at
 several corners, the figures are given as typical / slow_cold / fast_hot. The
 figures marked CI come from the whole ``signoff run`` of ``.ci/run`` in a
-clean clone of main at 86d1ab3. The sense core (bias, stack, ring and buffer) is
+clean clone of main at 2305329. The sense core (bias, stack, ring and buffer) is
 simulated from its extracted layout with wiring capacitance, the regulator and
 the logic's input cell from their schematics, and the logic through d_cosim
 on Icarus. Figures marked model come from the model with its parameters set
@@ -194,37 +204,57 @@ by block runs of the same netlists.
    * - Error after trim
      - 0 C to 125 C at 2.7 V and 3.6 V, every corner, 256-cycle window, own trim
      - at most 3 C
-     - 0.625 / 0.625 / 0.75 C
+     - 0.75 / 0.75 / 0.5 C
+     - CI, extracted core (temperature_sweep)
+   * - Error after trim, hot end (project's own)
+     - 150 C and 165 C at 2.7 V and 3.6 V, every corner, own trim
+     - at most 3 C
+     - 1.5 / 2.125 / 0.875 C
+     - CI, extracted core (temperature_sweep)
+   * - Error after trim, cold end (project's own)
+     - -40 C at 2.7 V and 3.6 V, every corner, own trim
+     - at most 3 C
+     - 1.25 / 1.125 / 1.5 C
      - CI, extracted core (temperature_sweep)
    * - Reading of the whole circuit
      - typical, 0 C and 125 C, 256-cycle window, logic co-simulated
      - at most 3 C
-     - 0.625 C at 0 C, 0.125 C at 125 C
+     - 0.125 C at 0 C, 0.75 C at 125 C
      - CI, extracted core (conversion)
    * - Error after trim, wide range (stretch)
      - -40 C to 125 C at 2.7 V and 3.6 V, own trim
      - at most 3 C
-     - 1.25 / 1.375 / 0.625 C
+     - 1.375 / 1.125 / 1.5 C
      - CI, model
    * - Error before trim
      - -40 C to 125 C at 2.7 V and 3.6 V, every corner read through the typical part's trim line
      -
-     - 1.25 / +62.75 / -80.38 C
+     - -1.38 / +70.88 / -98.38 C
      - records, model (Section 8)
    * - Ring frequency change with supply
      - 2.7 V to 3.6 V against 3.3 V, 27 C
      - at most 0.5 %
-     - 0.0031 / 0.0056 / 0.0067 %
+     - 0.0019 / 0.0060 / 0.0047 %
      - CI, extracted core (supply_step)
    * - Ring frequency
      - 27 C, 3.3 V, typical
      -
-     - 3.71 MHz
+     - 3.56 MHz
      - CI, extracted core (power_up)
    * - First count
      - 32-cycle window, count/8 against the ring frequency times 32 us
      - at most 2 counts
-     - 0.28 / 0.14 / 0.10 counts
+     - 0.002 / 0.11 / 0.47 counts
+     - CI, extracted core (power_up)
+   * - First window against the settled ring (project's own)
+     - 32-cycle window, after a 10 us ramp and after a 100 us ramp released at 2.7 V
+     - at most 0.1 %
+     - 0.0016 / 0.0025 / 0.0012 % and 0.0005 / 0.0003 / 0.00001 %
+     - CI, extracted core (power_up)
+   * - First reading (project's own)
+     - 32-cycle window through the part's own trim, both ramps
+     - at most 5 C
+     - 0.0 / 0.875 / 1.0 C and 0.0 / 0.875 / 0.375 C
      - CI, extracted core (power_up)
    * - First valid EOC
      - after a 10 us supply ramp, 32-cycle window
@@ -234,7 +264,7 @@ by block runs of the same netlists.
    * - Supply current
      - 3.3 V, 27 C, typical, ring running
      - at most 80 uA
-     - 41.5 uA
+     - 41.7 uA
      - CI, extracted core (supply_current)
    * - Bias start-up
      - 10 us supply ramp, current within 5%
@@ -244,32 +274,32 @@ by block runs of the same netlists.
    * - Regulator phase margin
      - lightest and heaviest load
      - at least 50 deg
-     - 56.5 / 56.0 / 57.7 deg
+     - 56.6 / 56.3 / 57.7 deg
      - CI, schematic regulator with the extracted core's current
    * - Rail deviation under mismatch
      - 30 samples, slow_cold, 2.7 V, -40 C and 125 C
      - at most 2 %
-     - 1.03 % worst of 60
+     - 0.90 % worst of 60
      - CI, extracted core (rail_startup)
    * - Model frequency agreement
      - -40 C to 125 C, corner supply
      - at most 2 %
-     - 0.147 / 0.147 / 0.233 %
+     - 0.024 / 0.033 / 0.034 %
      - CI, model against extracted core
    * - Model trimmed agreement (project's own)
      - 0 C and 125 C, each on its own trim
      - at most 0.5 C
-     - 0.25 / 0.375 / 0.125 C
+     - 0.125 / 0.625 / 0.125 C, not met (pending)
      - CI, model against extracted core
    * - Quantisation
      - one count at the fewest counts per degree, 256 and 32 cycles
      -
-     - 0.24 / 0.31 / 0.20 C and 1.94 / 2.44 / 1.58 C
+     - 0.24 / 0.32 / 0.18 C and 1.92 / 2.56 / 1.44 C
      - records, model
    * - Jitter, 3 sigma (estimate)
      - 256 and 32 cycles, from .noise
      -
-     - 0.27 / 0.28 / 0.26 C and 0.34 / 0.36 / 0.33 C
+     - 0.24 / 0.26 / 0.23 C and 0.31 / 0.33 / 0.29 C
      - records, model estimate
    * - Conversion time
      - 32-cycle and 256-cycle window
@@ -329,6 +359,14 @@ A conversion takes 39 clk cycles with the 32-cycle window and 263 cycles with
 the 256-cycle window (power_up run of Section 8, EOC at 79.5 us, 118.5 us and
 157.5 us). The first EOC after a 10 us supply ramp, with ``rst_n`` released at
 the start of the ramp, arrives at 79.5 us.
+
+The first window opens 42 to 43 clk cycles after ``rst_n`` is released,
+whatever the supply is doing, so the bias, the rail and the ring must have
+settled by then. ``rst_n`` may therefore be released at the start of a supply
+ramp of at most 10 us, and otherwise only after vdd has reached 2.7 V.
+Released at the start of a 33 us ramp, the first window at slow_cold runs 8.1%
+slow and the part reads -15.4 C at -40 C with no fault (record
+power_up_ramp_33us of ``make crossings`` on main at 234842d, extracted core).
 
 The ring domain echoes its synchronised enable back to the clk domain as an
 acknowledge. The acknowledge must rise within four clk cycles of the window's
@@ -392,16 +430,16 @@ a fraction. The trim codes follow from the two mean counts N30 and N100 as
     trim_slope  = round(slope / 2^-16)
     trim_offset = round((30 - slope x N30) / 2^-5)
 
-At the typical corner the extracted core gives N30 = 937.3 and
-N100 = 640.3 (temperature_sweep of the CI run of Section 4), so that
-trim_slope = -15448 and trim_offset = 8030.
+At the typical corner the extracted core gives N30 = 899.5 and
+N100 = 607.5 (temperature_sweep of the CI run of Section 4), so that
+trim_slope = -15708 and trim_offset = 7859.
 
 8. Typical characteristics
 ==========================
 
-The curves of this section come from runs of main at 174b581 (model records)
-and 53146c7 (power-up), whose circuits, benches and model are those of the CI
-run of Section 4. ``make model-records`` ran the
+The curves of this section come from ``make plots`` on main at 2305329,
+whose circuits, benches and model are those of the CI run of Section 4.
+``make model-records`` ran the
 model bench at every corner at 2.7 V, 3.6 V and the corner's own supply, each
 run taking its parameters from block simulations of the extracted sense core
 and the regulator's schematic at that corner. ``signoff sim`` ran
@@ -410,7 +448,8 @@ and the regulator's schematic at that corner. ``signoff sim`` ran
 
 The ring frequency against temperature is shown below. The lines are the model
 and the points are the extracted core, which the model bench runs as its
-reference. The model reads 0.1% to 0.25% fast at every point.
+reference. The model agrees with the extracted core within 0.034% at every
+point (CI run of Section 4).
 
 .. image:: frequency_temperature.png
    :alt: ring frequency against temperature at the three corners
@@ -438,43 +477,45 @@ ends.
      - slow_cold
      - fast_hot
    * - Highest ring frequency
-     - 4.814 MHz
-     - 3.787 MHz
-     - 6.157 MHz
+     - 4.674 MHz
+     - 3.503 MHz
+     - 6.257 MHz
    * - Error before trim, -40 C to 125 C
-     - 1.25 C
-     - +62.75 C
-     - -80.38 C
+     - -1.38 C
+     - +70.88 C
+     - -98.38 C
    * - Error after trim, 0 C to 125 C
-     - 0.875 C
-     - 1.000 C
-     - -0.625 C
+     - 0.750 C
+     - 0.750 C
+     - 0.500 C
    * - Error after trim, -40 C to 125 C
-     - 1.250 C
-     - 1.375 C
-     - -0.625 C
+     - -1.375 C
+     - -1.125 C
+     - -1.500 C
    * - Quantisation, 256 cycles
-     - 0.242 C
-     - 0.305 C
-     - 0.198 C
+     - 0.241 C
+     - 0.320 C
+     - 0.180 C
    * - Quantisation, 32 cycles
-     - 1.94 C
-     - 2.44 C
-     - 1.58 C
+     - 1.92 C
+     - 2.56 C
+     - 1.44 C
    * - Jitter estimate, 3 sigma, 256 cycles
-     - 0.274 C
-     - 0.285 C
-     - 0.263 C
+     - 0.242 C
+     - 0.260 C
+     - 0.227 C
    * - Jitter estimate, 3 sigma, 32 cycles
-     - 0.343 C
-     - 0.356 C
-     - 0.330 C
+     - 0.305 C
+     - 0.327 C
+     - 0.285 C
 
-The jitter figure is an estimate from ``.noise`` of the ring cell's stage
-current, because ngspice has no periodic noise analysis and its devices are
+The jitter figure is an estimate from ``.noise`` of the stage current at an
+operating point of the analog top, with the real bias, stack, regulator and
+buffer, because ngspice has no periodic noise analysis and its devices are
 silent in transient. Flicker noise dominates it, so it depends on the 1 Hz
-lower bound of the noise integral, and the pull-up and pull-down sides are
-added, which bounds it from above.
+lower bound of the noise integral. It leaves out the noise of the switching
+devices at each edge and the noise on vreg and vcs mixed by the ring's own
+ripple, so it is an estimate and not a bound of the jitter.
 
 The power-up of the whole circuit at the typical corner is shown below, with
 ``vreg`` and ``eoc`` against time from the start of the 10 us supply ramp. The
@@ -488,17 +529,21 @@ core is extracted and the logic co-simulated.
 
 The sense core is drawn by ``layout/sense_core.tcl`` with the kit's device
 generators and is shown below. The ring lies across the top, with bias,
-stack and buffer under it. The beta multiplier's pair is common-centroid and
-its PMOS mirror interdigitated. The three ring stages stand between two dummy
-loads at one 13 um pitch, each over its MIM load, and the ring's eight PMOS
-mirror devices stand in one row with the diode and its copy in the middle and
-each stage's pair placed symmetrically about them.
+stack and buffer under it. In the bias's PMOS mirror row every output pair is
+centred on MP2, while MP1 and MP2, which set the beta multiplier's ratio, stand
+side by side and are not in common centroid (design review finding D7, taken
+by the next build). The ring's source resistors, a 17-finger res_generic_po
+snake and a 3-finger res_high_po snake, stand left of the converter. The three
+ring stages stand between two dummy loads at one 13 um pitch, each over its
+MIM load, and the ring's eight 16/4 PMOS mirror devices stand in one row with
+the diode and its copy in the middle and each stage's pair placed
+symmetrically about them.
 
 .. image:: sense_core_layout.png
    :alt: drawn sense core leaves
 
 The leaves have the area and wiring capacitance in the table below, from the
-extraction of the CI run at 86d1ab3.
+extraction of the CI run at 2305329.
 
 .. list-table::
    :header-rows: 1
@@ -511,8 +556,8 @@ extraction of the CI run at 86d1ab3.
      - 5790 um2
      - 595 fF
    * - ring
-     - 5470 um2
-     - 235 fF
+     - 4960 um2
+     - 311 fF
    * - ring_buffer
      - 120 um2
      - 21 fF
@@ -556,12 +601,15 @@ They are listed in the table below.
      - logic_failures
 
 With the short bias resistor the core current rises from 2.0 uA to 4.7 uA at
-the typical corner (bias_startup). The model bench, run at 174b581 on a copy
-with the patch applied and on main, gives a stack
-voltage of 1.432 V at 30 C against 1.386 V and a ring frequency of 3.884 MHz
-at 30 C against 3.665 MHz, so the fault moves the model's figures as well as
-failing the bias row.
+the typical corner (bias_startup). The model bench at the typical corner,
+run on a copy of main at 2305329 with the patch applied and in the CI run at
+2305329, gives a stack voltage of 1.432 V at 30 C against 1.386 V and a ring
+frequency of 3.731 MHz at 30 C against 3.513 MHz, so the fault moves the
+model's figures as well as failing the bias row.
 
-The CI run at 86d1ab3 ended with ``SIGNOFF PASS`` for both configurations.
-Every row of the specification is built and met, and the pending list of
-sign-off holds no row.
+The CI run at 2305329 ended with ``SIGNOFF PASS`` for sense_core. For
+riotherm every row of the specification is built and met, and one row of the
+project's own, model_trimmed_agreement, is not (0.625 C at slow_cold against
+0.5 C). It stands in the pending list of sign-off with the layout findings
+that the redraw of the sense core takes and the second sense point, which is
+not built yet, so that configuration ends with ``SIGNOFF OPEN``.

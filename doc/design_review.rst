@@ -302,3 +302,99 @@ logic_bench, as the table below gives.
      - The reset test of logic_bench, every input driven, reset as an edge
        at 1.3 us, once with the ring running and once silent. No output
        is unknown after the edge.
+
+6. Review of the signed-off build
+=================================
+
+The build that first passed sign-off was read again against the design, with
+short runs at cases that CI does not reach. Eight findings were shown, and
+the table below gives each with its fix and the run or row that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At typical the trimmed part read 146.0 C at 150 C and 152.6 C at
+       165 C, because the 1000 um2 res_generic_nd of the converter leaked
+       up to 30% of its current into the substrate.
+     - high
+     - The diffusion is replaced by res_generic_po on field oxide, with the
+       mirror and switch lengths of design failure notes 2.8 to 2.10.
+     - The rows hot_error and cold_error of temperature_sweep at every
+       corner and both supply ends (150 C, 165 C and -40 C), and the
+       record row converter_leakage of ring_margin at fast_hot and 165 C.
+   * - D2
+     - At slow_cold a 33 us ramp with rst_n released at its start left vreg
+       at 1.02 V when the first window opened, and the first EOC read 7.4%
+       low with fault low.
+     - medium
+     - The datasheet states the reset condition. power_up judges the first
+       window against the settled ring from the ring waveform.
+     - power_up at every corner with a 10 us ramp and with a 100 us ramp
+       released at 2.7 V (rows first_window_settled and
+       slow_ramp_first_window_settled, at most 0.1%), and the record
+       power_up_ramp_33us, which shows the failure the reset condition
+       excludes.
+   * - D3
+     - power_up read through stale trim codes and saved neither temp nor
+       shdn.
+     - medium
+     - power_up takes the part's own codes at run time and checks temp and
+       shdn at the first EOC.
+     - power_up rows first_reading and first_shdn, with their slow-ramp
+       twins.
+   * - D4
+     - The model fitted its stage capacitance to a ring cell on an ideal
+       1.8 V source through 1 ohm, so it missed the rail's ripple and read
+       0.1% to 0.25% fast.
+     - low
+     - The fit runs the whole analog top through temperature_sweep's
+       circuit, with the ring on its own regulator, MIM load, bias and
+       stack, and C(T) is a quartic on the six fit temperatures.
+     - model_agreement at every corner.
+   * - D5
+     - At ff, 125 C, 3.6 V with the divider alone, M10 sat 32 mV inside
+       triode, and vreg, gate and fb had no wire load and the route to the
+       core no resistance.
+     - low
+     - vcp comes from a stack that tracks M10 (a copy of M10 as a diode
+       under a triode device that follows the Vdsat of M7 and M8). vreg,
+       gate and fb carry 18 fF, 5 fF and 8 fF, and the route to the core
+       2.35 ohm with 13 fF at each end.
+     - regulator_op at the crossings of make crossings, which prints every
+       cascode's margin above Vdsat, and regulator_loop, line_step and
+       rail_startup in CI.
+   * - D6
+     - The noise deck drove vcs and vreg from ideal sources, and the
+       model's notes claimed a bound that was not run.
+     - low
+     - The noise run holds osc inside the whole top, fed by the real bias,
+       stack, regulator and buffer. With the model files that signoff
+       loads, res_high_po is built of plain resistors and makes its thermal
+       noise, and the bench fails if a ring resistor gives none or a device
+       gives a negative or undefined noise. The model's notes call the
+       figure an estimate from .noise at an operating point.
+     - The model bench's jitter figure and its noise checks.
+   * - D7
+     - MP1 and MP2 of the bias are not in common centroid, the ring's nbias
+       bus couples unequally into the ring nodes, and the bias box is
+       5,790 um2.
+     - low
+     - Taken by the next build, which redraws the sense core as one macro.
+     - Not yet covered. It stands in the pending list.
+   * - D8
+     - At fs with passives nominal the trimmed part read 3.5 C low at
+       125 C, because the lvt mirror diode fell into weak inversion and
+       its copies ran high.
+     - medium
+     - The mirror is 16/4 and the PMOS switches 2/1 (design failure notes
+       2.9 and 2.10).
+     - The record rows trimmed_error_skewed, hot_error_skewed and
+       cold_error_skewed of temperature_sweep at sf and fs at both supply
+       ends, in make crossings.

@@ -103,6 +103,83 @@ fast_hot error at 125 C from -0.95 C to -2.0 C, through the narrow-width model
 bin. The layout must keep 16 um wide devices or fingers, or the curvature must
 be measured again.
 
+2.7 Degeneration leaked to the substrate when hot
+-------------------------------------------------
+
+Above 125 C the 1000 um2 res_generic_nd took a growing share of the
+converter's current into the substrate through its junctions (1.4% at 125 C,
+11% at 150 C and 30% at 165 C at typical), so the ring ran fast and the
+trimmed reading fell 4 C low at 150 C and 12.4 C low at 165 C. The diffusion
+is replaced by res_generic_po (W = 0.5 um, L = 770 um, 84 kohm), which lies
+on field oxide and has no junction. ring_margin now prints the leakage share,
+0.012% at fast_hot and 165 C on the schematic.
+
+2.8 Field poly alone bowed the curve
+------------------------------------
+
+The generic poly has a temperature coefficient of about 0.95e-3/K against
+1.55e-3/K for the diffusion, so with the old 45 squares of res_high_po the
+trimmed error bowed upward at both ends: +4.6 C at -40 C and +3.3 C at 165 C
+at typical, and +6.4 C at -40 C at sf. These figures and those of notes 2.9
+and 2.10 come from a scope run outside the project, in which the schematic
+ring cell with its bias and stack ran on a 1.8 V source through 1 ohm, read
+by mean counts at -40, 0, 30, 60, 100, 125, 150 and 165 C at all five process
+corners. The bow is taken out by the longer mirror and switches of notes 2.9
+and 2.10 and by 108 squares of res_high_po, whose lower coefficient sets the
+balance.
+
+2.9 Mirror copies ran high in weak inversion
+--------------------------------------------
+
+At fs the lvt mirror diode fell into weak inversion when hot (0.141 V of VSG
+at 125 C), where drain-induced barrier lowering let the copies, at a far
+larger VSD than the diode, carry up to 13% more current than the converter
+at 165 C. The reading fell 3.5 C low at 125 C and 25 C low at 165 C. The
+mirror was tried in these forms:
+
+- 16/2: -9.3 C at 165 C at fs.
+- 16/4: -4.4 C at 165 C at fs, and the converter keeps 0.10 V above Vdsat at
+  slow_cold against 0.20 V at 16/1.
+- 16/6 and 16/8: the kit's lvt model stops at 165 C with a negative vsat.
+- Two 16/4 in series: +5.0 C at -40 C at typical and +9.1 C at sf.
+- 4/4: -2.3 C at 165 C at fs, but +10.7 C at -40 C at sf, where the
+  converter is pushed into triode.
+- Decoupling of pbias and nbias by 1 pF: no change.
+
+The mirror is now 16/4. A smaller diode VSG when cold and a larger one when
+hot pull against each other, so the converter's headroom at slow_cold falls
+short of the 0.15 V budget of the design (note 2.11).
+
+2.10 PMOS switch length
+-----------------------
+
+With the 16/4 mirror, 2/0.5 switches and all of Rs in generic poly, the fs
+reading still fell 4.4 C low at 165 C and the sf reading rose 2.7 C at
+-40 C. With 2/1 switches and 120 squares of res_high_po the scope run of
+note 2.8 gives -2.8 C at 165 C at fs, and +1.3 C at -40 C and +2.6 C at
+165 C at sf.
+
+2.12 Ring slowed by the longer devices
+-------------------------------------
+
+The 16/4 mirror and the 2/1 switches add capacitance at the stage sources,
+and the extracted ring fell to 3.35 MHz at 27 C (power_up at typical). Both
+source resistors are now 10% shorter, which raises the converter current by
+the same share and brings the ring to 3.5 MHz at 30 C, with the balance of
+the two resistors unchanged.
+
+2.11 Converter headroom below its budget
+----------------------------------------
+
+The 16/4 mirror diode needs about 0.1 V more VSG than the 16/1 diode when
+cold. With the rail 2% low the converter keeps 0.096 V above Vdsat at
+slow_cold and 0.080 V at slow_passive_low (ring_margin on the schematic),
+against the 0.15 V of the design's budget and 0.20 V before. The degeneration
+sets the current, so the trimmed error holds at -40 C at every corner
+(cold_error). The headroom stays recorded at the crossings, and a converter
+folded through a cascoded mirror is the repair if a later build needs the
+margin.
+
 3. Regulator
 ============
 
@@ -180,14 +257,45 @@ of 1.8 V at 29 us after a 10 us ramp instead of 22 us.
 ----------------------------------
 
 With the divider alone at fast_hot, the pass gate sits 0.92 V below vdd, and
-that drop must hold both M8 and M10. The cascode bias vcp comes from MB5, a
+that drop must hold both M8 and M10. The cascode bias vcp came from MB5, a
 narrow, long and strongly inverted diode whose VSG grows much faster from
-slow_cold to fast_hot than that of M10. M8 then takes 0.81 V and M10 is left
-37 mV inside triode (44 mV above Vdsat with the heavy load). The DC gain
-there falls to 80 dB, which still clears 60 dB. Resizing MB5 only moves the
-headroom between corners, because every size that gives M10 margin at
-fast_hot takes M7 and M8 below the 150 mV that slow_cold needs. A vcp bias
-that tracks M10 is needed, and until then the triode margin stands.
+slow_cold to fast_hot than that of M10. M8 then took 0.81 V and M10 was left
+30 mV inside triode (regulator_op, schematic, m10_margin_v = -0.030 V), and
+the DC gain there fell to 80 dB. Resizing MB5 only moved the headroom between
+corners, because every size that gave M10 margin at fast_hot took M7 and M8
+below the 150 mV that slow_cold needs.
+
+vcp now comes from a stack that tracks M10. MB8 is a diode-connected copy of
+M10 at its current density, so vcp sits one M10 VSG below vcx, and t1 and t2
+follow vcx. MB9 sets the drop from vdd to vcx. It shares the gate of MB5, now
+a strongly inverted 0.5/12 diode on its own half-unit sink, and is 1.14 times
+as wide at the same current, so it runs in triode and its drop is a fixed
+share of MB5's overdrive, which follows the Vdsat of M7 and M8. With the worse
+of the two loads (regulator_op, schematic), M10 keeps 0.071 V above Vdsat at
+fast_hot, 0.075 V at fast_hot and 2.7 V and 0.180 V at fast_passive_high, and
+M7 and M8 keep 0.167 V at slow_cold, 0.173 V at slow_cold and 3.6 V and
+0.199 V at slow_passive_low. The DC loop gain at fast_hot rose to 94.7 dB
+(regulator_loop, extracted core).
+
+The width ratio of MB9 to MB5 is the one setting, and its window is narrow.
+At 1.10 M10 keeps 16 mV at fast_hot, and at 1.20 M8 keeps 131 mV at
+slow_cold. It must be swept again whenever M7, M8, M10 or the pass device
+change.
+
+3.9 Cascode bias drops that followed the bias current
+-----------------------------------------------------
+
+Two first forms of the tracking stack missed. In both, MB8 was the M10 copy
+that the design keeps. With the top device gated from vcp (a Sooch stack) or
+with a res_high_po resistor in its place, the drop to vcx grew 2.14 to 2.3
+times from slow_cold to fast_hot, close to the bias current's own ratio of
+2.33. M8 allows a drop from 0.33 V (150 mV over its Vdsat of 0.18 V at
+slow_cold) to 0.73 V (50 mV on M10 at fast_hot), a ratio of 2.2, so no size
+met both ends. A 0.5/12 Sooch device gave 0.393 V and 0.852 V, with M10 97 mV
+inside triode, and 1200 um of 0.35 um res_high_po gave 0.362 V and 0.766 V,
+with 18 mV on M10. These came from a sizing sweep of operating points on the
+schematic OTA and pass device, divider alone and a 25 uA sink. Gating the top
+device from a diode of its own brought the ratio to 2.08, inside the window.
 
 4. Benches
 ==========
@@ -218,6 +326,40 @@ layout, which still had its start-up, and the layout no longer matched the
 changed schematic. signoff then lost the inner net names, the .ic line of
 bias_startup failed, and the fault was not caught. The fault now ties the two
 gates in the schematic and in the layout script alike.
+
+4.4 Stale trim codes in power_up
+--------------------------------
+
+power_up carried trim codes typed in from an earlier build (-14354 and 8014)
+and saved neither ``temp`` nor ``shdn``. The part's own codes at typical are
+-15448 and 8030. Through the stale line the first counts of the typical part
+at 27 C (944 or 952, from the settled ring of the typical power_up run) read
+43.625 C or 41.875 C, and the range faults behind ``eoc_fault`` were judged on
+that line. The bench now trims the part at run time from the temperature
+sweep on the same netlist, as conversion does, and checks ``temp`` and
+``shdn`` at the first EOC.
+
+4.5 First conversion during a slow ramp
+---------------------------------------
+
+The first window opens 42 clk cycles after ``rst_n`` is released, with no
+regard to the supply. With ``rst_n`` released at the start of a 33 us ramp at
+slow_cold (record power_up_ramp_33us, extracted core, on the ring before the
+hot-end repair), the first window's mean ring frequency is 7.36% below the
+settled ring, the first count is 10.1 counts low, and the part reads -15.1 C
+at -40 C with ``fault`` low. The repaired ring gives 8.1% and -15.4 C in
+``make crossings`` at 234842d. The
+datasheet now states the reset condition, and power_up runs a second case, a
+100 us ramp with ``rst_n`` released as vdd passes 2.7 V, where the first
+window is within 0.001% of the settled ring at every corner.
+
+In that record the ring first had no edge at 0.8 V before the window opened,
+and the first-window measurement stopped with an error instead of giving a
+figure. A ring with no edge before the window now keeps the phase of its
+first edge, so it can only read low. The slow case's first run also stopped,
+because ngspice ends a run a fraction of a nanosecond before its stop time and
+the bench required the waveform to reach the end of the settled span exactly.
+The check now allows 10 ns.
 
 5. Layout
 =========
@@ -291,3 +433,60 @@ the extracted ring at the typical corner gave a product C Veff that falls by
 26% from -40 C to 125 C, as VGSn + VSGp of the switches does. The model now
 takes Veff = VGSn + VSGp at the stage current, and the capacitance left over,
 250 fF to 261 fF, is fitted as a cubic in temperature.
+
+7.2 Ring capacitance fitted on an ideal rail
+--------------------------------------------
+
+The six ring transients that fit C(T) ran the ring cell on an ideal 1.8 V
+source through 1 ohm. There the rail carries none of the ripple of the ring's
+own charge pulses, so the ring ran faster than in the top, and every model
+frequency read high. The model bench gave a largest frequency error of
+0.147% at typical, 0.147% at slow_cold and 0.233% at fast_hot (extracted core,
+each corner at its own supply). The transients now run in the analog top on
+its own regulator and MIM load, and with the same cubic the error fell to
+0.031%, 0.090% and 0.097%.
+
+7.3 Cubic capacitance between the ring points
+---------------------------------------------
+
+With the ripple in the fit, the largest error was left at 100 C, between the
+ring points at 80 C and 125 C, where C(T) turns up after its minimum
+(-0.089% at slow_cold, +0.097% at fast_hot). A quartic fitted to the same six
+points brings the largest error to 0.011% at typical, 0.032% at slow_cold
+and 0.046% at fast_hot.
+
+7.4 Noise estimate on ideal sources
+-----------------------------------
+
+The noise run held the ring cell alone, with vcs and vreg from ideal
+sources, so the bias, the VBE stack and the regulator gave no noise. It now
+holds the ring in the analog top. The per-device summary showed that the kit's
+res_high_po and res_generic_nd make thermal noise with the models that signoff
+includes, so an added equivalent source would have counted the poly resistor
+twice. The bench checks that noise at every noise point instead. The estimate
+at typical moved from 0.3960 to 0.3965 counts (sigma, 256 cycles).
+
+7.5 Trimmed agreement decided by one count
+------------------------------------------
+
+model_trimmed_agreement compares the worst of the floor and ceiling readings
+of the model with that of the transistors, each on its own trim. On the
+repaired ring the CI run at 2305329 gave 0.625 C at slow_cold against the
+0.5 C of the row (0.125 C at typical and fast_hot), while the model's
+frequency agreed within 0.033%. At 0 C the model's mean count was 768.05 and
+the transistors' 767.96. An integer lies between them, so the model reads 768
+or 769 and the transistors 767 or 768, and the two worst readings stand two
+counts apart (0.64 C at 3.1 counts per C) whatever the size of the model's
+error. Any model error, however small, lands a mean count across an integer
+at some corner, so the row as measured cannot be held by a better model.
+These attempts are recorded:
+
+- 86d1ab3, model fitted on an ideal rail, 0.15% to 0.23% agreement: 0.25 /
+  0.375 / 0.125 C (met, on the ring of that build).
+- The fit in the analog top with a cubic C(T) (note 7.2) and then a quartic
+  (note 7.3), 0.011% to 0.046% agreement on the ring before the hot-end
+  repair: 0 C at every corner.
+- The quartic fit on the repaired ring, 0.024% to 0.034% agreement: 0.125 /
+  0.625 / 0.125 C.
+
+The row stays printed and stands in the pending list with its figure.

@@ -59,7 +59,7 @@ def save(figure, name):
 # -----------------------------------------------------------------------------
 
 def power_up():
-    folder = BUILD / "power_up" / "spec" / "power_up" / "typical"
+    folder = BUILD / "power_up" / "spec" / "power_up" / "typical" / "ramp_10us"
     time, vreg = waveform(folder / "vreg.txt")
     eoc_time, eoc = waveform(folder / "eoc.txt")
     figure, (top, bottom) = plt.subplots(2, 1, figsize=SIZE, sharex=True,

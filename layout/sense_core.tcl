@@ -258,19 +258,21 @@ proc draw_ring {} {
     global row_top in_y trig_y stage_pitch resistor_y
     start_cell ring
 
-    # source resistors; the diffusion snake is lengthened for its 20 bends
+    # source resistors: the generic poly snake, then the high-resistance poly
     box values 0 [um $resistor_y] 0 [um $resistor_y]
-    magic::gencell sky130::sky130_fd_pr__res_generic_nd Rdiffusion \
-        w 1 l 48.26 nx 21 snake 1 viagb 100
-    lassign [instance list abutment Rdiffusion] x1 y1 x2 y2
-    set diffusion_right [expr {$x2 / 200.0}]
-    set diffusion_top   [expr {$y2 / 200.0}]
-    set poly_x [expr {$diffusion_right + 1.0}]
+    magic::gencell sky130::sky130_fd_pr__res_generic_po Rgeneric \
+        w 0.5 l 45.5 nx 17 snake 1 viagb 100
+    lassign [instance list abutment Rgeneric] x1 y1 x2 y2
+    set generic_right [expr {$x2 / 200.0}]
+    set generic_top   [expr {$y2 / 200.0}]
+    set poly_x [expr {$generic_right + 1.0}]
     box values [um $poly_x] [um $resistor_y] [um $poly_x] [um $resistor_y]
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 Rpoly w 1 l 45 wmax 1 viagb 100
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 Rpoly \
+        w 1 l 36 nx 3 snake 1 wmax 1 viagb 100
     lassign [instance list abutment Rpoly] x1 y1 x2 y2
     set poly_right  [expr {$x2 / 200.0}]
     set poly_mid    [expr {$poly_x + 1.065}]
+    set poly_end    [expr {$poly_right - 1.065}]
     set poly_bottom [expr {$resistor_y + 1.645}]
     set poly_top    [expr {$y2 / 200.0 - 1.645}]
 
@@ -291,7 +293,7 @@ proc draw_ring {} {
         mos Mnsource${k}a nfet_01v8 1 2 [expr {$sx + 0.5}] 0 viagb 100 grc 0
         mos Mnsource${k}b nfet_01v8 1 2 [expr {$sx + 3.93}] 0 viagb 100
         mos Mnswitch$k nfet_01v8 0.42 0.5 [expr {$sx + 8.36}] 0 viagb 100
-        mos Mpswitch$k pfet_01v8 2 0.5 [expr {$sx + 8.36}] [expr {$row_top - 3.66}] viagt 100
+        mos Mpswitch$k pfet_01v8 2 1 [expr {$sx + 8.11}] [expr {$row_top - 3.66}] viagt 100
         box values [um [expr {$sx + 0.5}]] [um [expr {$resistor_y}]] \
                    [um [expr {$sx + 0.5}]] [um [expr {$resistor_y}]]
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 Cload$k w 10.5 l 10.5
@@ -300,10 +302,11 @@ proc draw_ring {} {
     # PMOS mirror row
     set mirror_y 12.0
     set order {Mpsource3a Mpsource2a Mpsource1a Mpdiode Mpcopy Mpsource1b Mpsource2b Mpsource3b}
-    set x [expr {$stage2_x + 6.5 - 4 * 2.43}]
+    set mirror_l 4
+    set x [expr {$stage2_x + 6.5 - 4 * ($mirror_l + 1.43)}]
     foreach name $order {
         set right_contacts [expr {$name eq "Mpsource3b" ? 1 : 0}]
-        mos $name pfet_01v8_lvt 16 1 $x $mirror_y viagt 100 grc $right_contacts
+        mos $name pfet_01v8_lvt 16 $mirror_l $x $mirror_y viagt 100 grc $right_contacts
         set x [dev $name right]
     }
     set mirror_left  [dev Mpsource3a left]
@@ -324,20 +327,30 @@ proc draw_ring {} {
     }
     pin vss metal1 -0.6 -0.3 $row_right 0.115 2
 
-    # resistor rings and the low end of the diffusion snake to vss
+    # resistor rings and the low end of the generic snake to vss
     m1 [list -0.4 0 -0.4 $resistor_y $poly_right $resistor_y]
-    m1 [list 1.025 [expr {$resistor_y + 0.675}] 1.025 $resistor_y]
-    rect mcon 0.94 [expr {$resistor_y + 0.59}] 1.11 [expr {$resistor_y + 0.76}]
-    rect metal1 0.88 [expr {$resistor_y + 0.56}] 1.17 [expr {$resistor_y + 0.79}]
+    set generic_low [list 0.815 [expr {$resistor_y + 0.73}]]
+    set generic_high [list [expr {$generic_right - 0.815}] [expr {$generic_top - 0.73}]]
+    foreach end [list $generic_low $generic_high] {
+        lassign $end ex ey
+        rect li1 [expr {$ex - 0.25}] [expr {$ey - 0.165}] [expr {$ex + 0.25}] [expr {$ey + 0.165}]
+        rect mcon [expr {$ex - 0.085}] [expr {$ey - 0.085}] [expr {$ex + 0.085}] [expr {$ey + 0.085}]
+        rect metal1 [expr {$ex - 0.145}] [expr {$ey - 0.145}] [expr {$ex + 0.145}] [expr {$ey + 0.145}]
+    }
+    m1 [list [xof $generic_low] [yof $generic_low] [xof $generic_low] $resistor_y]
+
+    # the snake generators leave their end contacts on li1 only
+    foreach {ex ey} [list $poly_mid $poly_bottom $poly_end $poly_top] {
+        foreach dy {-0.36 0 0.36} {
+            set cy [expr {$ey + $dy}]
+            rect mcon [expr {$ex - 0.085}] [expr {$cy - 0.085}] [expr {$ex + 0.085}] [expr {$cy + 0.085}]
+        }
+        rect metal1 [expr {$ex - 0.145}] [expr {$ey - 0.505}] [expr {$ex + 0.145}] [expr {$ey + 0.505}]
+    }
 
     # rtap: top of the snake to the top of the poly resistor
-    set snake_end [expr {$diffusion_right - 1.025}]
-    set rtap_y [expr {$diffusion_top - 0.675}]
-    rect mcon [expr {$snake_end - 0.085}] [expr {$rtap_y - 0.085}] \
-              [expr {$snake_end + 0.085}] [expr {$rtap_y + 0.085}]
-    rect metal1 [expr {$snake_end - 0.145}] [expr {$rtap_y - 0.115}] \
-                [expr {$snake_end + 0.145}] [expr {$rtap_y + 0.115}]
-    m1 [list $snake_end $rtap_y $poly_mid $rtap_y $poly_mid $poly_top]
+    lassign $generic_high tap_x rtap_y
+    m1 [list $tap_x $rtap_y $poly_end $rtap_y $poly_end $poly_top]
 
     # degen: converter source to the bottom of the poly resistor
     lassign [sd Mconvert a] ax amid

@@ -159,8 +159,9 @@ def main(source, target):
             lines.append("%d-cycle window: quantisation up to %.3f C, jitter estimate (3 sigma) up to %.3f C"
                          % (cycles, max(row["quantisation_c"] for row in rows),
                             max(row["jitter_3sigma_c"] for row in rows)))
-    lines += ["The jitter figure is an estimate from .noise of the ring cell's stage current,",
-              "because ngspice has no periodic noise analysis.", ""]
+    lines += ["The jitter figure is an estimate from .noise of the stage current of the ring held",
+              "in the analog top, at its operating point, because ngspice has no periodic noise",
+              "analysis. It holds no noise that exists only while the ring runs.", ""]
     if faulted:
         lines += ["Through the typical part's trim line the logic flags a range fault at the points",
                   "below, whose unsaturated errors are given in model_errors.csv."]

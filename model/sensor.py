@@ -28,7 +28,7 @@ STAGES       = 3
 # Effective capacitance polynomial in (T - CAPACITANCE_CENTRE) / CAPACITANCE_SCALE
 CAPACITANCE_CENTRE = 30.0
 CAPACITANCE_SCALE  = 100.0
-CAPACITANCE_ORDER  = 3
+CAPACITANCE_ORDER  = 4
 
 
 class ParameterError(ValueError):

@@ -21,8 +21,12 @@ module riotherm_cosim (
     output wire  [11:0] temp,
     output wire         eoc,
     output wire         shdn,
-    output wire         fault
+    output wire         fault,
+    output wire         gate
 );
+
+    // gate is a bench probe on the sequencer's window, so a testbench can
+    // time the window exactly from the waveform. It is no port of the IP.
 
     riotherm_logic logic_core (
         .clk         (clk),
@@ -39,5 +43,7 @@ module riotherm_cosim (
         .shdn        (shdn),
         .fault       (fault)
     );
+
+    assign gate = logic_core.gate;
 
 endmodule

@@ -50,6 +50,27 @@ def test_trimmed_errors_fail_on_fault():
         temperature_sweep.trimmed_errors([1100.0, 800.0], {0.0: 40.0})
 
 
+def test_temperature_labels_name_cold_points():
+    assert temperature_sweep.label(-40.0) == "minus40c"
+    assert temperature_sweep.label(0.0) == "0c"
+    assert temperature_sweep.label(165.0) == "165c"
+
+
+def test_worst_size_takes_largest_size_over_its_temperatures_only():
+    errors = {125.0: 9.0, 150.0: -2.5, 165.0: 1.0}
+    assert temperature_sweep.worst_size(errors, (150.0, 165.0)) == 2.5
+    assert temperature_sweep.worst_size(errors, (165.0, 150.0)) == 2.5
+    swapped = {125.0: 9.0, 150.0: 1.0, 165.0: -2.5}
+    assert temperature_sweep.worst_size(swapped, (150.0, 165.0)) == 2.5
+
+
+def test_worst_size_fails_on_a_missing_temperature():
+    with pytest.raises(measure.MeasureError):
+        temperature_sweep.worst_size({150.0: 1.0}, (150.0, 165.0))
+    with pytest.raises(measure.MeasureError):
+        temperature_sweep.worst_size({150.0: 1.0}, ())
+
+
 # -----------------------------------------------------------------------------
 # First reading of the whole circuit
 # -----------------------------------------------------------------------------

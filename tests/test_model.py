@@ -18,6 +18,7 @@ from model import sensor   # noqa: E402
 import spice               # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "model_parameters.json"
+TOTALS = ROOT / "tests" / "cases" / "noise_totals.txt"
 
 
 def case_data():
@@ -71,7 +72,7 @@ def test_fit_recovers_capacitance():
     data = case_data()
     temps = [-40.0, 0.0, 30.0, 65.0, 100.0, 125.0]
     known = sensor.Parameters(data)
-    known.coefficients = np.array([250e-15, -5e-15, 8e-15, 1e-15])
+    known.coefficients = np.array([250e-15, -5e-15, 8e-15, 1e-15, 2e-15])
     rings = [sensor.frequency(known, temp, 2.7) for temp in temps]
     del data["capacitance"]
     fitted = sensor.Parameters(data)
@@ -79,6 +80,23 @@ def test_fit_recovers_capacitance():
     assert fitted.capacitance(30.0) == pytest.approx(250e-15, rel=1e-9)
     assert fitted.capacitance(125.0) == pytest.approx(known.capacitance(125.0), rel=1e-9)
     assert np.max(np.abs(residuals)) < 1e-9
+
+
+def test_fit_needs_six_rings():
+    data = case_data()
+    del data["capacitance"]
+    parameters = sensor.Parameters(data)
+    temps = [-40.0, 0.0, 30.0, 100.0, 125.0]
+    rings = [sensor.frequency(sensor.Parameters.load(CASE), temp, 2.7) for temp in temps]
+    with pytest.raises(sensor.ParameterError):
+        sensor.fit_capacitance(parameters, temps, rings)
+
+
+def test_old_cubic_capacitance_fails():
+    data = case_data()
+    data["capacitance"] = data["capacitance"][:-1]
+    with pytest.raises(sensor.ParameterError):
+        sensor.Parameters(data)
 
 
 # -----------------------------------------------------------------------------
@@ -239,6 +257,8 @@ X0 ring2 ring1 nbot2 vss sky130_fd_pr__nfet_01v8 ad=0.12 pd=1.42
 X1 ring1 osc nbot1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 X2 ring1 osc ptop1 vreg sky130_fd_pr__pfet_01v8 w=2 l=0.5
 X3 pbias vcs degen vss sky130_fd_pr__nfet_01v8 w=0.7 l=4
+X4 rtap degen vss sky130_fd_pr__res_high_po w=1 l=45
+XRfill vss rtap sky130_fd_pr__res_generic_po w=1 l=10
 .ends ring
 .subckt other a b
 X9 a osc b b sky130_fd_pr__nfet_01v8 w=1 l=1
@@ -298,3 +318,126 @@ def test_short_sweep_fails(tmp_path):
     path.write_text(" 1.0 2.0 1.0 3.0\n")
     with pytest.raises(spice.SimulationError):
         spice.read_columns(path, 2, 34)
+
+
+def test_ring_resistors_are_found_by_device(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(RING_TEXT)
+    module = bench()
+    assert module.resistors({"netlist": str(path)}) == [module.RING_PATH + ".x4",
+                                                         module.RING_PATH + ".xrfill"]
+
+
+def test_ring_without_resistor_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(RING_TEXT.replace("__res_high_po", "__cap_mim_m3_1")
+                    .replace("__res_generic_po", "__cap_mim_m3_1"))
+    module = bench()
+    with pytest.raises(module.NetlistError):
+        module.resistors({"netlist": str(path)})
+
+
+# -----------------------------------------------------------------------------
+# Noise run
+# -----------------------------------------------------------------------------
+
+RING_RESISTORS = ["xdut.xcore.xring.x3", "xdut.xcore.xring.x22"]
+
+
+def test_noise_totals_are_read():
+    totals = bench().noise_totals(TOTALS)
+    assert totals["onoise_total"] == 5e-8
+    assert totals["onoise_total_r.xdut.xcore.xring.x22.rbody_thermal"] == 4e-9
+    assert "inoise_total" not in totals
+
+
+def test_resistor_share_of_known_totals():
+    # (2 nV)^2 + (4 nV)^2 + (1 nV)^2 of 50 nV total, body and head of the poly both counted
+    share = bench().resistor_share(bench().noise_totals(TOTALS), RING_RESISTORS)
+    assert share == pytest.approx(21e-18 / 2.5e-15, rel=1e-9)
+
+
+def test_resistor_share_counts_only_the_paths_given():
+    share = bench().resistor_share(bench().noise_totals(TOTALS), RING_RESISTORS[1:])
+    assert share == pytest.approx(17e-18 / 2.5e-15, rel=1e-9)
+
+
+def test_silent_resistor_fails():
+    module = bench()
+    totals = module.noise_totals(TOTALS)
+    totals["onoise_total_r.xdut.xcore.xring.x3.r0_thermal"] = 0.0
+    with pytest.raises(spice.SimulationError):
+        module.resistor_share(totals, RING_RESISTORS)
+
+
+def test_absent_resistor_fails():
+    module = bench()
+    with pytest.raises(spice.SimulationError):
+        module.resistor_share(module.noise_totals(TOTALS), RING_RESISTORS + ["xdut.xcore.xring.x9"])
+
+
+@pytest.mark.parametrize("value", [-1e-12, float("nan")])
+def test_negative_or_unknown_device_noise_fails(value):
+    module = bench()
+    totals = module.noise_totals(TOTALS)
+    totals["onoise_total.m.xdut.xcore.xring.x30.msky130_fd_pr__pfet_01v8"] = value
+    with pytest.raises(spice.SimulationError):
+        module.resistor_share(totals, RING_RESISTORS)
+
+
+@pytest.mark.parametrize("text", ["", "inoise_total = 1e-3\n", "onoise_total = loud\n",
+                                  "onoise_total 5e-8\n"])
+def test_garbled_noise_totals_fail(tmp_path, text):
+    path = tmp_path / "totals.txt"
+    path.write_text(text)
+    with pytest.raises(spice.SimulationError):
+        bench().noise_totals(path)
+
+
+def test_missing_noise_totals_fail(tmp_path):
+    with pytest.raises(OSError):
+        bench().noise_totals(tmp_path / "absent.txt")
+
+
+def test_noise_deck_holds_the_ring_in_the_top():
+    module = bench()
+    settings = {"corner": "typical", "header": "h.spice", "netlist": "n.spice"}
+    converter = ("x3", "sky130_fd_pr__nfet_01v8", "w=0.7 l=4")
+    deck = module.noise_deck(settings, [(30.0, 0.3), (30.0, 1.5)], converter).splitlines()
+    assert any(line.split()[0] == "Xdut" and line.split()[-1] == "riotherm" for line in deck
+               if line.strip())
+    assert any(line.split()[:2] == ["Vosc", module.HOLD_NODE] for line in deck)
+    assert not any(line.split()[0] in ("Vreg", "Vcs") for line in deck if line.strip())
+    assert deck.count("alter Vosc dc = 1.500000") == 1
+    assert "print all > totals_1.txt" in deck
+    assert "let converter_1 = abs(@m.%s.x3.msky130_fd_pr__nfet_01v8[id])" % module.RING_PATH in deck
+
+
+def test_mirror_ratio_of_known_currents():
+    assert bench().mirror_ratio(5.6e-6, 2.75e-6) == pytest.approx(5.6 / 2.75, rel=1e-12)
+    assert bench().mirror_ratio(3.29e-6, 1.3237e-6) == pytest.approx(2.4855, rel=1e-4)
+
+
+@pytest.mark.parametrize("stage, converter", [(5.5e-6, 5.5e-6), (11e-6, 2.75e-6), (2.75e-6, 5.5e-6),
+                                              (5.5e-6, 0.0), (8.5e-6, 2.75e-6)])
+def test_mirror_ratio_off_the_model_fails(stage, converter):
+    with pytest.raises(spice.SimulationError):
+        bench().mirror_ratio(stage, converter)
+
+
+# -----------------------------------------------------------------------------
+# Reference points
+# -----------------------------------------------------------------------------
+
+def test_reference_leaves_out_fit_only_temperatures():
+    module = bench()
+    sweep = {(-15.0, 2.7): 4.4e6, (0.0, 2.7): 4.1e6, (30.0, 3.3): 3.7e6, (55.0, 2.7): 3.2e6}
+    assert module.reference_points(sweep, 2.7) == {(0.0, 2.7): 4.1e6, (30.0, 3.3): 3.7e6}
+
+
+def test_wide_figures_keep_to_their_range(monkeypatch):
+    module = bench()
+    monkeypatch.setattr(module, "GRID_C", (-40.0, 165.0, 5.0))
+    temps = module.wide_grid()
+    assert temps[0] == -40.0 and temps[-1] == 125.0 and temps.size == 34
+    assert module.grid()[-1] == 165.0

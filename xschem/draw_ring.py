@@ -11,7 +11,7 @@ NFET      = "nfet_01v8"
 PFET      = "pfet_01v8"
 PFET_LVT  = "pfet_01v8_lvt"
 POLY      = "res_high_po"
-DIFFUSION = "res_generic_nd"
+GENERIC   = "res_generic_po"
 MIM       = "cap_mim_m3_1"
 
 # -----------------------------------------------------------------------------
@@ -22,14 +22,14 @@ MIM       = "cap_mim_m3_1"
 CONVERTER = [
     (NFET,      "Mconvert",   "pbias vcs degen vss",   "W=0.7 L=4",
      "strong inversion at long L: curvature and headroom"),
-    (POLY,      "Rpoly",      "degen rtap vss",        "W=1 L=45",
-     "45 squares of poly: fine curvature trim"),
-    (DIFFUSION, "Rdiffusion", "rtap vss vss",          "W=1 L=1000",
-     "1000 squares: 2.8 uA, and a TC that straightens f"),
-    (PFET_LVT,  "Mpdiode",    "pbias pbias vreg vreg", "W=16 L=1",
+    (POLY,      "Rpoly",      "degen rtap vss",        "W=1 L=108",
+     "low TC share: sets the curvature balance"),
+    (GENERIC,   "Rgeneric",   "rtap vss",              "W=0.5 L=770",
+     "84 kohm on field oxide: no junction to leak"),
+    (PFET_LVT,  "Mpdiode",    "pbias pbias vreg vreg", "W=16 L=4",
      "wide lvt: low VSG leaves the converter VDS"),
-    (PFET_LVT,  "Mpcopy",     "nbias pbias vreg vreg", "W=16 L=1",
-     "unit copy feeds the NMOS diode"),
+    (PFET_LVT,  "Mpcopy",     "nbias pbias vreg vreg", "W=16 L=4",
+     "L = 4: holds the copy ratio in weak inversion"),
     (NFET,      "Mndiode",    "nbias nbias vss vss",   "W=1 L=2",
      "long L for copy accuracy"),
 ]
@@ -48,9 +48,9 @@ def stage(number, input_net, output_net):
     """One starved inverter with its load capacitor."""
     top, bottom = f"ptop{number}", f"nbot{number}"
     return [
-        (PFET_LVT, f"Mpsource{number}", f"{top} pbias vreg vreg", "W=16 L=1 mult=2",
+        (PFET_LVT, f"Mpsource{number}", f"{top} pbias vreg vreg", "W=16 L=4 mult=2",
          "twice the diode: 5.6 uA"),
-        (PFET,     f"Mpswitch{number}", f"{output_net} {input_net} {top} vreg", "W=2 L=0.5",
+        (PFET,     f"Mpswitch{number}", f"{output_net} {input_net} {top} vreg", "W=2 L=1",
          "weak switches: their delay balances the curvature"),
         (NFET,     f"Mnswitch{number}", f"{output_net} {input_net} {bottom} vss", "W=0.42 L=0.5",
          ""),

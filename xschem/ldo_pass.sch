@@ -21,10 +21,13 @@ T {phase lead across
 the upper resistors} 1910 670 0 0 0.2 0.2 {}
 T {Wire loads} 0 1650 0 0 0.35 0.35 {}
 T {Cw_ capacitors are wire estimates} 0 1700 0 0 0.2 0.2 {}
+T {gate 60 um and fb 100 um of
+metal2 at 38 aF/um fringe, vreg
+150 um of 3 um metal3 to CL and R1} 1160 1700 0 0 0.2 0.2 {}
 L 4 0 60 2200 60 {}
 L 4 0 260 1150 260 {}
 L 4 1200 260 2200 260 {}
-L 4 0 1690 1150 1690 {}
+L 4 0 1690 1600 1690 {}
 N 200 320 650 320 {}
 N 200 320 200 370 {}
 N 200 430 200 480 {}
@@ -94,6 +97,12 @@ N 850 1800 850 1770 {}
 N 700 1860 850 1860 {}
 N 1000 1800 1000 1770 {}
 N 850 1860 1000 1860 {}
+N 1150 1800 1150 1770 {}
+N 1000 1860 1150 1860 {}
+N 1300 1800 1300 1770 {}
+N 1150 1860 1300 1860 {}
+N 1450 1800 1450 1770 {}
+N 1300 1860 1450 1860 {}
 C {devices/iopin.sym} 40 130 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 200 130 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} 360 130 0 0 {name=p3 lab=gate}
@@ -215,3 +224,15 @@ m=1
 value=1f}
 C {devices/lab_pin.sym} 1000 1770 0 1 {name=l22 lab=r8}
 C {devices/lab_pin.sym} 100 1860 0 0 {name=l23 lab=vss}
+C {devices/capa.sym} 1150 1830 0 0 {name=Cw_gate
+m=1
+value=5f}
+C {devices/lab_pin.sym} 1150 1770 0 1 {name=l24 lab=gate}
+C {devices/capa.sym} 1300 1830 0 0 {name=Cw_fb
+m=1
+value=8f}
+C {devices/lab_pin.sym} 1300 1770 0 1 {name=l25 lab=fb}
+C {devices/capa.sym} 1450 1830 0 0 {name=Cw_vreg
+m=1
+value=18f}
+C {devices/lab_pin.sym} 1450 1770 0 1 {name=l26 lab=vreg}

@@ -12,20 +12,29 @@ T {wide and long: weak inversion
 keeps tail vdsat low} 680 390 0 0 0.2 0.2 {}
 T {1 uA into the pmos bias
 diode, one unit} 680 590 0 0 0.2 0.2 {}
-T {narrow and long: vsg puts
-M7 vds near 0.35 V at ss} 1130 390 0 0 0.2 0.2 {}
-T {0.4 uA for vcp, half a unit} 1130 590 0 0 0.2 0.2 {}
-T {0.6 uA for vcn} 1580 390 0 0 0.2 0.2 {}
+T {narrow and long: strong
+inversion, vsg - vt tracks
+the vdsat of M7 and M8} 1130 390 0 0 0.2 0.2 {}
+T {half a unit for vg} 1130 590 0 0 0.2 0.2 {}
+T {MB5 at 1.14 times its W with
+half a unit: triode, so its drop
+is a fixed share of vg's overdrive
+and sets M7 and M8 vds} 1580 350 0 0 0.2 0.2 {}
+T {M10 at its current density:
+vcp sits one M10 vsg below vcx,
+so t1 and t2 follow vcx} 1580 500 0 0 0.2 0.2 {}
+T {half a unit for vcp} 1580 630 0 0 0.2 0.2 {}
+T {0.6 uA for vcn} 2030 390 0 0 0.2 0.2 {}
 T {narrow and long: vgs puts
-M3 vds near 0.4 V at ss} 1580 590 0 0 0.2 0.2 {}
-T {Output hold} 2000 220 0 0 0.35 0.35 {}
-T {half of MB3: 0.5 uA} 2230 390 0 0 0.2 0.2 {}
+M3 vds near 0.4 V at ss} 2030 590 0 0 0.2 0.2 {}
+T {Output hold} 2450 220 0 0 0.35 0.35 {}
+T {half of MB3: 0.5 uA} 2680 390 0 0 0.2 0.2 {}
 T {narrower than M1: conducts only
-once the pair has headroom} 2230 520 0 0 0.2 0.2 {}
+once the pair has headroom} 2680 520 0 0 0.2 0.2 {}
 T {long: sinks well under
-MHS at every corner} 2230 690 0 0 0.2 0.2 {}
+MHS at every corner} 2680 690 0 0 0.2 0.2 {}
 T {strong: overrides the
-output until released} 2730 600 0 0 0.2 0.2 {}
+output until released} 3180 600 0 0 0.2 0.2 {}
 T {Input pair and folded cascode} 0 900 0 0 0.35 0.35 {}
 T {long, low gm for offset; 0.17 V
 over vdsat at ss, 2.7 V} 410 1050 0 0 0.2 0.2 {}
@@ -46,11 +55,11 @@ offset, and tail keeps
 T {equal to M1} 1200 1290 0 0 0.2 0.2 {}
 T {Wire loads} 0 1800 0 0 0.35 0.35 {}
 T {Cw_ capacitors are wire estimates} 0 1850 0 0 0.2 0.2 {}
-L 4 0 60 2900 60 {}
-L 4 0 260 1900 260 {}
-L 4 2000 260 2900 260 {}
+L 4 0 60 3350 60 {}
+L 4 0 260 2350 260 {}
+L 4 2450 260 3350 260 {}
 L 4 0 940 2100 940 {}
-L 4 0 1840 2100 1840 {}
+L 4 0 1840 2400 1840 {}
 N 120 570 120 520 {}
 N 80 520 120 520 {}
 N 80 520 80 600 {}
@@ -68,31 +77,41 @@ N 980 480 1020 480 {}
 N 980 480 980 400 {}
 N 1020 480 1020 570 {}
 N 1020 630 1020 680 {}
-N 1470 330 1470 370 {}
-N 1470 430 1470 480 {}
-N 1470 480 1470 520 {}
-N 1470 520 1470 570 {}
-N 1430 520 1470 520 {}
-N 1430 520 1430 600 {}
-N 1470 630 1470 680 {}
+N 1920 330 1920 370 {}
+N 1920 430 1920 480 {}
+N 1920 480 1920 520 {}
+N 1920 520 1920 570 {}
+N 1880 520 1920 520 {}
+N 1880 520 1880 600 {}
+N 1920 630 1920 680 {}
 N 570 330 1020 330 {}
 N 1020 330 1470 330 {}
+N 1470 330 1470 370 {}
+N 1470 430 1470 460 {}
+N 1470 460 1470 490 {}
+N 1430 520 1430 550 {}
+N 1430 550 1470 550 {}
+N 1470 550 1470 580 {}
+N 1470 580 1470 610 {}
+N 1470 670 1470 680 {}
+N 1470 330 1920 330 {}
 N 120 680 570 680 {}
 N 570 680 1020 680 {}
 N 1020 680 1470 680 {}
-N 2120 330 2120 370 {}
-N 2120 430 2120 470 {}
-N 2120 470 2120 510 {}
-N 2120 570 2120 620 {}
-N 2120 620 2120 670 {}
-N 2120 620 2580 620 {}
-N 2080 540 2080 620 {}
-N 2080 620 2080 700 {}
-N 2040 620 2080 620 {}
-N 2120 730 2120 780 {}
-N 2120 330 2620 330 {}
-N 2620 330 2620 590 {}
-N 2620 650 2620 700 {}
+N 1470 680 1920 680 {}
+N 2570 330 2570 370 {}
+N 2570 430 2570 470 {}
+N 2570 470 2570 510 {}
+N 2570 570 2570 620 {}
+N 2570 620 2570 670 {}
+N 2570 620 3030 620 {}
+N 2530 540 2530 620 {}
+N 2530 620 2530 700 {}
+N 2490 620 2530 620 {}
+N 2570 730 2570 780 {}
+N 2570 330 3070 330 {}
+N 3070 330 3070 590 {}
+N 3070 650 3070 700 {}
 N 300 1000 300 1030 {}
 N 300 1090 300 1120 {}
 N 300 1120 300 1150 {}
@@ -158,6 +177,10 @@ N 1900 1950 1900 1920 {}
 N 1750 2010 1900 2010 {}
 N 2050 1950 2050 1920 {}
 N 1900 2010 2050 2010 {}
+N 2200 1950 2200 1920 {}
+N 2050 2010 2200 2010 {}
+N 2350 1950 2350 1920 {}
+N 2200 2010 2350 2010 {}
 C {devices/iopin.sym} 40 130 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 200 130 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} 360 130 0 0 {name=p3 lab=inp}
@@ -212,7 +235,7 @@ C {devices/lab_pin.sym} 570 600 0 1 {name=l5 lab=vss}
 C {devices/lab_pin.sym} 530 600 0 0 {name=l6 lab=ibias}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 400 0 0 {name=MB5
 W=0.5
-L=11
+L=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -224,7 +247,7 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 400 0 1 {name=l7 lab=vdd}
-C {devices/lab_pin.sym} 980 400 0 0 {name=l8 lab=vcp}
+C {devices/lab_pin.sym} 980 400 0 0 {name=l8 lab=vg}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 600 0 0 {name=MB4
 W=1.25
 L=20
@@ -240,7 +263,53 @@ model=nfet_g5v0d10v5
 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 600 0 1 {name=l9 lab=vss}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l10 lab=ibias}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1450 400 0 0 {name=MB6
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1450 400 0 0 {name=MB9
+W=0.57
+L=12
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 1470 400 0 1 {name=l77 lab=vdd}
+C {devices/lab_pin.sym} 1430 400 0 0 {name=l78 lab=vg}
+C {devices/lab_pin.sym} 1470 460 0 1 {name=l79 lab=vcx}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1450 520 0 0 {name=MB8
+W=4
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 1470 520 0 1 {name=l80 lab=vdd}
+C {devices/lab_pin.sym} 1470 580 0 1 {name=l81 lab=vcp}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1450 640 0 0 {name=MB10
+W=1.25
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 1470 640 0 1 {name=l82 lab=vss}
+C {devices/lab_pin.sym} 1430 640 0 0 {name=l83 lab=ibias}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 400 0 0 {name=MB6
 W=4
 L=2
 nf=1
@@ -253,9 +322,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 1470 400 0 1 {name=l11 lab=vdd}
-C {devices/lab_pin.sym} 1430 400 0 0 {name=l12 lab=vbp}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1450 600 0 0 {name=MB7
+C {devices/lab_pin.sym} 1920 400 0 1 {name=l11 lab=vdd}
+C {devices/lab_pin.sym} 1880 400 0 0 {name=l12 lab=vbp}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 600 0 0 {name=MB7
 W=0.5
 L=18
 nf=1
@@ -268,11 +337,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 1470 600 0 1 {name=l13 lab=vss}
-C {devices/lab_pin.sym} 1430 600 0 0 {name=l14 lab=vcn}
+C {devices/lab_pin.sym} 1920 600 0 1 {name=l13 lab=vss}
+C {devices/lab_pin.sym} 1880 600 0 0 {name=l14 lab=vcn}
 C {devices/lab_pin.sym} 570 330 0 0 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 120 680 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 400 0 0 {name=MHS
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2550 400 0 0 {name=MHS
 W=4
 L=2
 nf=1
@@ -285,9 +354,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 400 0 1 {name=l17 lab=vdd}
-C {devices/lab_pin.sym} 2080 400 0 0 {name=l18 lab=vbp}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 540 0 0 {name=MHR
+C {devices/lab_pin.sym} 2570 400 0 1 {name=l17 lab=vdd}
+C {devices/lab_pin.sym} 2530 400 0 0 {name=l18 lab=vbp}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2550 540 0 0 {name=MHR
 W=2
 L=1
 nf=1
@@ -300,8 +369,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 540 0 1 {name=l19 lab=hs}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 700 0 0 {name=MHD
+C {devices/lab_pin.sym} 2570 540 0 1 {name=l19 lab=hs}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2550 700 0 0 {name=MHD
 W=0.42
 L=20
 nf=1
@@ -314,12 +383,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 700 0 1 {name=l20 lab=vss}
-C {devices/lab_pin.sym} 2120 470 0 1 {name=l21 lab=hs}
-C {devices/lab_pin.sym} 2120 620 0 1 {name=l22 lab=hold}
-C {devices/lab_pin.sym} 2040 620 0 0 {name=l23 lab=inn}
-C {devices/lab_pin.sym} 2120 780 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 620 0 0 {name=MH
+C {devices/lab_pin.sym} 2570 700 0 1 {name=l20 lab=vss}
+C {devices/lab_pin.sym} 2570 470 0 1 {name=l21 lab=hs}
+C {devices/lab_pin.sym} 2570 620 0 1 {name=l22 lab=hold}
+C {devices/lab_pin.sym} 2490 620 0 0 {name=l23 lab=inn}
+C {devices/lab_pin.sym} 2570 780 0 1 {name=l24 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3050 620 0 0 {name=MH
 W=2
 L=1
 nf=1
@@ -332,9 +401,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-C {devices/lab_pin.sym} 2620 620 0 1 {name=l25 lab=vdd}
-C {devices/lab_pin.sym} 2120 330 0 0 {name=l26 lab=vdd}
-C {devices/lab_pin.sym} 2620 700 0 1 {name=l27 lab=out}
+C {devices/lab_pin.sym} 3070 620 0 1 {name=l25 lab=vdd}
+C {devices/lab_pin.sym} 2570 330 0 0 {name=l26 lab=vdd}
+C {devices/lab_pin.sym} 3070 700 0 1 {name=l27 lab=out}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 280 1060 0 0 {name=M7
 W=18
 L=12
@@ -581,3 +650,11 @@ m=1
 value=2f}
 C {devices/lab_pin.sym} 2050 1920 0 1 {name=l75 lab=s2}
 C {devices/lab_pin.sym} 100 2010 0 0 {name=l76 lab=vss}
+C {devices/capa.sym} 2200 1980 0 0 {name=Cw_vg
+m=1
+value=2f}
+C {devices/lab_pin.sym} 2200 1920 0 1 {name=l84 lab=vg}
+C {devices/capa.sym} 2350 1980 0 0 {name=Cw_vcx
+m=1
+value=2f}
+C {devices/lab_pin.sym} 2350 1920 0 1 {name=l85 lab=vcx}

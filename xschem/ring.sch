@@ -33,27 +33,26 @@ C {devices/lab_pin.sym} 120 340 0 1 {name=l4 lab=vss}
 T {strong inversion at long L: curvature and headroom} 210 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 100 480 0 0 {name=Rpoly
 W=1
-L=45
+L=108
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 100 450 0 1 {name=l5 lab=degen}
 C {devices/lab_pin.sym} 100 510 0 1 {name=l6 lab=rtap}
 C {devices/lab_pin.sym} 80 480 0 0 {name=l7 lab=vss}
-T {45 squares of poly: fine curvature trim} 210 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_nd.sym} 100 620 0 0 {name=Rdiffusion
-W=1
-L=1000
-model=res_generic_nd
+T {low TC share: sets the curvature balance} 210 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 100 620 0 0 {name=Rgeneric
+W=0.5
+L=770
+model=res_generic_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 100 590 0 1 {name=l8 lab=rtap}
 C {devices/lab_pin.sym} 100 650 0 1 {name=l9 lab=vss}
-C {devices/lab_pin.sym} 80 620 0 0 {name=l10 lab=vss}
-T {1000 squares: 2.8 uA, and a TC that straightens f} 210 610 0 0 0.2 0.2 {}
+T {84 kohm on field oxide: no junction to leak} 210 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 340 0 0 {name=Mpdiode
 W=16
-L=1
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -64,14 +63,14 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 620 370 0 1 {name=l11 lab=pbias}
-C {devices/lab_pin.sym} 580 340 0 0 {name=l12 lab=pbias}
-C {devices/lab_pin.sym} 620 310 0 1 {name=l13 lab=vreg}
-C {devices/lab_pin.sym} 620 340 0 1 {name=l14 lab=vreg}
+C {devices/lab_pin.sym} 620 370 0 1 {name=l10 lab=pbias}
+C {devices/lab_pin.sym} 580 340 0 0 {name=l11 lab=pbias}
+C {devices/lab_pin.sym} 620 310 0 1 {name=l12 lab=vreg}
+C {devices/lab_pin.sym} 620 340 0 1 {name=l13 lab=vreg}
 T {wide lvt: low VSG leaves the converter VDS} 710 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 480 0 0 {name=Mpcopy
 W=16
-L=1
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -82,11 +81,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 620 510 0 1 {name=l15 lab=nbias}
-C {devices/lab_pin.sym} 580 480 0 0 {name=l16 lab=pbias}
-C {devices/lab_pin.sym} 620 450 0 1 {name=l17 lab=vreg}
-C {devices/lab_pin.sym} 620 480 0 1 {name=l18 lab=vreg}
-T {unit copy feeds the NMOS diode} 710 470 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 510 0 1 {name=l14 lab=nbias}
+C {devices/lab_pin.sym} 580 480 0 0 {name=l15 lab=pbias}
+C {devices/lab_pin.sym} 620 450 0 1 {name=l16 lab=vreg}
+C {devices/lab_pin.sym} 620 480 0 1 {name=l17 lab=vreg}
+T {L = 4: holds the copy ratio in weak inversion} 710 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 620 0 0 {name=Mndiode
 W=1
 L=2
@@ -100,17 +99,17 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 620 590 0 1 {name=l19 lab=nbias}
-C {devices/lab_pin.sym} 580 620 0 0 {name=l20 lab=nbias}
-C {devices/lab_pin.sym} 620 650 0 1 {name=l21 lab=vss}
-C {devices/lab_pin.sym} 620 620 0 1 {name=l22 lab=vss}
+C {devices/lab_pin.sym} 620 590 0 1 {name=l18 lab=nbias}
+C {devices/lab_pin.sym} 580 620 0 0 {name=l19 lab=nbias}
+C {devices/lab_pin.sym} 620 650 0 1 {name=l20 lab=vss}
+C {devices/lab_pin.sym} 620 620 0 1 {name=l21 lab=vss}
 T {long L for copy accuracy} 710 610 0 0 0.2 0.2 {}
 T {Starved stages} 0 740 0 0 0.35 0.35 {}
 L 4 0 780 1600 780 {}
 T {Stages 2 and 3 repeat stage 1} 0 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 880 0 0 {name=Mpsource1
 W=16
-L=1
+L=4
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -121,14 +120,14 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 120 910 0 1 {name=l23 lab=ptop1}
-C {devices/lab_pin.sym} 80 880 0 0 {name=l24 lab=pbias}
-C {devices/lab_pin.sym} 120 850 0 1 {name=l25 lab=vreg}
-C {devices/lab_pin.sym} 120 880 0 1 {name=l26 lab=vreg}
+C {devices/lab_pin.sym} 120 910 0 1 {name=l22 lab=ptop1}
+C {devices/lab_pin.sym} 80 880 0 0 {name=l23 lab=pbias}
+C {devices/lab_pin.sym} 120 850 0 1 {name=l24 lab=vreg}
+C {devices/lab_pin.sym} 120 880 0 1 {name=l25 lab=vreg}
 T {twice the diode: 5.6 uA} 210 870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1020 0 0 {name=Mpswitch1
 W=2
-L=0.5
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -139,10 +138,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 120 1050 0 1 {name=l27 lab=ring1}
-C {devices/lab_pin.sym} 80 1020 0 0 {name=l28 lab=osc}
-C {devices/lab_pin.sym} 120 990 0 1 {name=l29 lab=ptop1}
-C {devices/lab_pin.sym} 120 1020 0 1 {name=l30 lab=vreg}
+C {devices/lab_pin.sym} 120 1050 0 1 {name=l26 lab=ring1}
+C {devices/lab_pin.sym} 80 1020 0 0 {name=l27 lab=osc}
+C {devices/lab_pin.sym} 120 990 0 1 {name=l28 lab=ptop1}
+C {devices/lab_pin.sym} 120 1020 0 1 {name=l29 lab=vreg}
 T {weak switches: their delay balances the curvature} 210 1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1160 0 0 {name=Mnswitch1
 W=0.42
@@ -157,10 +156,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 120 1130 0 1 {name=l31 lab=ring1}
-C {devices/lab_pin.sym} 80 1160 0 0 {name=l32 lab=osc}
-C {devices/lab_pin.sym} 120 1190 0 1 {name=l33 lab=nbot1}
-C {devices/lab_pin.sym} 120 1160 0 1 {name=l34 lab=vss}
+C {devices/lab_pin.sym} 120 1130 0 1 {name=l30 lab=ring1}
+C {devices/lab_pin.sym} 80 1160 0 0 {name=l31 lab=osc}
+C {devices/lab_pin.sym} 120 1190 0 1 {name=l32 lab=nbot1}
+C {devices/lab_pin.sym} 120 1160 0 1 {name=l33 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1300 0 0 {name=Mnsource1
 W=1
 L=2
@@ -174,18 +173,18 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 120 1270 0 1 {name=l35 lab=nbot1}
-C {devices/lab_pin.sym} 80 1300 0 0 {name=l36 lab=nbias}
-C {devices/lab_pin.sym} 120 1330 0 1 {name=l37 lab=vss}
-C {devices/lab_pin.sym} 120 1300 0 1 {name=l38 lab=vss}
+C {devices/lab_pin.sym} 120 1270 0 1 {name=l34 lab=nbot1}
+C {devices/lab_pin.sym} 80 1300 0 0 {name=l35 lab=nbias}
+C {devices/lab_pin.sym} 120 1330 0 1 {name=l36 lab=vss}
+C {devices/lab_pin.sym} 120 1300 0 1 {name=l37 lab=vss}
 T {twice the diode} 210 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1440 0 0 {name=Cload1 model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 100 1410 0 1 {name=l39 lab=ring1}
-C {devices/lab_pin.sym} 100 1470 0 1 {name=l40 lab=vss}
+C {devices/lab_pin.sym} 100 1410 0 1 {name=l38 lab=ring1}
+C {devices/lab_pin.sym} 100 1470 0 1 {name=l39 lab=vss}
 T {about 250 fF with gates: 4 MHz} 210 1430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 880 0 0 {name=Mpsource2
 W=16
-L=1
+L=4
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -196,13 +195,13 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 620 910 0 1 {name=l41 lab=ptop2}
-C {devices/lab_pin.sym} 580 880 0 0 {name=l42 lab=pbias}
-C {devices/lab_pin.sym} 620 850 0 1 {name=l43 lab=vreg}
-C {devices/lab_pin.sym} 620 880 0 1 {name=l44 lab=vreg}
+C {devices/lab_pin.sym} 620 910 0 1 {name=l40 lab=ptop2}
+C {devices/lab_pin.sym} 580 880 0 0 {name=l41 lab=pbias}
+C {devices/lab_pin.sym} 620 850 0 1 {name=l42 lab=vreg}
+C {devices/lab_pin.sym} 620 880 0 1 {name=l43 lab=vreg}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1020 0 0 {name=Mpswitch2
 W=2
-L=0.5
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -213,10 +212,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1050 0 1 {name=l45 lab=ring2}
-C {devices/lab_pin.sym} 580 1020 0 0 {name=l46 lab=ring1}
-C {devices/lab_pin.sym} 620 990 0 1 {name=l47 lab=ptop2}
-C {devices/lab_pin.sym} 620 1020 0 1 {name=l48 lab=vreg}
+C {devices/lab_pin.sym} 620 1050 0 1 {name=l44 lab=ring2}
+C {devices/lab_pin.sym} 580 1020 0 0 {name=l45 lab=ring1}
+C {devices/lab_pin.sym} 620 990 0 1 {name=l46 lab=ptop2}
+C {devices/lab_pin.sym} 620 1020 0 1 {name=l47 lab=vreg}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1160 0 0 {name=Mnswitch2
 W=0.42
 L=0.5
@@ -230,10 +229,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1130 0 1 {name=l49 lab=ring2}
-C {devices/lab_pin.sym} 580 1160 0 0 {name=l50 lab=ring1}
-C {devices/lab_pin.sym} 620 1190 0 1 {name=l51 lab=nbot2}
-C {devices/lab_pin.sym} 620 1160 0 1 {name=l52 lab=vss}
+C {devices/lab_pin.sym} 620 1130 0 1 {name=l48 lab=ring2}
+C {devices/lab_pin.sym} 580 1160 0 0 {name=l49 lab=ring1}
+C {devices/lab_pin.sym} 620 1190 0 1 {name=l50 lab=nbot2}
+C {devices/lab_pin.sym} 620 1160 0 1 {name=l51 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1300 0 0 {name=Mnsource2
 W=1
 L=2
@@ -247,16 +246,16 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1270 0 1 {name=l53 lab=nbot2}
-C {devices/lab_pin.sym} 580 1300 0 0 {name=l54 lab=nbias}
-C {devices/lab_pin.sym} 620 1330 0 1 {name=l55 lab=vss}
-C {devices/lab_pin.sym} 620 1300 0 1 {name=l56 lab=vss}
+C {devices/lab_pin.sym} 620 1270 0 1 {name=l52 lab=nbot2}
+C {devices/lab_pin.sym} 580 1300 0 0 {name=l53 lab=nbias}
+C {devices/lab_pin.sym} 620 1330 0 1 {name=l54 lab=vss}
+C {devices/lab_pin.sym} 620 1300 0 1 {name=l55 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1440 0 0 {name=Cload2 model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 1410 0 1 {name=l57 lab=ring2}
-C {devices/lab_pin.sym} 600 1470 0 1 {name=l58 lab=vss}
+C {devices/lab_pin.sym} 600 1410 0 1 {name=l56 lab=ring2}
+C {devices/lab_pin.sym} 600 1470 0 1 {name=l57 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 880 0 0 {name=Mpsource3
 W=16
-L=1
+L=4
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -267,13 +266,13 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 910 0 1 {name=l59 lab=ptop3}
-C {devices/lab_pin.sym} 1080 880 0 0 {name=l60 lab=pbias}
-C {devices/lab_pin.sym} 1120 850 0 1 {name=l61 lab=vreg}
-C {devices/lab_pin.sym} 1120 880 0 1 {name=l62 lab=vreg}
+C {devices/lab_pin.sym} 1120 910 0 1 {name=l58 lab=ptop3}
+C {devices/lab_pin.sym} 1080 880 0 0 {name=l59 lab=pbias}
+C {devices/lab_pin.sym} 1120 850 0 1 {name=l60 lab=vreg}
+C {devices/lab_pin.sym} 1120 880 0 1 {name=l61 lab=vreg}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 1020 0 0 {name=Mpswitch3
 W=2
-L=0.5
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -284,10 +283,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 1050 0 1 {name=l63 lab=osc}
-C {devices/lab_pin.sym} 1080 1020 0 0 {name=l64 lab=ring2}
-C {devices/lab_pin.sym} 1120 990 0 1 {name=l65 lab=ptop3}
-C {devices/lab_pin.sym} 1120 1020 0 1 {name=l66 lab=vreg}
+C {devices/lab_pin.sym} 1120 1050 0 1 {name=l62 lab=osc}
+C {devices/lab_pin.sym} 1080 1020 0 0 {name=l63 lab=ring2}
+C {devices/lab_pin.sym} 1120 990 0 1 {name=l64 lab=ptop3}
+C {devices/lab_pin.sym} 1120 1020 0 1 {name=l65 lab=vreg}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 1160 0 0 {name=Mnswitch3
 W=0.42
 L=0.5
@@ -301,10 +300,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 1130 0 1 {name=l67 lab=osc}
-C {devices/lab_pin.sym} 1080 1160 0 0 {name=l68 lab=ring2}
-C {devices/lab_pin.sym} 1120 1190 0 1 {name=l69 lab=nbot3}
-C {devices/lab_pin.sym} 1120 1160 0 1 {name=l70 lab=vss}
+C {devices/lab_pin.sym} 1120 1130 0 1 {name=l66 lab=osc}
+C {devices/lab_pin.sym} 1080 1160 0 0 {name=l67 lab=ring2}
+C {devices/lab_pin.sym} 1120 1190 0 1 {name=l68 lab=nbot3}
+C {devices/lab_pin.sym} 1120 1160 0 1 {name=l69 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 1300 0 0 {name=Mnsource3
 W=1
 L=2
@@ -318,13 +317,13 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 1270 0 1 {name=l71 lab=nbot3}
-C {devices/lab_pin.sym} 1080 1300 0 0 {name=l72 lab=nbias}
-C {devices/lab_pin.sym} 1120 1330 0 1 {name=l73 lab=vss}
-C {devices/lab_pin.sym} 1120 1300 0 1 {name=l74 lab=vss}
+C {devices/lab_pin.sym} 1120 1270 0 1 {name=l70 lab=nbot3}
+C {devices/lab_pin.sym} 1080 1300 0 0 {name=l71 lab=nbias}
+C {devices/lab_pin.sym} 1120 1330 0 1 {name=l72 lab=vss}
+C {devices/lab_pin.sym} 1120 1300 0 1 {name=l73 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1440 0 0 {name=Cload3 model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 1410 0 1 {name=l75 lab=osc}
-C {devices/lab_pin.sym} 1100 1470 0 1 {name=l76 lab=vss}
+C {devices/lab_pin.sym} 1100 1410 0 1 {name=l74 lab=osc}
+C {devices/lab_pin.sym} 1100 1470 0 1 {name=l75 lab=vss}
 T {Dummy load on ring1} 0 1560 0 0 0.35 0.35 {}
 L 4 0 1600 1100 1600 {}
 T {Copies of the ring_buffer input trigger, so that every ring node carries the same load.} 0 1610 0 0 0.2 0.2 {}
@@ -342,10 +341,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 120 1750 0 1 {name=l77 lab=dpup1}
-C {devices/lab_pin.sym} 80 1720 0 0 {name=l78 lab=ring1}
-C {devices/lab_pin.sym} 120 1690 0 1 {name=l79 lab=vreg}
-C {devices/lab_pin.sym} 120 1720 0 1 {name=l80 lab=vreg}
+C {devices/lab_pin.sym} 120 1750 0 1 {name=l76 lab=dpup1}
+C {devices/lab_pin.sym} 80 1720 0 0 {name=l77 lab=ring1}
+C {devices/lab_pin.sym} 120 1690 0 1 {name=l78 lab=vreg}
+C {devices/lab_pin.sym} 120 1720 0 1 {name=l79 lab=vreg}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1860 0 0 {name=Mpin21
 W=0.42
 L=1
@@ -359,10 +358,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 120 1890 0 1 {name=l81 lab=dummy1}
-C {devices/lab_pin.sym} 80 1860 0 0 {name=l82 lab=ring1}
-C {devices/lab_pin.sym} 120 1830 0 1 {name=l83 lab=dpup1}
-C {devices/lab_pin.sym} 120 1860 0 1 {name=l84 lab=vreg}
+C {devices/lab_pin.sym} 120 1890 0 1 {name=l80 lab=dummy1}
+C {devices/lab_pin.sym} 80 1860 0 0 {name=l81 lab=ring1}
+C {devices/lab_pin.sym} 120 1830 0 1 {name=l82 lab=dpup1}
+C {devices/lab_pin.sym} 120 1860 0 1 {name=l83 lab=vreg}
 C {sky130_fd_pr/nfet_01v8.sym} 100 2000 0 0 {name=Mnin21
 W=0.42
 L=1
@@ -376,10 +375,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 120 1970 0 1 {name=l85 lab=dummy1}
-C {devices/lab_pin.sym} 80 2000 0 0 {name=l86 lab=ring1}
-C {devices/lab_pin.sym} 120 2030 0 1 {name=l87 lab=dpdn1}
-C {devices/lab_pin.sym} 120 2000 0 1 {name=l88 lab=vss}
+C {devices/lab_pin.sym} 120 1970 0 1 {name=l84 lab=dummy1}
+C {devices/lab_pin.sym} 80 2000 0 0 {name=l85 lab=ring1}
+C {devices/lab_pin.sym} 120 2030 0 1 {name=l86 lab=dpdn1}
+C {devices/lab_pin.sym} 120 2000 0 1 {name=l87 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 100 2140 0 0 {name=Mnin11
 W=0.42
 L=1
@@ -393,10 +392,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 120 2110 0 1 {name=l89 lab=dpdn1}
-C {devices/lab_pin.sym} 80 2140 0 0 {name=l90 lab=ring1}
-C {devices/lab_pin.sym} 120 2170 0 1 {name=l91 lab=vss}
-C {devices/lab_pin.sym} 120 2140 0 1 {name=l92 lab=vss}
+C {devices/lab_pin.sym} 120 2110 0 1 {name=l88 lab=dpdn1}
+C {devices/lab_pin.sym} 80 2140 0 0 {name=l89 lab=ring1}
+C {devices/lab_pin.sym} 120 2170 0 1 {name=l90 lab=vss}
+C {devices/lab_pin.sym} 120 2140 0 1 {name=l91 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1720 0 0 {name=Mpfb1
 W=0.42
 L=1
@@ -410,10 +409,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1750 0 1 {name=l93 lab=vss}
-C {devices/lab_pin.sym} 580 1720 0 0 {name=l94 lab=dummy1}
-C {devices/lab_pin.sym} 620 1690 0 1 {name=l95 lab=dpup1}
-C {devices/lab_pin.sym} 620 1720 0 1 {name=l96 lab=vreg}
+C {devices/lab_pin.sym} 620 1750 0 1 {name=l92 lab=vss}
+C {devices/lab_pin.sym} 580 1720 0 0 {name=l93 lab=dummy1}
+C {devices/lab_pin.sym} 620 1690 0 1 {name=l94 lab=dpup1}
+C {devices/lab_pin.sym} 620 1720 0 1 {name=l95 lab=vreg}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1860 0 0 {name=Mnfb1
 W=0.42
 L=1
@@ -427,10 +426,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1830 0 1 {name=l97 lab=vreg}
-C {devices/lab_pin.sym} 580 1860 0 0 {name=l98 lab=dummy1}
-C {devices/lab_pin.sym} 620 1890 0 1 {name=l99 lab=dpdn1}
-C {devices/lab_pin.sym} 620 1860 0 1 {name=l100 lab=vss}
+C {devices/lab_pin.sym} 620 1830 0 1 {name=l96 lab=vreg}
+C {devices/lab_pin.sym} 580 1860 0 0 {name=l97 lab=dummy1}
+C {devices/lab_pin.sym} 620 1890 0 1 {name=l98 lab=dpdn1}
+C {devices/lab_pin.sym} 620 1860 0 1 {name=l99 lab=vss}
 T {Dummy load on ring2} 0 2260 0 0 0.35 0.35 {}
 L 4 0 2300 1100 2300 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 2380 0 0 {name=Mpin12
@@ -446,10 +445,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 120 2410 0 1 {name=l101 lab=dpup2}
-C {devices/lab_pin.sym} 80 2380 0 0 {name=l102 lab=ring2}
-C {devices/lab_pin.sym} 120 2350 0 1 {name=l103 lab=vreg}
-C {devices/lab_pin.sym} 120 2380 0 1 {name=l104 lab=vreg}
+C {devices/lab_pin.sym} 120 2410 0 1 {name=l100 lab=dpup2}
+C {devices/lab_pin.sym} 80 2380 0 0 {name=l101 lab=ring2}
+C {devices/lab_pin.sym} 120 2350 0 1 {name=l102 lab=vreg}
+C {devices/lab_pin.sym} 120 2380 0 1 {name=l103 lab=vreg}
 C {sky130_fd_pr/pfet_01v8.sym} 100 2520 0 0 {name=Mpin22
 W=0.42
 L=1
@@ -463,10 +462,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 120 2550 0 1 {name=l105 lab=dummy2}
-C {devices/lab_pin.sym} 80 2520 0 0 {name=l106 lab=ring2}
-C {devices/lab_pin.sym} 120 2490 0 1 {name=l107 lab=dpup2}
-C {devices/lab_pin.sym} 120 2520 0 1 {name=l108 lab=vreg}
+C {devices/lab_pin.sym} 120 2550 0 1 {name=l104 lab=dummy2}
+C {devices/lab_pin.sym} 80 2520 0 0 {name=l105 lab=ring2}
+C {devices/lab_pin.sym} 120 2490 0 1 {name=l106 lab=dpup2}
+C {devices/lab_pin.sym} 120 2520 0 1 {name=l107 lab=vreg}
 C {sky130_fd_pr/nfet_01v8.sym} 100 2660 0 0 {name=Mnin22
 W=0.42
 L=1
@@ -480,10 +479,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 120 2630 0 1 {name=l109 lab=dummy2}
-C {devices/lab_pin.sym} 80 2660 0 0 {name=l110 lab=ring2}
-C {devices/lab_pin.sym} 120 2690 0 1 {name=l111 lab=dpdn2}
-C {devices/lab_pin.sym} 120 2660 0 1 {name=l112 lab=vss}
+C {devices/lab_pin.sym} 120 2630 0 1 {name=l108 lab=dummy2}
+C {devices/lab_pin.sym} 80 2660 0 0 {name=l109 lab=ring2}
+C {devices/lab_pin.sym} 120 2690 0 1 {name=l110 lab=dpdn2}
+C {devices/lab_pin.sym} 120 2660 0 1 {name=l111 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 100 2800 0 0 {name=Mnin12
 W=0.42
 L=1
@@ -497,10 +496,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 120 2770 0 1 {name=l113 lab=dpdn2}
-C {devices/lab_pin.sym} 80 2800 0 0 {name=l114 lab=ring2}
-C {devices/lab_pin.sym} 120 2830 0 1 {name=l115 lab=vss}
-C {devices/lab_pin.sym} 120 2800 0 1 {name=l116 lab=vss}
+C {devices/lab_pin.sym} 120 2770 0 1 {name=l112 lab=dpdn2}
+C {devices/lab_pin.sym} 80 2800 0 0 {name=l113 lab=ring2}
+C {devices/lab_pin.sym} 120 2830 0 1 {name=l114 lab=vss}
+C {devices/lab_pin.sym} 120 2800 0 1 {name=l115 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 600 2380 0 0 {name=Mpfb2
 W=0.42
 L=1
@@ -514,10 +513,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 620 2410 0 1 {name=l117 lab=vss}
-C {devices/lab_pin.sym} 580 2380 0 0 {name=l118 lab=dummy2}
-C {devices/lab_pin.sym} 620 2350 0 1 {name=l119 lab=dpup2}
-C {devices/lab_pin.sym} 620 2380 0 1 {name=l120 lab=vreg}
+C {devices/lab_pin.sym} 620 2410 0 1 {name=l116 lab=vss}
+C {devices/lab_pin.sym} 580 2380 0 0 {name=l117 lab=dummy2}
+C {devices/lab_pin.sym} 620 2350 0 1 {name=l118 lab=dpup2}
+C {devices/lab_pin.sym} 620 2380 0 1 {name=l119 lab=vreg}
 C {sky130_fd_pr/nfet_01v8.sym} 600 2520 0 0 {name=Mnfb2
 W=0.42
 L=1
@@ -531,7 +530,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 620 2490 0 1 {name=l121 lab=vreg}
-C {devices/lab_pin.sym} 580 2520 0 0 {name=l122 lab=dummy2}
-C {devices/lab_pin.sym} 620 2550 0 1 {name=l123 lab=dpdn2}
-C {devices/lab_pin.sym} 620 2520 0 1 {name=l124 lab=vss}
+C {devices/lab_pin.sym} 620 2490 0 1 {name=l120 lab=vreg}
+C {devices/lab_pin.sym} 580 2520 0 0 {name=l121 lab=dummy2}
+C {devices/lab_pin.sym} 620 2550 0 1 {name=l122 lab=dpdn2}
+C {devices/lab_pin.sym} 620 2520 0 1 {name=l123 lab=vss}

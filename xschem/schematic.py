@@ -53,6 +53,8 @@ PMOS      = Family((("D", 20, 30), ("G", -20, 0), ("S", 20, -30), ("B", 20, 0)),
                    {"W": None, "L": None, "mult": "1"}, mos_attributes)
 RESISTOR  = Family((("P", 0, -30), ("M", 0, 30), ("B", -20, 0)),
                    {"W": None, "L": None, "mult": "1"}, resistor_attributes)
+FIELD_POLY = Family((("P", 0, -30), ("M", 0, 30)),
+                    {"W": None, "L": None, "mult": "1"}, resistor_attributes)
 MIM       = Family((("c0", 0, -30), ("c1", 0, 30)),
                    {"W": None, "L": None, "MF": "1"}, mim_attributes)
 WIRE_LOAD = Family((("p", 0, -30), ("m", 0, 30)),
@@ -65,7 +67,7 @@ KINDS = {
     "pfet_01v8":      ("sky130_fd_pr/pfet_01v8.sym",      PMOS),
     "pfet_01v8_lvt":  ("sky130_fd_pr/pfet_01v8_lvt.sym",  PMOS),
     "res_high_po":    ("sky130_fd_pr/res_high_po.sym",    RESISTOR),
-    "res_generic_nd": ("sky130_fd_pr/res_generic_nd.sym", RESISTOR),
+    "res_generic_po": ("sky130_fd_pr/res_generic_po.sym", FIELD_POLY),
     "cap_mim_m3_1":   ("sky130_fd_pr/cap_mim_m3_1.sym",   MIM),
     "capa":           ("devices/capa.sym",                WIRE_LOAD),
 }

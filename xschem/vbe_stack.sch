@@ -5,6 +5,9 @@ V {}
 S {}
 E {}
 T {vbe_stack  Two emitter-fed pnp drops} 0 -300 0 0 0.4 0.4 {}
+T {largest pnp cell: 2 uA at a low current density,} 60 -40 0 0 0.2 0.2 {}
+T {so VBE stays well clear of high injection} 60 -20 0 0 0.2 0.2 {}
+T {same cell as Q1: equal drops, vcs = 2 VBE} 260 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} 100 -100 0 0 {name=Q1
 model=pnp_05v5_W3p40L3p40
 m=1

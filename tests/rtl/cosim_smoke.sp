@@ -53,7 +53,7 @@ adut [clk rst_n ring zero
 + [count12 count11 count10 count9 count8 count7 count6 count5 count4 count3
 + count2 count1 count0
 + temp11 temp10 temp9 temp8 temp7 temp6 temp5 temp4 temp3 temp2 temp1 temp0
-+ eoc shdn fault] logic_model
++ eoc shdn fault gate] logic_model
 .model logic_model d_cosim simulation="ivlng"
 + sim_args=["build/rtl/riotherm_cosim.vvp"] delay=1e-12
 

@@ -35,34 +35,34 @@ is why signoff prints these rows as met on the schematic. The datasheet
 model's records and curves.
 
 The figures come from one whole `signoff run signoff/riotherm.toml`, made by
-`.ci/run` in a clean clone of main at 86d1ab3. Where a row runs at several
+`.ci/run` in a clean clone of main at 2305329. Where a row runs at several
 corners, the figures are given as typical / slow_cold / fast_hot.
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
-| supply_sensitivity | at most 0.5 % | 0.0031 / 0.0056 / 0.0067 % | all, 27 C | extracted core |
-| trimmed_error | at most 3 C | 0.625 / 0.625 / 0.75 C | all, 2.7 V and 3.6 V | extracted core |
-| function_typical | at most 3 C | 0.625 C at 0 C, 0.125 C at 125 C | typical | extracted core |
-| function_corners | at most 2 counts | 0.28 / 0.14 / 0.10 | all | extracted core |
+| supply_sensitivity | at most 0.5 % | 0.0019 / 0.0060 / 0.0047 % | all, 27 C | extracted core |
+| trimmed_error | at most 3 C | 0.75 / 0.75 / 0.5 C | all, 2.7 V and 3.6 V | extracted core |
+| function_typical | at most 3 C | 0.125 C at 0 C, 0.75 C at 125 C | typical | extracted core |
+| function_corners | at most 2 counts | 0.002 / 0.11 / 0.47 | all | extracted core |
 | first_conversion | at most 100 us | 79.5 / 79.5 / 79.5 us | all | extracted core |
-| supply_current | at most 80 uA | 41.5 uA | typical | extracted core |
+| supply_current | at most 80 uA | 41.7 uA | typical | extracted core |
 | bias_startup | at most 20 us | 10.0 / 10.0 / 5.8 us | all | extracted core |
-| phase_margin | at least 50 deg | 56.5 / 56.0 / 57.7 deg | all | extracted core |
-| rail_mismatch | at most 2 % | 1.03 % worst of 60 samples | slow_cold, -40 C and 125 C | extracted core |
-| model_agreement | at most 2 % | 0.147 / 0.147 / 0.233 % | all | model against extracted core |
-| trimmed_error_wide (stretch) | at most 3 C | 1.25 / 1.375 / 0.625 C | all, 2.7 V and 3.6 V | model |
+| phase_margin | at least 50 deg | 56.6 / 56.3 / 57.7 deg | all | extracted core |
+| rail_mismatch | at most 2 % | 0.90 % worst of 60 samples | slow_cold, -40 C and 125 C | extracted core |
+| model_agreement | at most 2 % | 0.024 / 0.033 / 0.034 % | all | model against extracted core |
+| trimmed_error_wide (stretch) | at most 3 C | 1.375 / 1.125 / 1.5 C | all, 2.7 V and 3.6 V | model |
 | logic_failures, logic_reset | 0 | 0, 0 (393 cases, 2494 checks) | once | RTL in Icarus |
 | setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0 | 14.70 ns, 0.114 ns, 0 | ss and ff at -40 C, 5% derate | routed logic |
 
 The drawn core is also judged alone, in the configuration `sense_core` of kind
 analog. Its leaves pass DRC (the kit's KLayout deck and Magic's full rules) and
 match their schematics in LVS, and its locked row is given in the table below.
-These figures come from the whole `signoff run signoff/sense_core.toml` of the
-same `.ci/run`, which ended with `SIGNOFF PASS`.
+These figures come from `signoff run signoff/sense_core.toml` in the same
+clone, which ended with `SIGNOFF PASS`.
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
-| core_supply_sensitivity | at most 0.5 % | 0.0059 / 0.0039 / 0.0023 % | all, 27 C | extracted core |
+| core_supply_sensitivity | at most 0.5 % | 0.0044 / 0.0051 / 0.0121 % | all, 27 C | extracted core |
 
 The drawn leaves are listed in the table below with the area and wiring
 capacitance that the same run extracted. `doc/sense_core_layout.png` shows
@@ -71,33 +71,58 @@ them.
 | Leaf | Area | Wiring capacitance |
 |---|---|---|
 | bias | 5790 um2 | 595 fF |
-| ring | 5470 um2 | 235 fF |
+| ring | 4960 um2 | 311 fF |
 | ring_buffer | 120 um2 | 21 fF |
 | vbe_stack | 101 um2 | 4 fF |
 
 The project adds rows of its own, listed in the table below. The bias rows run
 at both supply ends, and the mismatch rows with 30 fixed-seed samples at
-slow_cold and fast_hot.
+slow_cold and fast_hot at both supply ends.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| supply_low_half (2.7 V against 3.3 V) | at most 0.1 % | 0.0029 / 0.0024 / 0.0003 % | extracted core |
-| supply_high_half (3.6 V against 3.3 V) | at most 0.1 % | 0.0002 / 0.0032 / 0.0063 % | extracted core |
+| hot_error (150 C and 165 C, 2.7 V and 3.6 V) | at most 3 C | 1.5 / 2.125 / 0.875 C | extracted core |
+| cold_error (-40 C, 2.7 V and 3.6 V) | at most 3 C | 1.25 / 1.125 / 1.5 C | extracted core |
+| supply_low_half (2.7 V against 3.3 V) | at most 0.1 % | 0.0003 / 0.0060 / 0.0008 % | extracted core |
+| supply_high_half (3.6 V against 3.3 V) | at most 0.1 % | 0.0007 / 0.0016 / 0.0039 % | extracted core |
 | rail_peak (10 us ramp) | at most 1.95 V | 1.804 / 1.803 / 1.805 V | extracted core |
-| power_up_peak | at most 1.95 V | 1.804 / 1.803 / 1.804 V | extracted core |
+| power_up_peak | at most 1.95 V | 1.803 / 1.803 / 1.804 V | extracted core |
 | line_step_peak (1 us ramp, 0.9 V step) | at most 1.95 V | 1.837 / 1.844 / 1.838 V | extracted core |
 | first_conversion_valid (fault at first EOC) | 0 | 0 / 0 / 0 | extracted core |
+| first_window_settled (first window against the settled ring) | at most 0.1 % | 0.0016 / 0.0025 / 0.0012 % | extracted core |
+| first_reading (32-cycle reading at the first EOC) | at most 5 C | 0.0 / 0.875 / 1.0 C | extracted core |
+| first_shdn (shdn against its rule) | 0 | 0 / 0 / 0 | extracted core |
+| slow_ramp rows (100 us ramp, rst_n released at 2.7 V) | as above, EOC at most 100 us after release | window 0.0005 / 0.0003 / 0.00001 %, reading 0.0 / 0.875 / 0.375 C, shdn 0, fault 0, EOC 79.7 / 79.5 / 79.5 us, peak 1.804 / 1.803 / 1.806 V | extracted core |
 | bias_current, bias_slow_ramp, bias_zero_state | 1.0 uA to 3.5 uA | 2.00 / 1.41 / 2.94 uA each | extracted core |
 | bias_ripple (stack current peak to peak) | at most 0.05 uA | 4.6e-5 / 8.1e-5 / 1.7e-5 uA | extracted core |
 | bias mismatch rows (three currents, 120 runs each) | 1.0 uA to 3.5 uA | 1.28 uA to 3.13 uA | extracted core |
 | bias_ripple_mismatch | at most 0.05 uA | 1.2e-4 uA worst | extracted core |
-| model_trimmed_agreement (model against transistors after trim) | at most 0.5 C | 0.25 / 0.375 / 0.125 C | model against extracted core |
+| model_trimmed_agreement (model against transistors after trim) | at most 0.5 C | 0.125 / 0.625 / 0.125 C, not met | model against extracted core |
 
-The ring runs at 3.71 MHz at 27 C (typical), falling to 2.09 MHz at 125 C.
-The extracted wiring adds about 20 fF to each ring node, which lowers the
-frequency from the schematic's 3.98 MHz, and the trim takes it out. The
-regulator's DC loop gain lies between 81 dB and 103 dB and its main-loop
-unity-gain frequency is at most 0.19 MHz.
+The ring runs at 3.56 MHz at 27 C (typical), falling to 1.96 MHz at 125 C and
+1.29 MHz at 165 C (power_up and temperature_sweep of the run at 2305329,
+extracted core). The reading holds within 3 C after trim from -40 C to
+165 C at every sign-off corner, which covers the trip range of a PMIC. The
+converter's source resistor is res_high_po in series with res_generic_po on
+field oxide, so no junction leaks its current when hot. The regulator's DC
+loop gain lies between 94.7 dB and 103 dB and its main-loop unity-gain
+frequency is at most 0.19 MHz (regulator_loop of the same run, schematic
+regulator with the extracted core's current).
+
+`rst_n` may be released at the start of a supply ramp of at most 10 us, and
+otherwise only after vdd has reached 2.7 V, because the first window opens a
+fixed number of clk cycles after the release. The power_up bench runs both
+cases at every corner.
+
+One row of the project's own is not met. model_trimmed_agreement compares the
+worst of the floor and ceiling readings of model and transistors, and at
+slow_cold their mean counts at 0 C (768.05 and 767.96) straddle an integer, so
+the two worst readings stand two counts apart while the frequencies agree
+within 0.033%. The row stands in `signoff/pending`, and `doc/failures.rst`
+(note 7.5) gives the analysis. The pending list also holds the layout findings
+of the last review, which the redraw of the sense core as one macro takes, and
+the second sense point, which is not built yet. The riotherm configuration
+therefore ends with `SIGNOFF OPEN`.
 
 The four planted faults (a dead start-up and a half-length bias resistor in
 the bias, an open via in the drawn ring, and a release compare taken at or
@@ -105,12 +130,12 @@ below in the logic) are each caught by the check that they aim at.
 
 The blocks were also run at the crossings of the specification's ranges (slow
 and cold at both supply ends, fast and hot at 2.7 V, passives against
-transistors), and every row held there. `doc/crossings.rst` records those
-figures with their commands, together with the trimmed error of 10 mismatch
-samples (1.125 C at worst).
-
-Every row is built and met, so `signoff/pending` lists none. `signoff run`
-prints every row at every corner.
+transistors), at the skewed process corners sf and fs up to 165 C, and with
+a 33 us ramp released at its start. `doc/crossings.rst` records those figures
+with their commands, together with the trimmed error of 10 mismatch samples
+(0.875 C at worst from 0 C to 125 C, 1.875 C at 150 C and 165 C, 2.0 C at
+-40 C). Every row held there. The converter's headroom at slow_cold (0.096 V
+above Vdsat) is below the 0.15 V budget of the design, and the record says so.
 
 ## 2. Use
 
@@ -129,7 +154,7 @@ in `doc/crossings.rst`, and those of the model in the datasheet.
 
 | Command | What it does |
 |---|---|
-| `make crossings` | Runs each block's shortest bench at the corner crossings (slow and cold at both supply ends, fast and hot at 2.7 V, passives against transistors), and the converter's headroom. |
+| `make crossings` | Runs each block's shortest bench at the corner crossings (slow and cold at both supply ends, fast and hot at 2.7 V, passives against transistors), the converter's headroom and leakage, the regulator's operating point, temperature_sweep at sf and fs, and a 33 us power-up released at the ramp's start. |
 | `make trim-mismatch` | Runs `temperature_sweep` over 10 fixed-seed mismatch samples at the typical corner, each sample with its own trim. |
 | `make model-records` | Runs the model bench at every corner and both supply ends and writes the model's errors before and after trim from -40 C to 125 C in 5 C steps, with quantisation and the jitter estimate at both windows, into `build/records/model/`. |
 | `make plots` | Runs `make model-records` and a typical power-up, then writes the datasheet's curves into `doc/` with `doc/plots.py`. |
@@ -168,27 +193,29 @@ The SKY130 kit is read from `PDK_ROOT` (default `/opt/pdk`).
 ## 5. Run time
 
 The table below gives the time of each bench in the whole `signoff run
-signoff/riotherm.toml` of the clean-clone run at 86d1ab3. Each run is one
+signoff/riotherm.toml` of the clean-clone run at 2305329. Each run is one
 thread, so the time from its deck to its last output is close to its CPU time
 on the loaded 8-core machine. The total sums every run of the bench over its
 corners, supply and temperature points and samples.
 
 | Bench | Runs | One run at typical | Total |
 |---|---|---|---|
-| bias_startup | 129 | 7 s | 17 min |
-| supply_current | 1 | 22 s | 0.4 min |
-| supply_step | 3 | 92 s | 4.8 min |
-| regulator_loop | 3 | 58 s | 2.9 min |
-| line_step | 3 | 12 s | 0.6 min |
-| power_up | 3 | 114 s | 5.4 min |
-| temperature_sweep | 6 | 145 s | 15 min |
-| conversion | 2 | 312 s and 196 s | 8.5 min |
-| rail_startup | 63, at slow_cold | 27 s on average | 28 min |
-| model | 9 | 76 s to 105 s | 15 min |
-| logic_bench | 1 | 57 s | 1.0 min |
-| logic_flow | 1 | 199 s (OpenROAD on 2 threads) | 3.3 min |
+| bias_startup | 129 | 7 s | 15 min |
+| supply_current | 1 | 21 s | 0.4 min |
+| supply_step | 3 | 85 s | 4.3 min |
+| regulator_loop | 3 | 48 s | 2.5 min |
+| line_step | 3 | 10 s | 0.5 min |
+| power_up (two cases each) | 3 | 292 s | 13.7 min |
+| temperature_sweep (11 points) | 6 | 178 s to 186 s | 18.4 min |
+| conversion | 2 | 303 s and 194 s | 8.3 min |
+| rail_startup | 63, at slow_cold | 25 s on average | 26 min |
+| model | 9 | 94 s to 114 s | 17 min |
+| logic_bench | 1 | 50 s | 0.8 min |
+| logic_flow | 1 | 190 s (OpenROAD on 2 threads) | 3.2 min |
 
-A whole `.ci/run` in a clean clone of main at 86d1ab3, with an empty `HOME`,
-took 15.3 minutes of wall time on 8 cores and 106 CPU minutes, so a 2-core
-machine is expected to need about 55 minutes. It ended with `SIGNOFF PASS` for
-both riotherm and sense_core, and 122 unit tests passed.
+A whole `.ci/run` in a clean clone of main at 833d3f7, with an empty `HOME`,
+took 16.0 minutes of wall time on 8 cores and 111 CPU minutes, so a 2-core
+machine is expected to need about 60 minutes. 169 unit tests passed, riotherm
+ended with `SIGNOFF OPEN` (only model_trimmed_agreement fails, and it stands in
+the pending list) and sense_core with `SIGNOFF PASS`. Every figure of that run
+equals the figure of the run at 2305329 that the tables above quote.

@@ -9,9 +9,11 @@ blocks at the corner being judged. The converter current solves
     I = (vcs - VGS(I, T)) / Rs(I, T)
 
 where vcs is the stack voltage, VGS is the gate-source voltage of the converter
-(XMconvert, whose source is lifted on `degen`, so body effect is included) and
-Rs is XRpoly in series with XRdiffusion. Each starved stage carries 2 I,
-because its sources are two fingers of the diode's size. The ring frequency is
+device, whose source is lifted on `degen` (so body effect is included), and Rs
+is the degeneration from `degen` to ground. Rs is taken as v(degen) over the
+converter current, so any junction leakage of its resistors is included. Each
+starved stage carries 2 I, because its sources are two fingers of the diode's
+size (checked in the noise run, Section 4). The ring frequency is
 
     f = 2 I / (3 C(T) Veff),    Veff = VGSn + VSGp
 
@@ -25,9 +27,10 @@ Riotherm architecture, Section 2.1 puts Veff near 2 vreg - VGSn - VSGp. In the
 extracted ring the product C Veff given by the transients falls by 26% from
 -40 C to 125 C at the typical corner, as VGSn + VSGp does, while
 2 vreg - VGSn - VSGp rises. The model therefore uses VGSn + VSGp. The effective
-stage capacitance C(T) that remains is a cubic in temperature fitted to six
-ring transients. At the typical corner it lies between 250 fF and 261 fF,
-which is the 230 fF MIM capacitor with the wiring and the next stage's gates.
+stage capacitance C(T) that remains is a quartic in temperature fitted to six
+ring transients of the analog top. At the typical corner it lies between
+263 fF and 273 fF (CI run at 2305329), which is the 230 fF MIM capacitor with
+the wiring and the next stage's gates.
 
 ## 2. Block runs
 
@@ -37,6 +40,12 @@ corner, supply and corner parameters that signoff passes, through
 simulated as extracted and the regulator as schematic. No result is shared
 with another bench or kept from an earlier run.
 
+The ring transients run in the analog top, so the ring is fed by its own
+regulator with the MIM load and carries the ripple of its own charge pulses
+on `vreg`. A ring cell on an ideal 1.8 V source runs 0.09% to 0.14% faster
+than the same ring in the top, and a capacitance fitted there made every
+model frequency read that much high (Riotherm design review, finding D4).
+
 The runs are listed in the table below.
 
 | Run | Circuit | Analysis | Gives |
@@ -44,15 +53,22 @@ The runs are listed in the table below.
 | supply | analog top `riotherm` | DC from -40 C to 125 C in 5 C steps, at the run's supply and at 3.3 V | vcs(T), vreg(T) |
 | converter | ring cell with `osc` held at 0.3 V | DC, vcs from 0.85 V to 1.9 V at each temperature | VGS(I, T), Rs(I, T) |
 | switches | the ring's two switch devices, diode-connected in series | DC, 0.5 uA to 30 uA at each temperature | VGSn(I, T), VSGp(I, T) |
-| ring | ring cell, buffer and logic input cell, fed at the supply run's vcs and vreg | 8 us transients at -40, -15, 15, 55, 80 and 125 C | C(T) |
-| noise | ring cell with `osc` held 0.3 V from either rail | `.noise` of the stage current at -40, 30 and 125 C | jitter estimate |
-| reference | analog top `riotherm`, ring kicked | 12 us transients at -40, 0, 30, 100 and 125 C, with 30 C and 100 C also at 3.3 V | transistor frequencies |
+| ring | analog top `riotherm`, ring kicked | 12 us transients at -40, -15, 0, 15, 30, 55, 80, 100 and 125 C, with 30 C and 100 C also at 3.3 V | C(T) from -40, -15, 15, 55, 80 and 125 C, transistor frequencies at -40, 0, 30, 100 and 125 C |
+| noise | analog top with `osc` held 0.3 V from either rail | `.noise` of the stage current at -40, 30 and 125 C | jitter estimate |
 
 The converter and the switches are found in the ring's netlist at run time.
 The converter is the nfet_01v8 with its gate on `vcs` and its source on
 `degen`, and the switches are the two devices that `osc` drives into `ring1`.
+The ring's resistors are every instance of a kit resistor in the ring cell.
+These node names and the ring's place in the top are set once, at the head
+of the bench.
 The parameter set of the run is written to `model_parameters.json` in its
 folder, for the records.
+
+Reading up to 165 C (Riotherm architecture, Section 6.1) needs the tables
+(`GRID_C`) and the ring points (`RING_TEMPS`) to reach it. The wide-range
+figures keep to -40 C to 125 C (`WIDE_C`) either way. Each ring point costs
+one 12 us transient of the top, about 8 s at typical.
 
 ## 3. Figures
 
@@ -67,7 +83,9 @@ The bench prints the figures below, each as `name = number`.
 | trimmed_error_wide_c | model | largest error after trim from -40 C to 125 C in 5 C steps |
 | model_fastest_mhz | model | highest ring frequency from -40 C to 125 C at the run's supply |
 | quantisation_256_c, quantisation_32_c | model | one count of each window, at the fewest counts per degree |
-| jitter_estimate_3sigma_256_c, jitter_estimate_3sigma_32_c | model, estimate | three sigma of the reading from stage current noise |
+| jitter_estimate_3sigma_256_c, jitter_estimate_3sigma_32_c | model, estimate from `.noise` | three sigma of the reading from stage current noise |
+| noise_ring_resistors_pct | `.noise` of the extracted top | smallest share of the output noise power, 1 Hz to 1 GHz, that the ring's resistors give over the noise points |
+| noise_mirror_low, noise_mirror_high | operating points of the noise run | stage current over converter current at the held points |
 | model_fit_residual_pct | model | largest residual of the capacitance fit at the ring transients |
 
 Trim counts are the mean counts at 30 C and 100 C at 3.3 V, so they carry
@@ -76,21 +94,43 @@ fractions. The model and the transistors each read through their own trim.
 ## 4. Jitter estimate
 
 ngspice has no periodic noise analysis and its devices are silent in
-transient, so the jitter figure is an estimate from `.noise`. With `osc` held
-near one rail, the last stage pulls against the held node through its starving
-source. The current in the holding source is then the stage current, with the
-noise of the converter, its resistors, the mirrors and that stage's own
-devices. Its density S(f) is taken as fractional frequency noise and averaged
-by the window of length Tw:
+transient, so the jitter figure is an estimate from `.noise` at an operating
+point. The ring is held in the analog top with `osc` at 0.3 V from one rail, so
+the last stage pulls against the holding source through its starving source.
+The current in that source is the stage current. Its noise holds every device
+of the top at that operating point: the converter with its resistors, the
+mirrors, the stage's own switch and source, the bias and VBE stack that set
+`vcs`, the regulator with its divider that sets `vreg`, and the buffer on
+`osc`. Its density S(f) is taken as fractional frequency noise and averaged by
+the window of length Tw:
 
     sigma_N = N sqrt( integral of S(f) / I^2 sinc^2(f Tw) df, 1 Hz to 1 GHz )
 
 Rising and falling edges take about half a period each, so the ring's noise is
-the mean of the pull-up and pull-down sides. Their sigmas are added, which
-bounds that mean from above, because the two sides share the converter's
+taken as the mean of the pull-up and pull-down sides. Their sigmas are added,
+which bounds that mean from above, because the two sides share the converter's
 noise. Flicker noise dominates, so the figure depends on the 1 Hz lower bound,
 which stands for readings spread over about a second. The reading's sigma in C
 is sigma_N over the counts per degree at the same temperature.
+
+The figure does not hold noise that exists only while the ring runs: the noise
+of the switching devices sampled at each edge, noise on `vreg` and `vcs` mixed
+by the ring's own ripple, and the logic's noise. It is therefore an estimate,
+not a bound of the jitter.
+
+The kit's resistors in the models that signoff includes are plain resistor
+elements, which make thermal noise in `.noise`. Every noise point is run with
+the per-device summary, and the bench fails if a resistor of the ring cell
+gives no thermal noise, or if any device gives negative or unknown noise, as
+the kit's fully-on nfet_g5v0d10v5 can.
+
+At each held point the bench also divides the stage current by the
+converter's drain current. Because the stage sources see another VDS than the
+diode there, the ratio runs from 1.84 to 2.57 over the corners (model bench at
+324efe7, extracted core), and the bench
+fails if it lies more than 40% from the model's mirror of 2. A ring redrawn
+with another mirror ratio then stops the bench, where C(T) would otherwise
+absorb the factor.
 
 ## 5. Records
 
@@ -111,8 +151,31 @@ The unit tests of the model run in about a second without ngspice:
 
 ## 6. Results
 
-The ring transients that fit C(T) are taken away from the reference points at
-0 C, 30 C and 100 C, so the comparison there tests the interpolated law and
-not a fitted point. The figures of the model and of the records are given in
+The ring transients and the reference come from one sweep of the top. At
+-40 C and 125 C the reference is a fitted point, and the difference there is
+the fit's residual. At 0 C, 30 C and 100 C, and at the 3.3 V trim points of a
+run at another supply, the comparison tests the interpolated law.
+
+The largest frequency difference between the model and the extracted top
+(frequency_error_pct) is given in the table below, each corner at its own
+supply. The first column is the model bench at 161f348, with C(T) fitted to a
+ring cell on an ideal 1.8 V source. The others fit it to the ring in the top,
+as a cubic (5443397) and as a quartic (bb2238d).
+
+| Corner | Ideal rail, cubic | Top, cubic | Top, quartic |
+|---|---|---|---|
+| typical | 0.147% | 0.031% | 0.011% |
+| slow_cold | 0.147% | 0.090% | 0.032% |
+| fast_hot | 0.233% | 0.097% | 0.046% |
+
+The ring of the hot-end repair (a poly degeneration, a 16/4 mirror and 2/1
+PMOS switches) gives 0.024%, 0.033% and 0.034% in the CI run at 2305329.
+
+With the real bias, stack and regulator the jitter estimate is 0.397, 0.328
+and 0.481 counts (sigma, 256 cycles) at typical, slow_cold and fast_hot, each
+less than 0.2% above the bench at 161f348 on ideal sources. The ring's
+resistors give 0.08% to 0.09% of the output noise power from 1 Hz to 1 GHz.
+
+The figures of the model and of the records are given in
 the Riotherm datasheet, Section 4 and Section 8, each with the run that made
 it.
