@@ -19,7 +19,7 @@ Rreg   vreg_s vreg 10
 XCload vreg   0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=13 m=13
 Xiota  iota iota 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2
 
-Xcore  vdd 0 vreg ring_out iota sense_core
+Xcore  vdd 0 vreg vreg ring_out iota sense_core
 Xinput ring_out 0 0 vccd vccd ring_logic sky130_fd_sc_hd__clkbuf_1
 Cclock ring_logic 0 2f
 

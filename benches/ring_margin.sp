@@ -7,7 +7,7 @@
 Vdd    vdd  0 {vdd}
 Vreg   vreg 0 {0.98 * 1.8}
 Xiota  iota iota 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2
-Xcore  vdd 0 vreg ring_out iota sense_core
+Xcore  vdd 0 vreg vreg ring_out iota sense_core
 Cnext  ring_out 0 2f
 
 .ic v(xcore.xring.ring1)=0

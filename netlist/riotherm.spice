@@ -3,7 +3,7 @@
 * =============================================================================
 
 .subckt riotherm vdd vss vccd vref ring_logic
-xcore   vdd  vss vreg     ring_out iota          sense_core
+xcore   vdd  vss vreg     vccd ring_out iota     sense_core
 xreg    vdd  vss vref     iota     vreg_out      regulator
 xinput  ring_out vss vss vccd vccd ring_logic sky130_fd_sc_hd__clkbuf_1
 

@@ -44,6 +44,30 @@ OUTPUT_INVERTERS = [
 ]
 
 
+RUN_CONTROL = [
+    (NFET, "Mnweak",  "run nbias vss vss",            "W=0.42 L=20",
+     "about 0.1 uA: open run stops the ring"),
+    (NFET, "Mnkeep",  "run run_n vss vss",            "W=0.42 L=4",
+     "holds a stopped run low"),
+    (PFET, "Mprun1",  "run_n run vreg vreg",          "W=0.42 L=0.5", ""),
+    (NFET, "Mnrun1",  "run_n run vss vss",            "W=0.42 L=0.5", ""),
+    (PFET, "Mprun2",  "run_buf run_n vreg vreg",      "W=0.42 L=0.5", ""),
+    (NFET, "Mnrun2",  "run_buf run_n vss vss",        "W=0.42 L=0.5", ""),
+    (PFET, "Mprun3",  "run_late_n run_buf vreg vreg", "W=0.42 L=20",
+     "slow pair: osc falls first"),
+    (NFET, "Mnrun3",  "run_late_n run_buf vss vss",   "W=0.42 L=20", ""),
+    (PFET, "Mprun4",  "run_late run_late_n vreg vreg", "W=0.42 L=20", ""),
+    (NFET, "Mnrun4",  "run_late run_late_n vss vss",  "W=0.42 L=20", ""),
+    (NFET, "Mnstop",  "nbias run_n vss vss",          "W=0.42 L=1",
+     "long L: low off leakage"),
+    (PFET, "Mphold3", "osc run_buf vreg vreg",        "W=0.42 L=0.5",
+     "every node rests high"),
+    (PFET, "Mphold1", "ring1 run_late vreg vreg",     "W=0.42 L=0.5",
+     "released late, so the start is one-sided"),
+    (PFET, "Mphold2", "ring2 run_late vreg vreg",     "W=0.42 L=0.5", ""),
+]
+
+
 def stage(number, input_net, output_net):
     """One starved inverter with its load capacitor."""
     top, bottom = f"ptop{number}", f"nbot{number}"
@@ -88,12 +112,16 @@ def main():
     script = Path(__file__).name
 
     ring = Schematic("ring", "Current-starved three-stage ring oscillator", script,
-                     "vreg vss vcs osc")
+                     "vreg vss vcs run osc")
     ring.section("Converter and mirrors", 3, CONVERTER)
     ring.section("Starved stages", 5,
                  stage(1, "osc", "ring1")
                  + without_reasons(stage(2, "ring1", "ring2") + stage(3, "ring2", "osc")),
                  ["Stages 2 and 3 repeat stage 1"])
+    ring.section("Run control", 4, RUN_CONTROL,
+                 ["A stopped ring rests with every node high. The shunt stops the"
+                  " pull-downs, and osc is released before ring1 and ring2, so the"
+                  " ring never starts from the symmetric point."])
     ring.section("Dummy load on ring1", 4,
                  without_reasons(trigger("1", "ring1", "dummy1", "dpup1", "dpdn1")),
                  ["Copies of the ring_buffer input trigger, so that every ring node"
