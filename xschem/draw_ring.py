@@ -45,7 +45,7 @@ OUTPUT_INVERTERS = [
 
 
 RUN_CONTROL = [
-    (NFET, "Mnweak",  "run nbias vss vss",            "W=0.42 L=20",
+    (NFET, "Mnweak",  "run nbias vss vss",            "W=0.5 L=20",
      "about 0.1 uA: open run stops the ring"),
     (NFET, "Mnkeep",  "run run_n vss vss",            "W=0.42 L=4",
      "holds a stopped run low"),
@@ -53,11 +53,11 @@ RUN_CONTROL = [
     (NFET, "Mnrun1",  "run_n run vss vss",            "W=0.42 L=0.5", ""),
     (PFET, "Mprun2",  "run_buf run_n vreg vreg",      "W=0.42 L=0.5", ""),
     (NFET, "Mnrun2",  "run_buf run_n vss vss",        "W=0.42 L=0.5", ""),
-    (PFET, "Mprun3",  "run_late_n run_buf vreg vreg", "W=0.42 L=20",
+    (PFET, "Mprun3",  "run_late_n run_buf vreg vreg", "W=0.5 L=20",
      "slow pair: osc falls first"),
-    (NFET, "Mnrun3",  "run_late_n run_buf vss vss",   "W=0.42 L=20", ""),
-    (PFET, "Mprun4",  "run_late run_late_n vreg vreg", "W=0.42 L=20", ""),
-    (NFET, "Mnrun4",  "run_late run_late_n vss vss",  "W=0.42 L=20", ""),
+    (NFET, "Mnrun3",  "run_late_n run_buf vss vss",   "W=0.5 L=20", ""),
+    (PFET, "Mprun4",  "run_late run_late_n vreg vreg", "W=0.5 L=20", ""),
+    (NFET, "Mnrun4",  "run_late run_late_n vss vss",  "W=0.5 L=20", ""),
     (NFET, "Mnstop",  "nbias run_n vss vss",          "W=0.42 L=1",
      "long L: low off leakage"),
     (PFET, "Mphold3", "osc run_buf vreg vreg",        "W=0.42 L=0.5",

@@ -329,7 +329,7 @@ T {Run control} 0 1560 0 0 0.35 0.35 {}
 L 4 0 1600 2100 1600 {}
 T {A stopped ring rests with every node high. The shunt stops the pull-downs, and osc is released before ring1 and ring2, so the ring never starts from the symmetric point.} 0 1610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1700 0 0 {name=Mnweak
-W=0.42
+W=0.5
 L=20
 nf=1
 mult=1
@@ -433,7 +433,7 @@ C {devices/lab_pin.sym} 580 1840 0 0 {name=l97 lab=run_n}
 C {devices/lab_pin.sym} 620 1870 0 1 {name=l98 lab=vss}
 C {devices/lab_pin.sym} 620 1840 0 1 {name=l99 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1980 0 0 {name=Mprun3
-W=0.42
+W=0.5
 L=20
 nf=1
 mult=1
@@ -451,7 +451,7 @@ C {devices/lab_pin.sym} 620 1950 0 1 {name=l102 lab=vreg}
 C {devices/lab_pin.sym} 620 1980 0 1 {name=l103 lab=vreg}
 T {slow pair: osc falls first} 710 1970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 2120 0 0 {name=Mnrun3
-W=0.42
+W=0.5
 L=20
 nf=1
 mult=1
@@ -468,7 +468,7 @@ C {devices/lab_pin.sym} 580 2120 0 0 {name=l105 lab=run_buf}
 C {devices/lab_pin.sym} 620 2150 0 1 {name=l106 lab=vss}
 C {devices/lab_pin.sym} 620 2120 0 1 {name=l107 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 1700 0 0 {name=Mprun4
-W=0.42
+W=0.5
 L=20
 nf=1
 mult=1
@@ -485,7 +485,7 @@ C {devices/lab_pin.sym} 1080 1700 0 0 {name=l109 lab=run_late_n}
 C {devices/lab_pin.sym} 1120 1670 0 1 {name=l110 lab=vreg}
 C {devices/lab_pin.sym} 1120 1700 0 1 {name=l111 lab=vreg}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 1840 0 0 {name=Mnrun4
-W=0.42
+W=0.5
 L=20
 nf=1
 mult=1
