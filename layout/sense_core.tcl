@@ -309,6 +309,7 @@ proc draw_ring {} {
         mos Mnsource${k}b nfet_01v8 1 2 [expr {$stage_x + 3.93}] 0 viagb 100
         mos Mnswitch$k nfet_01v8 0.42 0.5 [expr {$stage_x + 8.36}] 0 viagb 100
         mos Mpswitch$k pfet_01v8 2 1 [expr {$stage_x + 8.11}] [expr {$row_top - 3.66}] viagt 100
+        mos Mphold$k pfet_01v8 0.42 0.5 [expr {$stage_x + 4.0}] [expr {$row_top - 2.08}] viagt 100
         box values [um [expr {$stage_x + 0.5}]] [um [expr {$resistor_y}]] \
                    [um [expr {$stage_x + 0.5}]] [um [expr {$resistor_y}]]
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 Cload$k w 10.5 l 10.5
@@ -395,6 +396,7 @@ proc draw_ring {} {
     pad metal3 $drop_x $bus_y 0.25
 
     # stages
+    set hold_link_y 4.7
     foreach {k stage_x input output} $stages {
         set pmos_y   [y_of [strip Mpswitch$k a]]
         set switch_y [y_of [strip Mnswitch$k a]]
@@ -421,6 +423,19 @@ proc draw_ring {} {
         via1 [field Mnswitch$k x] $track(in$k)
         via1 $out_x $track(out$k)
 
+        # hold pull-up: source to vreg, drain under the ptop drop to the output
+        lassign [strip Mphold$k b] hold_x hold_y
+        to_rail Mphold$k a $row_top
+        via1 $hold_x $hold_y
+        via1 $out_x $hold_link_y
+        m2 [list $hold_x $hold_y $hold_x $hold_link_y $out_x $hold_link_y]
+        set side [expr {$k == 3 ? "bottom" : "top"}]
+        lassign [gate Mphold$k $side] gate_x gate_y
+        set tap_x [expr {$gate_x + 0.935}]
+        m1 [list $gate_x $gate_y $tap_x $gate_y]
+        via1 $tap_x $gate_y
+        via2 $tap_x $gate_y
+
         # load capacitor: top plate to the output, bottom plate to vss
         via1 $out_x $switch_y
         via2 $out_x $switch_y
@@ -445,7 +460,7 @@ proc draw_ring {} {
     m2 [list [expr {$stage2_x + 10.95}] $in_y [field Mpin22 x] $in_y]
     m2 [list [field Mnswitch1 x] $trig_y [expr {$stage3_x + 10.95}] $trig_y]
     set osc_x [expr {$stage3_x + 10.95}]
-    pin osc metal1 [expr {$osc_x - 0.1}] 4.0 [expr {$osc_x + 0.1}] 4.4 4
+    pin osc metal1 [expr {$osc_x - 0.1}] 4.0 [expr {$osc_x + 0.1}] 4.4 5
 
     # mirror: sources up to vreg, gates on a metal2 line under the rail
     set gate_y [y_of [gate Mpdiode top]]
@@ -495,7 +510,171 @@ proc draw_ring {} {
         m3 [list [lindex $xs 0] $track_y [lindex $xs end] $track_y]
     }
 
+    run_control $mirror_top $mirror_right $stage1_x $stage3_x $nbias_x [dict get $tracks nbias]
+
     save_cell ring
+}
+
+# -----------------------------------------------------------------------------
+# Run control
+# -----------------------------------------------------------------------------
+# Above the mirror: the three long NMOS in the lower row, the long PMOS of the
+# slow inverters above their NMOS, and the short devices above Mnweak. run_buf
+# and run_late reach the hold gates on metal3 lines over the three stage
+# columns alike, fed on metal4 between stage 3 and the ring2 dummy, so neither
+# passes a dummy load.
+
+proc run_control {mirror_top mirror_right stage1_x stage3_x nbias_x nbias_track} {
+    global row_top
+    set lower_y [expr {$mirror_top + 0.93}]
+    set upper_y [expr {$lower_y + 3.4}]
+    set left 21.5
+    set gap 0.6
+
+    # lower row
+    set x $left
+    foreach name {Mnweak Mnrun3 Mnrun4} {
+        set top_contacts [expr {$name eq "Mnweak" ? 100 : 0}]
+        mos $name nfet_01v8 0.5 20 $x $lower_y viagb 100 viagt $top_contacts
+        set x [expr {[field $name right] + $gap}]
+    }
+
+    # upper row
+    set x $left
+    foreach {name model w l} {Mprun1 pfet_01v8 0.42 0.5 Mprun2 pfet_01v8 0.42 0.5} {
+        mos $name $model $w $l $x $upper_y viagt 100
+        set x [expr {[field $name right] + $gap}]
+    }
+    set x [expr {$x + 1.2}]
+    foreach {name w l} {Mnrun1 0.42 0.5 Mnrun2 0.42 0.5 Mnkeep 0.42 4 Mnstop 0.42 1} {
+        mos $name nfet_01v8 $w $l $x $upper_y viagb 100
+        set x [expr {[field $name right] + $gap}]
+    }
+    foreach {name above} {Mprun3 Mnrun3 Mprun4 Mnrun4} {
+        mos $name pfet_01v8 0.5 20 [field $above left] $upper_y viagt 100
+    }
+    foreach {first last} {Mprun1 Mprun2 Mprun3 Mprun4} {
+        rect nwell [expr {[field $first left] - 0.265}] [expr {$upper_y - 0.265}] \
+            [expr {[field $last right] + 0.265}] [expr {[field $last top] + 0.265}]
+    }
+
+    # supplies: vss along the lower row, vreg along the upper
+    set right [expr {[field Mnrun4 right] + 0.1}]
+    set vreg_x [expr {$right + 0.4}]
+    rect metal1 20.7 [expr {$lower_y - 0.115}] $right [expr {$lower_y + 0.115}]
+    rect metal1 [expr {[field Mnrun1 left] - 0.3}] [expr {$upper_y - 0.115}] \
+        [expr {[field Mnstop right] + 0.3}] [expr {$upper_y + 0.115}]
+    foreach x [list [field Mnrun1 left] [field Mnstop right]] {
+        m1 [list $x $upper_y $x [field Mnweak top]]
+    }
+    set vreg_y [field Mprun3 top]
+    rect metal1 21.2 [expr {$vreg_y - 0.115}] [expr {$vreg_x + 0.1}] [expr {$vreg_y + 0.115}]
+    rect metal1 [expr {$mirror_right + 0.5}] [expr {$mirror_top - 0.115}] [expr {$vreg_x + 0.1}] \
+        [expr {$mirror_top + 0.3}]
+    m1 [list $vreg_x $mirror_top $vreg_x $vreg_y]
+    foreach name {Mnweak Mnrun3 Mnrun4 Mnrun1 Mnrun2 Mnkeep Mnstop} {
+        to_rail $name a [field $name bottom]
+    }
+    foreach name {Mprun1 Mprun2 Mprun3 Mprun4} {
+        to_rail $name a [field $name top]
+    }
+
+    # vss reaches the lower row round the left edge and over the resistors
+    set vss_top [expr {[field Mprun3 top] + 4.0}]
+    m1 [list -0.4 0 -0.4 $vss_top 20.8 $vss_top 20.8 $lower_y]
+
+    # slow inverters: gates and drains joined between the rows
+    set gap_y [expr {([field Mnrun3 top] + [field Mprun3 bottom]) / 2.0}]
+    foreach {n p} {Mnrun3 Mprun3 Mnrun4 Mprun4} {
+        m1 [concat [gate $n top] [gate $p bottom]]
+        lassign [strip $n b] drain_x
+        via1 $drain_x [y_of [strip $n b]]
+        via1 $drain_x [y_of [strip $p b]]
+        m2 [list $drain_x [y_of [strip $n b]] $drain_x [y_of [strip $p b]]]
+    }
+    set late_n_x [x_of [strip Mnrun3 b]]
+    via1 $late_n_x $gap_y
+    via1 [field Mnrun4 x] $gap_y
+    m2 [list $late_n_x $gap_y [field Mnrun4 x] $gap_y]
+
+    # channel lines above the upper row
+    set line_y [dict create run_n [expr {$vreg_y + 0.8}] run_buf [expr {$vreg_y + 1.6}] \
+        nbias [expr {$vreg_y + 2.4}] run [expr {$vreg_y + 3.2}]]
+    set members [dict create]
+    proc rise {net x y} {
+        upvar line_y line_y members members
+        set target [dict get $line_y $net]
+        via1 $x $y
+        via2 $x $target
+        m2 [list $x $y $x $target]
+        dict lappend members $net $x
+    }
+
+    # short devices: drains from their strips, gates from a tap beside the contact
+    foreach {name drain input} {Mprun1 run_n run Mprun2 run_buf run_n
+                                Mnrun1 run_n run Mnrun2 run_buf run_n} {
+        lassign [strip $name b] drain_x drain_y
+        rise $drain $drain_x $drain_y
+        lassign [gate $name top] gate_x gate_y
+        set sign [string match Mp* $name]
+        set tap_x [expr {$sign ? $gate_x + 1.0 : $gate_x - 1.0}]
+        m1 [list $gate_x $gate_y $tap_x $gate_y]
+        rise $input $tap_x $gate_y
+    }
+    foreach {name drain offset} {Mnkeep run -0.6 Mnstop nbias -1.1} {
+        lassign [strip $name b] drain_x drain_y
+        rise $drain $drain_x $drain_y
+        lassign [gate $name top] gate_x gate_y
+        set tap_x [expr {$gate_x + $offset}]
+        m1 [list $gate_x $gate_y $tap_x $gate_y]
+        rise run_n $tap_x $gate_y
+    }
+
+    # run from Mnweak's drain, run_buf into the first slow inverter
+    lassign [strip Mnweak b] drain_x drain_y
+    rise run $drain_x $drain_y
+    rise run_buf [field Mnrun3 x] $gap_y
+
+    # nbias rises on metal4 from its track to Mnweak's gate and on to Mnstop
+    lassign [gate Mnweak bottom] gate_x gate_y
+    set nbias_top [dict get $line_y nbias]
+    via1 $gate_x $gate_y
+    via2 $gate_x $gate_y
+    via3 $gate_x $gate_y
+    pad metal3 $gate_x $gate_y 0.25
+    via3 $gate_x $nbias_track
+    via3 $gate_x $nbias_top
+    m4 [list $gate_x $nbias_track $gate_x $nbias_top]
+    dict lappend members nbias $gate_x
+
+    # run_buf and run_late fall on metal4 to the hold gate lines
+    set buf_x  [expr {$stage3_x + 12.1}]
+    set late_x [expr {$stage3_x + 12.9}]
+    dict lappend members run_buf $buf_x
+    lassign [strip Mnrun4 b] late_drain_x
+    via1 $late_drain_x $gap_y
+    via2 $late_drain_x $gap_y
+    m3 [list $late_drain_x $gap_y $late_x $gap_y]
+    set hold_top    [expr {$row_top - 0.51}]
+    set hold_bottom [expr {$row_top - 2.08 + 0.51}]
+    foreach {x from to} [list $buf_x [dict get $line_y run_buf] $hold_bottom $late_x $gap_y $hold_top] {
+        via3 $x $from
+        via3 $x $to
+        m4 [list $x $from $x $to]
+    }
+    m3 [list $stage1_x $hold_bottom $buf_x $hold_bottom]
+    m3 [list $stage1_x $hold_top $late_x $hold_top]
+
+    # lines, and run out at the top edge
+    dict for {net xs} $members {
+        set xs [lsort -real $xs]
+        set y [dict get $line_y $net]
+        m3 [list [lindex $xs 0] $y [lindex $xs end] $y]
+    }
+    set run_x [lindex [lsort -real [dict get $members run]] end]
+    m3 [list $run_x [dict get $line_y run] $run_x [expr {$vss_top + 0.6}]]
+    pin run metal3 [expr {$run_x - 0.2}] [expr {$vss_top + 0.4}] [expr {$run_x + 0.2}] \
+        [expr {$vss_top + 0.8}] 4
 }
 
 # -----------------------------------------------------------------------------
@@ -929,6 +1108,8 @@ proc draw_vbe_stack {} {
 # Magic exits 0 after a script error, so the error is caught and returned.
 if {[catch {
     foreach cell {ring_buffer vbe_stack ring bias} { draw_$cell }
+    foreach key [lsort [array names pins]] { puts "PINS $key $pins($key)" }
+    foreach key [lsort [array names outline]] { puts "OUTLINE $key $outline($key)" }
 } message]} {
     puts stderr "sense_core.tcl: $message"
     puts stderr $::errorInfo
