@@ -39,11 +39,11 @@ def whole_deck(settings, slope_code, offset_code, window_long=True, ramp_s=None,
     title = "* whole circuit at %s, %g C" % (settings["corner"], settings["temp"])
 
     # A ramped supply starts from zero, so the run skips the operating point
-    # and the ring needs no kick.
+    # and the ring starts with run held high.
     if ramp_s is None:
         lines = temperature_sweep.circuit(settings, title)
     else:
-        lines = temperature_sweep.circuit(settings, title, kicked=False,
+        lines = temperature_sweep.circuit(settings, title, run=("vccd", "0"),
                                           supply="pwl(0 0 %g {vdd})" % ramp_s)
 
     # rst_n falls as an edge after time zero, so the co-simulated logic sees it

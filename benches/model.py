@@ -37,8 +37,8 @@ CONVERTER_GATE      = "vcs"
 CONVERTER_SOURCE    = "degen"
 SWITCH_GATE         = "osc"
 SWITCH_DRAIN        = "ring1"
-RING_PATH           = "xdut.xcore.xring"
-HOLD_NODE           = "xdut.xcore.osc"
+RING_PATH           = "xdut.xlocal.xring"
+HOLD_NODE           = "xdut.xlocal.osc"
 
 
 class NetlistError(RuntimeError):
@@ -141,19 +141,19 @@ def preamble(settings, title, levels=()):
 
 
 def top_circuit(settings, title):
-    return temperature_sweep.circuit(settings, title, kicked=False) + ["Cclock ring_logic 0 2f"]
+    return temperature_sweep.circuit(settings, title, run=("vccd", "0"))
 
 
 def supply_deck(settings, supplies):
     """Bias, stack and regulator over temperature, loaded by the rest of the top."""
     low, high, step = GRID_C
     lines = top_circuit(settings, "* stack and rail at %s" % settings["corner"])
-    lines += [".control", "save v(xdut.xcore.vcs) v(xdut.vreg)"]
+    lines += [".control", "save v(xdut.xlocal.vcs) v(xdut.vreg)"]
     for index, supply in enumerate(supplies):
         lines += ["alterparam vdd = %g" % supply,
                   "reset",
                   "dc temp %g %g %g" % (low, high, step),
-                  "wrdata supply_%d.txt v(xdut.xcore.vcs) v(xdut.vreg)" % index,
+                  "wrdata supply_%d.txt v(xdut.xlocal.vcs) v(xdut.vreg)" % index,
                   "destroy all"]
     return "\n".join(lines + [".endc", ".end", ""])
 

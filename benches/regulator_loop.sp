@@ -51,11 +51,11 @@ Xsink   sink   nref 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 nf=1 ad=1.16 as=1.1
 * Running sense core for the load current
 * -----------------------------------------------------------------------------
 
-Xcore_r vdd 0 vreg_r vreg_r ring_out_r iota_r sense_core
+Vrun_r  run_r 0 pwl(0 0 0.2u 0 0.2002u {vccd})
+Xcore_r vdd 0 vreg_r run_r ring_out_r iota_r sense_core
 Xreg_r  vdd 0 vref iota_r vreg_s regulator
 Vring   vreg_s vreg_r 0
 Cnext   ring_out_r 0 2f
-.ic v(xcore_r.xring.ring1)=0
 
 .include netlist/sense_core.spice
 .include netlist/regulator.spice

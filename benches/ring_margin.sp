@@ -7,10 +7,10 @@
 Vdd    vdd  0 {vdd}
 Vreg   vreg 0 {0.98 * 1.8}
 Xiota  iota iota 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2
-Xcore  vdd 0 vreg vreg ring_out iota sense_core
+Vrun   run  0 pwl(0 0 0.2u 0 0.2002u {vccd})
+Xcore  vdd 0 vreg run ring_out iota sense_core
 Cnext  ring_out 0 2f
 
-.ic v(xcore.xring.ring1)=0
 
 .control
 save xcore.vcs xcore.xring.pbias xcore.xring.degen @m.xcore.xring.xmconvert.msky130_fd_pr__nfet_01v8[vdsat]

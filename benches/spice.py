@@ -30,9 +30,16 @@ def corner():
 
 
 def header(settings, levels):
-    """Models, corner, cells and the hand-written levels, as include lines."""
+    """Models, corner, cells and the hand-written levels, as include lines.
+
+    A level that the cell netlist already defines, as a drawn macro's
+    schematic does, is not included again.
+    """
+    netlist = Path(settings["netlist"])
+    cells = netlist.read_text().lower() if netlist.exists() else ""
     lines = [".include %s" % settings["header"], ".include %s" % settings["netlist"]]
-    lines += [".include %s" % (ROOT / "netlist" / (level + ".spice")) for level in levels]
+    lines += [".include %s" % (ROOT / "netlist" / (level + ".spice")) for level in levels
+              if ".subckt %s " % level not in cells]
     return "\n".join(lines)
 
 

@@ -10,11 +10,12 @@ Vdd    vdd    0 {vdd}
 Vccd   vccd   0 {vccd}
 Vref   vref_s 0 {vref}
 Rref   vref_s vref 1k
-Xdut   vdd 0 vccd vref ring_logic riotherm
+Vrun   run_local 0 pwl(0 0 0.2u 0 0.2002u {vccd})
+Xdut   vdd 0 vccd vref run_local 0 ring_logic ring_remote riotherm
 Cclock ring_logic 0 2f
+Cfar   ring_remote 0 2f
 
-* The ring starts from this kick, not from solver noise.
-.ic v(xdut.xcore.xring.ring1)=0
+* The ring starts as run rises, from its stopped state.
 
 .control
 save ring_logic xdut.vreg

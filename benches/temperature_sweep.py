@@ -15,45 +15,63 @@ COLD_TEMPS = (-40.0,)
 HOT_TEMPS = (150.0, 165.0)
 SETTLED_S = 8e-6
 RUN_S = 24e-6
+RUN_START_S = 0.2e-6
+CHANNELS = ("local", "remote")
+OUTPUTS = {"local": "ring_logic", "remote": "ring_remote"}
+LEVELS = ["sense_core", "regulator", "riotherm"]
 
 
-def circuit(settings, title, kicked=True, supply="{vdd}"):
-    """Title, models, supplies and the analog top, with its ring kicked."""
+def circuit(settings, title, run=("start", "0"), supply="{vdd}"):
+    """Title, models, supplies and the analog top with both sense cores.
+
+    run gives the nodes on run_local and run_remote; "start" is a run input
+    raised from the logic rail just after time zero, so that ring starts from
+    its stopped state.
+    """
     lines = [title,
-             spice.header(settings, ["sense_core", "regulator", "riotherm"]),
+             spice.header(settings, LEVELS),
              ".option num_threads=1",
              "Vdd    vdd    0 %s" % supply,
              "Vccd   vccd   0 {vccd}",
              "Vref   vref_s 0 {vref}",
-             "Rref   vref_s vref 1k",
-             "Xdut   vdd 0 vccd vref ring_logic riotherm"]
-    if kicked:
-        lines.append(".ic v(xdut.xcore.xring.ring1)=0")
+             "Rref   vref_s vref 1k"]
+    nodes = []
+    for channel, node in zip(CHANNELS, run):
+        if node == "start":
+            node = "run_" + channel
+            lines.append("Vrun_%s %s 0 pwl(0 0 %g 0 %g {vccd})"
+                         % (channel, node, RUN_START_S, RUN_START_S + 0.2e-9))
+        nodes.append(node)
+    lines += ["Xdut   vdd 0 vccd vref %s %s ring_logic ring_remote riotherm" % tuple(nodes),
+              "Cclock ring_logic  0 2f",
+              "Cfar   ring_remote 0 2f"]
     return lines
 
 
-def sweep_deck(settings, points, run_s=RUN_S):
+def sweep_deck(settings, points, run_s=RUN_S, channel="local"):
     """One deck that runs a transient at each (temperature, supply) point."""
-    lines = circuit(settings, "* temperature sweep at %s" % settings["corner"])
-    lines += ["Cclock ring_logic 0 2f",
-              ".control",
-              "save ring_logic"]
+    run = ("start", "0") if channel == "local" else ("0", "start")
+    output = OUTPUTS[channel]
+    lines = circuit(settings, "* temperature sweep at %s, %s ring" % (settings["corner"], channel),
+                    run)
+    lines += [".control",
+              "save %s" % output]
     for index, (temp, supply) in enumerate(points):
         # reset restores the deck's .temp, so the temperature is set after it
         lines += ["alterparam vdd = %g" % supply,
                   "reset",
                   "option temp = %g" % temp,
                   "tran 1n %g" % run_s,
-                  "wrdata point_%d.txt v(ring_logic)" % index,
+                  "wrdata point_%d.txt v(%s)" % (index, output),
                   "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def sweep(settings, points, run_s=RUN_S, settled_s=SETTLED_S):
-    """Ring frequency at each point, in Hz."""
+def sweep(settings, points, run_s=RUN_S, settled_s=SETTLED_S, channel="local"):
+    """Ring frequency of one channel at each point, in Hz."""
     folder = settings["dir"]
-    spice.run(sweep_deck(settings, points, run_s), "sweep", folder)
+    spice.run(sweep_deck(settings, points, run_s, channel), "sweep", folder)
     threshold = settings["vccd"] / 2.0
     frequencies = []
     for index in range(len(points)):
@@ -90,10 +108,13 @@ def worst_size(errors, temps):
 
 def main():
     settings = spice.corner()
+    channel = sys.argv[1] if len(sys.argv) > 1 else "local"
+    if channel not in CHANNELS:
+        raise measure.MeasureError("no channel %s" % channel)
     points = [(temp, TRIM_SUPPLY) for temp in TRIM_TEMPS]
     read_temps = COLD_TEMPS + READ_TEMPS + HOT_TEMPS
     points += [(temp, settings["vdd"]) for temp in read_temps]
-    frequencies = sweep(settings, points)
+    frequencies = sweep(settings, points, channel=channel)
 
     trim_counts = [measure.window_count(f) for f in frequencies[:len(TRIM_TEMPS)]]
     read_counts = {temp: measure.window_count(f)

@@ -60,11 +60,11 @@ RUN_CONTROL = [
     (NFET, "Mnrun4",  "run_late run_late_n vss vss",  "W=0.5 L=20", ""),
     (NFET, "Mnstop",  "nbias run_n vss vss",          "W=0.42 L=1",
      "long L: low off leakage"),
-    (PFET, "Mphold3", "osc run_buf vreg vreg",        "W=0.42 L=0.5",
+    (PFET, "Mphold3", "osc run_buf ptop3 vreg",       "W=0.42 L=0.5",
      "every node rests high"),
-    (PFET, "Mphold1", "ring1 run_late vreg vreg",     "W=0.42 L=0.5",
+    (PFET, "Mphold1", "ring1 run_late ptop1 vreg",    "W=0.42 L=0.5",
      "released late, so the start is one-sided"),
-    (PFET, "Mphold2", "ring2 run_late vreg vreg",     "W=0.42 L=0.5", ""),
+    (PFET, "Mphold2", "ring2 run_late ptop2 vreg",    "W=0.42 L=0.5", ""),
 ]
 
 
@@ -121,7 +121,9 @@ def main():
     ring.section("Run control", 4, RUN_CONTROL,
                  ["A stopped ring rests with every node high. The shunt stops the"
                   " pull-downs, and osc is released before ring1 and ring2, so the"
-                  " ring never starts from the symmetric point."])
+                  " ring never starts from the symmetric point.",
+                  "The holds draw through the stage current sources, so a stop"
+                  " loads the rail no more than a running ring."])
     ring.section("Dummy load on ring1", 4,
                  without_reasons(trigger("1", "ring1", "dummy1", "dpup1", "dpdn1")),
                  ["Copies of the ring_buffer input trigger, so that every ring node"

@@ -328,7 +328,8 @@ C {devices/lab_pin.sym} 1100 1470 0 1 {name=l75 lab=vss}
 T {Run control} 0 1560 0 0 0.35 0.35 {}
 L 4 0 1600 2100 1600 {}
 T {A stopped ring rests with every node high. The shunt stops the pull-downs, and osc is released before ring1 and ring2, so the ring never starts from the symmetric point.} 0 1610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1700 0 0 {name=Mnweak
+T {The holds draw through the stage current sources, so a stop loads the rail no more than a running ring.} 0 1630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1720 0 0 {name=Mnweak
 W=0.5
 L=20
 nf=1
@@ -341,12 +342,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 120 1670 0 1 {name=l76 lab=run}
-C {devices/lab_pin.sym} 80 1700 0 0 {name=l77 lab=nbias}
-C {devices/lab_pin.sym} 120 1730 0 1 {name=l78 lab=vss}
-C {devices/lab_pin.sym} 120 1700 0 1 {name=l79 lab=vss}
-T {about 0.1 uA: open run stops the ring} 210 1690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1840 0 0 {name=Mnkeep
+C {devices/lab_pin.sym} 120 1690 0 1 {name=l76 lab=run}
+C {devices/lab_pin.sym} 80 1720 0 0 {name=l77 lab=nbias}
+C {devices/lab_pin.sym} 120 1750 0 1 {name=l78 lab=vss}
+C {devices/lab_pin.sym} 120 1720 0 1 {name=l79 lab=vss}
+T {about 0.1 uA: open run stops the ring} 210 1710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1860 0 0 {name=Mnkeep
 W=0.42
 L=4
 nf=1
@@ -359,12 +360,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 120 1810 0 1 {name=l80 lab=run}
-C {devices/lab_pin.sym} 80 1840 0 0 {name=l81 lab=run_n}
-C {devices/lab_pin.sym} 120 1870 0 1 {name=l82 lab=vss}
-C {devices/lab_pin.sym} 120 1840 0 1 {name=l83 lab=vss}
-T {holds a stopped run low} 210 1830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1980 0 0 {name=Mprun1
+C {devices/lab_pin.sym} 120 1830 0 1 {name=l80 lab=run}
+C {devices/lab_pin.sym} 80 1860 0 0 {name=l81 lab=run_n}
+C {devices/lab_pin.sym} 120 1890 0 1 {name=l82 lab=vss}
+C {devices/lab_pin.sym} 120 1860 0 1 {name=l83 lab=vss}
+T {holds a stopped run low} 210 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 2000 0 0 {name=Mprun1
 W=0.42
 L=0.5
 nf=1
@@ -377,11 +378,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 120 2010 0 1 {name=l84 lab=run_n}
-C {devices/lab_pin.sym} 80 1980 0 0 {name=l85 lab=run}
-C {devices/lab_pin.sym} 120 1950 0 1 {name=l86 lab=vreg}
-C {devices/lab_pin.sym} 120 1980 0 1 {name=l87 lab=vreg}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2120 0 0 {name=Mnrun1
+C {devices/lab_pin.sym} 120 2030 0 1 {name=l84 lab=run_n}
+C {devices/lab_pin.sym} 80 2000 0 0 {name=l85 lab=run}
+C {devices/lab_pin.sym} 120 1970 0 1 {name=l86 lab=vreg}
+C {devices/lab_pin.sym} 120 2000 0 1 {name=l87 lab=vreg}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2140 0 0 {name=Mnrun1
 W=0.42
 L=0.5
 nf=1
@@ -394,11 +395,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 120 2090 0 1 {name=l88 lab=run_n}
-C {devices/lab_pin.sym} 80 2120 0 0 {name=l89 lab=run}
-C {devices/lab_pin.sym} 120 2150 0 1 {name=l90 lab=vss}
-C {devices/lab_pin.sym} 120 2120 0 1 {name=l91 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1700 0 0 {name=Mprun2
+C {devices/lab_pin.sym} 120 2110 0 1 {name=l88 lab=run_n}
+C {devices/lab_pin.sym} 80 2140 0 0 {name=l89 lab=run}
+C {devices/lab_pin.sym} 120 2170 0 1 {name=l90 lab=vss}
+C {devices/lab_pin.sym} 120 2140 0 1 {name=l91 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1720 0 0 {name=Mprun2
 W=0.42
 L=0.5
 nf=1
@@ -411,11 +412,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1730 0 1 {name=l92 lab=run_buf}
-C {devices/lab_pin.sym} 580 1700 0 0 {name=l93 lab=run_n}
-C {devices/lab_pin.sym} 620 1670 0 1 {name=l94 lab=vreg}
-C {devices/lab_pin.sym} 620 1700 0 1 {name=l95 lab=vreg}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1840 0 0 {name=Mnrun2
+C {devices/lab_pin.sym} 620 1750 0 1 {name=l92 lab=run_buf}
+C {devices/lab_pin.sym} 580 1720 0 0 {name=l93 lab=run_n}
+C {devices/lab_pin.sym} 620 1690 0 1 {name=l94 lab=vreg}
+C {devices/lab_pin.sym} 620 1720 0 1 {name=l95 lab=vreg}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1860 0 0 {name=Mnrun2
 W=0.42
 L=0.5
 nf=1
@@ -428,11 +429,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1810 0 1 {name=l96 lab=run_buf}
-C {devices/lab_pin.sym} 580 1840 0 0 {name=l97 lab=run_n}
-C {devices/lab_pin.sym} 620 1870 0 1 {name=l98 lab=vss}
-C {devices/lab_pin.sym} 620 1840 0 1 {name=l99 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1980 0 0 {name=Mprun3
+C {devices/lab_pin.sym} 620 1830 0 1 {name=l96 lab=run_buf}
+C {devices/lab_pin.sym} 580 1860 0 0 {name=l97 lab=run_n}
+C {devices/lab_pin.sym} 620 1890 0 1 {name=l98 lab=vss}
+C {devices/lab_pin.sym} 620 1860 0 1 {name=l99 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2000 0 0 {name=Mprun3
 W=0.5
 L=20
 nf=1
@@ -445,12 +446,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 620 2010 0 1 {name=l100 lab=run_late_n}
-C {devices/lab_pin.sym} 580 1980 0 0 {name=l101 lab=run_buf}
-C {devices/lab_pin.sym} 620 1950 0 1 {name=l102 lab=vreg}
-C {devices/lab_pin.sym} 620 1980 0 1 {name=l103 lab=vreg}
-T {slow pair: osc falls first} 710 1970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 2120 0 0 {name=Mnrun3
+C {devices/lab_pin.sym} 620 2030 0 1 {name=l100 lab=run_late_n}
+C {devices/lab_pin.sym} 580 2000 0 0 {name=l101 lab=run_buf}
+C {devices/lab_pin.sym} 620 1970 0 1 {name=l102 lab=vreg}
+C {devices/lab_pin.sym} 620 2000 0 1 {name=l103 lab=vreg}
+T {slow pair: osc falls first} 710 1990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2140 0 0 {name=Mnrun3
 W=0.5
 L=20
 nf=1
@@ -463,11 +464,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 620 2090 0 1 {name=l104 lab=run_late_n}
-C {devices/lab_pin.sym} 580 2120 0 0 {name=l105 lab=run_buf}
-C {devices/lab_pin.sym} 620 2150 0 1 {name=l106 lab=vss}
-C {devices/lab_pin.sym} 620 2120 0 1 {name=l107 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 1700 0 0 {name=Mprun4
+C {devices/lab_pin.sym} 620 2110 0 1 {name=l104 lab=run_late_n}
+C {devices/lab_pin.sym} 580 2140 0 0 {name=l105 lab=run_buf}
+C {devices/lab_pin.sym} 620 2170 0 1 {name=l106 lab=vss}
+C {devices/lab_pin.sym} 620 2140 0 1 {name=l107 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 1720 0 0 {name=Mprun4
 W=0.5
 L=20
 nf=1
@@ -480,11 +481,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 1730 0 1 {name=l108 lab=run_late}
-C {devices/lab_pin.sym} 1080 1700 0 0 {name=l109 lab=run_late_n}
-C {devices/lab_pin.sym} 1120 1670 0 1 {name=l110 lab=vreg}
-C {devices/lab_pin.sym} 1120 1700 0 1 {name=l111 lab=vreg}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1840 0 0 {name=Mnrun4
+C {devices/lab_pin.sym} 1120 1750 0 1 {name=l108 lab=run_late}
+C {devices/lab_pin.sym} 1080 1720 0 0 {name=l109 lab=run_late_n}
+C {devices/lab_pin.sym} 1120 1690 0 1 {name=l110 lab=vreg}
+C {devices/lab_pin.sym} 1120 1720 0 1 {name=l111 lab=vreg}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1860 0 0 {name=Mnrun4
 W=0.5
 L=20
 nf=1
@@ -497,11 +498,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 1810 0 1 {name=l112 lab=run_late}
-C {devices/lab_pin.sym} 1080 1840 0 0 {name=l113 lab=run_late_n}
-C {devices/lab_pin.sym} 1120 1870 0 1 {name=l114 lab=vss}
-C {devices/lab_pin.sym} 1120 1840 0 1 {name=l115 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1980 0 0 {name=Mnstop
+C {devices/lab_pin.sym} 1120 1830 0 1 {name=l112 lab=run_late}
+C {devices/lab_pin.sym} 1080 1860 0 0 {name=l113 lab=run_late_n}
+C {devices/lab_pin.sym} 1120 1890 0 1 {name=l114 lab=vss}
+C {devices/lab_pin.sym} 1120 1860 0 1 {name=l115 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 2000 0 0 {name=Mnstop
 W=0.42
 L=1
 nf=1
@@ -514,12 +515,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 1950 0 1 {name=l116 lab=nbias}
-C {devices/lab_pin.sym} 1080 1980 0 0 {name=l117 lab=run_n}
-C {devices/lab_pin.sym} 1120 2010 0 1 {name=l118 lab=vss}
-C {devices/lab_pin.sym} 1120 1980 0 1 {name=l119 lab=vss}
-T {long L: low off leakage} 1210 1970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 2120 0 0 {name=Mphold3
+C {devices/lab_pin.sym} 1120 1970 0 1 {name=l116 lab=nbias}
+C {devices/lab_pin.sym} 1080 2000 0 0 {name=l117 lab=run_n}
+C {devices/lab_pin.sym} 1120 2030 0 1 {name=l118 lab=vss}
+C {devices/lab_pin.sym} 1120 2000 0 1 {name=l119 lab=vss}
+T {long L: low off leakage} 1210 1990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 2140 0 0 {name=Mphold3
 W=0.42
 L=0.5
 nf=1
@@ -532,12 +533,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 2150 0 1 {name=l120 lab=osc}
-C {devices/lab_pin.sym} 1080 2120 0 0 {name=l121 lab=run_buf}
-C {devices/lab_pin.sym} 1120 2090 0 1 {name=l122 lab=vreg}
-C {devices/lab_pin.sym} 1120 2120 0 1 {name=l123 lab=vreg}
-T {every node rests high} 1210 2110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1700 0 0 {name=Mphold1
+C {devices/lab_pin.sym} 1120 2170 0 1 {name=l120 lab=osc}
+C {devices/lab_pin.sym} 1080 2140 0 0 {name=l121 lab=run_buf}
+C {devices/lab_pin.sym} 1120 2110 0 1 {name=l122 lab=ptop3}
+C {devices/lab_pin.sym} 1120 2140 0 1 {name=l123 lab=vreg}
+T {every node rests high} 1210 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1720 0 0 {name=Mphold1
 W=0.42
 L=0.5
 nf=1
@@ -550,12 +551,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 1730 0 1 {name=l124 lab=ring1}
-C {devices/lab_pin.sym} 1580 1700 0 0 {name=l125 lab=run_late}
-C {devices/lab_pin.sym} 1620 1670 0 1 {name=l126 lab=vreg}
-C {devices/lab_pin.sym} 1620 1700 0 1 {name=l127 lab=vreg}
-T {released late, so the start is one-sided} 1710 1690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1840 0 0 {name=Mphold2
+C {devices/lab_pin.sym} 1620 1750 0 1 {name=l124 lab=ring1}
+C {devices/lab_pin.sym} 1580 1720 0 0 {name=l125 lab=run_late}
+C {devices/lab_pin.sym} 1620 1690 0 1 {name=l126 lab=ptop1}
+C {devices/lab_pin.sym} 1620 1720 0 1 {name=l127 lab=vreg}
+T {released late, so the start is one-sided} 1710 1710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1860 0 0 {name=Mphold2
 W=0.42
 L=0.5
 nf=1
@@ -568,15 +569,15 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 1870 0 1 {name=l128 lab=ring2}
-C {devices/lab_pin.sym} 1580 1840 0 0 {name=l129 lab=run_late}
-C {devices/lab_pin.sym} 1620 1810 0 1 {name=l130 lab=vreg}
-C {devices/lab_pin.sym} 1620 1840 0 1 {name=l131 lab=vreg}
-T {Dummy load on ring1} 0 2240 0 0 0.35 0.35 {}
-L 4 0 2280 1100 2280 {}
-T {Copies of the ring_buffer input trigger, so that every ring node carries the same load.} 0 2290 0 0 0.2 0.2 {}
-T {Resize them with the buffer.} 0 2310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 2400 0 0 {name=Mpin11
+C {devices/lab_pin.sym} 1620 1890 0 1 {name=l128 lab=ring2}
+C {devices/lab_pin.sym} 1580 1860 0 0 {name=l129 lab=run_late}
+C {devices/lab_pin.sym} 1620 1830 0 1 {name=l130 lab=ptop2}
+C {devices/lab_pin.sym} 1620 1860 0 1 {name=l131 lab=vreg}
+T {Dummy load on ring1} 0 2260 0 0 0.35 0.35 {}
+L 4 0 2300 1100 2300 {}
+T {Copies of the ring_buffer input trigger, so that every ring node carries the same load.} 0 2310 0 0 0.2 0.2 {}
+T {Resize them with the buffer.} 0 2330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 2420 0 0 {name=Mpin11
 W=0.42
 L=1
 nf=1
@@ -589,11 +590,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 120 2430 0 1 {name=l132 lab=dpup1}
-C {devices/lab_pin.sym} 80 2400 0 0 {name=l133 lab=ring1}
-C {devices/lab_pin.sym} 120 2370 0 1 {name=l134 lab=vreg}
-C {devices/lab_pin.sym} 120 2400 0 1 {name=l135 lab=vreg}
-C {sky130_fd_pr/pfet_01v8.sym} 100 2540 0 0 {name=Mpin21
+C {devices/lab_pin.sym} 120 2450 0 1 {name=l132 lab=dpup1}
+C {devices/lab_pin.sym} 80 2420 0 0 {name=l133 lab=ring1}
+C {devices/lab_pin.sym} 120 2390 0 1 {name=l134 lab=vreg}
+C {devices/lab_pin.sym} 120 2420 0 1 {name=l135 lab=vreg}
+C {sky130_fd_pr/pfet_01v8.sym} 100 2560 0 0 {name=Mpin21
 W=0.42
 L=1
 nf=1
@@ -606,11 +607,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 120 2570 0 1 {name=l136 lab=dummy1}
-C {devices/lab_pin.sym} 80 2540 0 0 {name=l137 lab=ring1}
-C {devices/lab_pin.sym} 120 2510 0 1 {name=l138 lab=dpup1}
-C {devices/lab_pin.sym} 120 2540 0 1 {name=l139 lab=vreg}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2680 0 0 {name=Mnin21
+C {devices/lab_pin.sym} 120 2590 0 1 {name=l136 lab=dummy1}
+C {devices/lab_pin.sym} 80 2560 0 0 {name=l137 lab=ring1}
+C {devices/lab_pin.sym} 120 2530 0 1 {name=l138 lab=dpup1}
+C {devices/lab_pin.sym} 120 2560 0 1 {name=l139 lab=vreg}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2700 0 0 {name=Mnin21
 W=0.42
 L=1
 nf=1
@@ -623,11 +624,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 120 2650 0 1 {name=l140 lab=dummy1}
-C {devices/lab_pin.sym} 80 2680 0 0 {name=l141 lab=ring1}
-C {devices/lab_pin.sym} 120 2710 0 1 {name=l142 lab=dpdn1}
-C {devices/lab_pin.sym} 120 2680 0 1 {name=l143 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2820 0 0 {name=Mnin11
+C {devices/lab_pin.sym} 120 2670 0 1 {name=l140 lab=dummy1}
+C {devices/lab_pin.sym} 80 2700 0 0 {name=l141 lab=ring1}
+C {devices/lab_pin.sym} 120 2730 0 1 {name=l142 lab=dpdn1}
+C {devices/lab_pin.sym} 120 2700 0 1 {name=l143 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2840 0 0 {name=Mnin11
 W=0.42
 L=1
 nf=1
@@ -640,11 +641,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 120 2790 0 1 {name=l144 lab=dpdn1}
-C {devices/lab_pin.sym} 80 2820 0 0 {name=l145 lab=ring1}
-C {devices/lab_pin.sym} 120 2850 0 1 {name=l146 lab=vss}
-C {devices/lab_pin.sym} 120 2820 0 1 {name=l147 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 2400 0 0 {name=Mpfb1
+C {devices/lab_pin.sym} 120 2810 0 1 {name=l144 lab=dpdn1}
+C {devices/lab_pin.sym} 80 2840 0 0 {name=l145 lab=ring1}
+C {devices/lab_pin.sym} 120 2870 0 1 {name=l146 lab=vss}
+C {devices/lab_pin.sym} 120 2840 0 1 {name=l147 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2420 0 0 {name=Mpfb1
 W=0.42
 L=1
 nf=1
@@ -657,11 +658,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 620 2430 0 1 {name=l148 lab=vss}
-C {devices/lab_pin.sym} 580 2400 0 0 {name=l149 lab=dummy1}
-C {devices/lab_pin.sym} 620 2370 0 1 {name=l150 lab=dpup1}
-C {devices/lab_pin.sym} 620 2400 0 1 {name=l151 lab=vreg}
-C {sky130_fd_pr/nfet_01v8.sym} 600 2540 0 0 {name=Mnfb1
+C {devices/lab_pin.sym} 620 2450 0 1 {name=l148 lab=vss}
+C {devices/lab_pin.sym} 580 2420 0 0 {name=l149 lab=dummy1}
+C {devices/lab_pin.sym} 620 2390 0 1 {name=l150 lab=dpup1}
+C {devices/lab_pin.sym} 620 2420 0 1 {name=l151 lab=vreg}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2560 0 0 {name=Mnfb1
 W=0.42
 L=1
 nf=1
@@ -674,13 +675,13 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 620 2510 0 1 {name=l152 lab=vreg}
-C {devices/lab_pin.sym} 580 2540 0 0 {name=l153 lab=dummy1}
-C {devices/lab_pin.sym} 620 2570 0 1 {name=l154 lab=dpdn1}
-C {devices/lab_pin.sym} 620 2540 0 1 {name=l155 lab=vss}
-T {Dummy load on ring2} 0 2940 0 0 0.35 0.35 {}
-L 4 0 2980 1100 2980 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 3060 0 0 {name=Mpin12
+C {devices/lab_pin.sym} 620 2530 0 1 {name=l152 lab=vreg}
+C {devices/lab_pin.sym} 580 2560 0 0 {name=l153 lab=dummy1}
+C {devices/lab_pin.sym} 620 2590 0 1 {name=l154 lab=dpdn1}
+C {devices/lab_pin.sym} 620 2560 0 1 {name=l155 lab=vss}
+T {Dummy load on ring2} 0 2960 0 0 0.35 0.35 {}
+L 4 0 3000 1100 3000 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 3080 0 0 {name=Mpin12
 W=0.42
 L=1
 nf=1
@@ -693,11 +694,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 120 3090 0 1 {name=l156 lab=dpup2}
-C {devices/lab_pin.sym} 80 3060 0 0 {name=l157 lab=ring2}
-C {devices/lab_pin.sym} 120 3030 0 1 {name=l158 lab=vreg}
-C {devices/lab_pin.sym} 120 3060 0 1 {name=l159 lab=vreg}
-C {sky130_fd_pr/pfet_01v8.sym} 100 3200 0 0 {name=Mpin22
+C {devices/lab_pin.sym} 120 3110 0 1 {name=l156 lab=dpup2}
+C {devices/lab_pin.sym} 80 3080 0 0 {name=l157 lab=ring2}
+C {devices/lab_pin.sym} 120 3050 0 1 {name=l158 lab=vreg}
+C {devices/lab_pin.sym} 120 3080 0 1 {name=l159 lab=vreg}
+C {sky130_fd_pr/pfet_01v8.sym} 100 3220 0 0 {name=Mpin22
 W=0.42
 L=1
 nf=1
@@ -710,11 +711,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 120 3230 0 1 {name=l160 lab=dummy2}
-C {devices/lab_pin.sym} 80 3200 0 0 {name=l161 lab=ring2}
-C {devices/lab_pin.sym} 120 3170 0 1 {name=l162 lab=dpup2}
-C {devices/lab_pin.sym} 120 3200 0 1 {name=l163 lab=vreg}
-C {sky130_fd_pr/nfet_01v8.sym} 100 3340 0 0 {name=Mnin22
+C {devices/lab_pin.sym} 120 3250 0 1 {name=l160 lab=dummy2}
+C {devices/lab_pin.sym} 80 3220 0 0 {name=l161 lab=ring2}
+C {devices/lab_pin.sym} 120 3190 0 1 {name=l162 lab=dpup2}
+C {devices/lab_pin.sym} 120 3220 0 1 {name=l163 lab=vreg}
+C {sky130_fd_pr/nfet_01v8.sym} 100 3360 0 0 {name=Mnin22
 W=0.42
 L=1
 nf=1
@@ -727,11 +728,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 120 3310 0 1 {name=l164 lab=dummy2}
-C {devices/lab_pin.sym} 80 3340 0 0 {name=l165 lab=ring2}
-C {devices/lab_pin.sym} 120 3370 0 1 {name=l166 lab=dpdn2}
-C {devices/lab_pin.sym} 120 3340 0 1 {name=l167 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 100 3480 0 0 {name=Mnin12
+C {devices/lab_pin.sym} 120 3330 0 1 {name=l164 lab=dummy2}
+C {devices/lab_pin.sym} 80 3360 0 0 {name=l165 lab=ring2}
+C {devices/lab_pin.sym} 120 3390 0 1 {name=l166 lab=dpdn2}
+C {devices/lab_pin.sym} 120 3360 0 1 {name=l167 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 100 3500 0 0 {name=Mnin12
 W=0.42
 L=1
 nf=1
@@ -744,11 +745,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 120 3450 0 1 {name=l168 lab=dpdn2}
-C {devices/lab_pin.sym} 80 3480 0 0 {name=l169 lab=ring2}
-C {devices/lab_pin.sym} 120 3510 0 1 {name=l170 lab=vss}
-C {devices/lab_pin.sym} 120 3480 0 1 {name=l171 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 3060 0 0 {name=Mpfb2
+C {devices/lab_pin.sym} 120 3470 0 1 {name=l168 lab=dpdn2}
+C {devices/lab_pin.sym} 80 3500 0 0 {name=l169 lab=ring2}
+C {devices/lab_pin.sym} 120 3530 0 1 {name=l170 lab=vss}
+C {devices/lab_pin.sym} 120 3500 0 1 {name=l171 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 3080 0 0 {name=Mpfb2
 W=0.42
 L=1
 nf=1
@@ -761,11 +762,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 620 3090 0 1 {name=l172 lab=vss}
-C {devices/lab_pin.sym} 580 3060 0 0 {name=l173 lab=dummy2}
-C {devices/lab_pin.sym} 620 3030 0 1 {name=l174 lab=dpup2}
-C {devices/lab_pin.sym} 620 3060 0 1 {name=l175 lab=vreg}
-C {sky130_fd_pr/nfet_01v8.sym} 600 3200 0 0 {name=Mnfb2
+C {devices/lab_pin.sym} 620 3110 0 1 {name=l172 lab=vss}
+C {devices/lab_pin.sym} 580 3080 0 0 {name=l173 lab=dummy2}
+C {devices/lab_pin.sym} 620 3050 0 1 {name=l174 lab=dpup2}
+C {devices/lab_pin.sym} 620 3080 0 1 {name=l175 lab=vreg}
+C {sky130_fd_pr/nfet_01v8.sym} 600 3220 0 0 {name=Mnfb2
 W=0.42
 L=1
 nf=1
@@ -778,7 +779,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 620 3170 0 1 {name=l176 lab=vreg}
-C {devices/lab_pin.sym} 580 3200 0 0 {name=l177 lab=dummy2}
-C {devices/lab_pin.sym} 620 3230 0 1 {name=l178 lab=dpdn2}
-C {devices/lab_pin.sym} 620 3200 0 1 {name=l179 lab=vss}
+C {devices/lab_pin.sym} 620 3190 0 1 {name=l176 lab=vreg}
+C {devices/lab_pin.sym} 580 3220 0 0 {name=l177 lab=dummy2}
+C {devices/lab_pin.sym} 620 3250 0 1 {name=l178 lab=dpdn2}
+C {devices/lab_pin.sym} 620 3220 0 1 {name=l179 lab=vss}
