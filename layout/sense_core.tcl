@@ -423,9 +423,13 @@ proc draw_ring {} {
         via1 [field Mnswitch$k x] $track(in$k)
         via1 $out_x $track(out$k)
 
-        # hold pull-up: source to vreg, drain under the ptop drop to the output
-        lassign [strip Mphold$k b] hold_x hold_y
-        to_rail Mphold$k a $row_top
+        # hold pull-up: source over the rail to the ptop drop, drain to the output
+        lassign [strip Mphold$k a] hold_source_x hold_y
+        lassign [strip Mpswitch$k a] switch_source_x
+        set hold_source_y [expr {$row_top + 0.45}]
+        via1 $hold_source_x $hold_y
+        m2 [list $hold_source_x $hold_y $hold_source_x $hold_source_y $switch_source_x $hold_source_y]
+        lassign [strip Mphold$k b] hold_x
         via1 $hold_x $hold_y
         via1 $out_x $hold_link_y
         m2 [list $hold_x $hold_y $hold_x $hold_link_y $out_x $hold_link_y]
