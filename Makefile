@@ -8,7 +8,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XHOME    := $(CURDIR)/build/xhome
 
 CELLS    := bias vbe_stack ring ring_buffer ota ldo_pass
-NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
+CORE     := bias vbe_stack ring ring_buffer
+NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS)) build/netlist/sense_core.spice
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists layout setup main test signoff crossings trim-mismatch plots clean
@@ -25,11 +26,15 @@ build/netlist/%.spice: xschem/%.sch
 	  -o $(@D) -N $(@F) $<
 	@test -s $@
 
+# the drawn macro's schematic: its leaves and its own level
+build/netlist/sense_core.spice: $(patsubst %,build/netlist/%.spice,$(CORE)) netlist/sense_core.spice
+	cat $^ > $@
+
 include rtl/rtl.mk
 include flow/flow.mk
 include model/model.mk
 
-# Magic draws the sense core leaves into build/layout
+# Magic draws the sense core macro and its leaves into build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout:

@@ -120,14 +120,13 @@ proc start_cell {name} {
     box values 0 0 0 0
 }
 
-proc save_cell {name} {
-    global out_dir outline
+proc finish_cell {name} {
+    global outline
     load $name
     select top cell
     lassign [box values] x1 y1 x2 y2
     set outline($name) [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] \
         [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
-    gds write $out_dir/$name.gds
 }
 
 # -----------------------------------------------------------------------------
@@ -247,7 +246,7 @@ proc draw_ring_buffer {} {
         [x_of [strip Mndrive b]] $nmos_y]
     pin out metal1 [expr {$out_x - 0.1}] 2.6 [expr {$out_x + 0.1}] 3.0 4
 
-    save_cell ring_buffer
+    finish_cell ring_buffer
 }
 
 # -----------------------------------------------------------------------------
@@ -516,7 +515,7 @@ proc draw_ring {} {
 
     run_control $mirror_top $mirror_right $stage1_x $stage3_x $nbias_x [dict get $tracks nbias]
 
-    save_cell ring
+    finish_cell ring
 }
 
 # -----------------------------------------------------------------------------
@@ -529,7 +528,7 @@ proc draw_ring {} {
 # passes a dummy load.
 
 proc run_control {mirror_top mirror_right stage1_x stage3_x nbias_x nbias_track} {
-    global row_top
+    global row_top anchor
     set lower_y [expr {$mirror_top + 0.93}]
     set upper_y [expr {$lower_y + 3.4}]
     set left 21.5
@@ -586,6 +585,8 @@ proc run_control {mirror_top mirror_right stage1_x stage3_x nbias_x nbias_track}
     # vss reaches the lower row round the left edge and over the resistors
     set vss_top [expr {[field Mprun3 top] + 4.0}]
     m1 [list -0.4 0 -0.4 $vss_top 20.8 $vss_top 20.8 $lower_y]
+    set anchor(ring/vss_lower) [list 20.8 $lower_y]
+    set anchor(ring/vreg_top)  [list $vreg_x $vreg_y]
 
     # slow inverters: gates and drains joined between the rows
     set gap_y [expr {([field Mnrun3 top] + [field Mprun3 bottom]) / 2.0}]
@@ -1057,7 +1058,7 @@ proc draw_bias {} {
         incr index
     }
 
-    save_cell bias
+    finish_cell bias
 }
 
 # -----------------------------------------------------------------------------
@@ -1102,7 +1103,189 @@ proc draw_vbe_stack {} {
     pin vcs metal1 [expr {$pitch + 6.9}] [expr {$emitter - 0.2}] \
         [expr {$pitch + 7.3}] [expr {$emitter + 0.2}] 1
 
-    save_cell vbe_stack
+    finish_cell vbe_stack
+}
+
+# -----------------------------------------------------------------------------
+# sense_core
+# -----------------------------------------------------------------------------
+# The ring keeps its own origin. The bias stands left of it across a routing
+# gap, its vss rail in line with the vss strip under the ring's resistors; the
+# stack sits in the free corner above the converter and the buffer under the
+# row's right end. A p-tap ring on vss closes the macro, and every pin crosses
+# it to the outer edge.
+
+set core_bias    {-72.74 -12.1}
+set core_stack   {24.0 14.0}
+set core_buffer  {85.0 -11.0}
+set core_margin  1.5       ;# leaves to the inner edge of the p-tap ring
+set core_tap     0.6       ;# p-tap ring width
+
+proc place {cell origin} {
+    lassign $origin x y
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $cell child 0 0
+}
+
+# leaf point in macro coordinates
+proc at {origin x y} {
+    lassign $origin ox oy
+    return [list [expr {$ox + $x}] [expr {$oy + $y}]]
+}
+
+proc pin_centre {key origin} {
+    global pins
+    lassign $pins($key) layer x1 y1 x2 y2
+    return [at $origin [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+proc substrate_ring {x1 y1 x2 y2 width} {
+    set half [expr {$width / 2.0}]
+    set sides [list [list $x1 $y1 $x2 $y1] [list $x1 $y2 $x2 $y2] \
+                    [list $x1 $y1 $x1 $y2] [list $x2 $y1 $x2 $y2]]
+    foreach side $sides {
+        lassign $side a b c d
+        foreach layer {psd locali metal1} {
+            rect $layer [expr {$a - $half}] [expr {$b - $half}] [expr {$c + $half}] [expr {$d + $half}]
+        }
+        rect psc   [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+        rect mcon  [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+    }
+}
+
+proc draw_sense_core {} {
+    global pins outline anchor out_dir
+    global core_bias core_stack core_buffer core_margin core_tap
+    start_cell sense_core
+    set origin(ring) {0 0}
+    set origin(bias) $core_bias
+    set origin(vbe_stack) $core_stack
+    set origin(ring_buffer) $core_buffer
+    foreach cell {ring bias vbe_stack ring_buffer} { place $cell $origin($cell) }
+
+    # outline of the leaves and the ring round them
+    set left 1e9; set bottom 1e9; set right -1e9; set top -1e9
+    foreach cell {ring bias vbe_stack ring_buffer} {
+        lassign $outline($cell) x1 y1 x2 y2
+        lassign [at $origin($cell) $x1 $y1] x1 y1
+        lassign [at $origin($cell) $x2 $y2] x2 y2
+        set left [expr {min($left, $x1)}]
+        set bottom [expr {min($bottom, $y1)}]
+        set right [expr {max($right, $x2)}]
+        set top [expr {max($top, $y2)}]
+    }
+    set offset [expr {$core_margin + $core_tap / 2.0}]
+    set ring_left   [expr {$left - $offset}]
+    set ring_bottom [expr {$bottom - $offset}]
+    set ring_right  [expr {$right + $offset}]
+    set ring_top    [expr {$top + $offset}]
+    substrate_ring $ring_left $ring_bottom $ring_right $ring_top $core_tap
+    set edge_left   [expr {$ring_left - $core_tap / 2.0}]
+    set edge_bottom [expr {$ring_bottom - $core_tap / 2.0}]
+    set edge_right  [expr {$ring_right + $core_tap / 2.0}]
+    set edge_top    [expr {$ring_top + $core_tap / 2.0}]
+
+    # vss: bias rail to the strip under the resistors, rails down to the ring
+    lassign $pins(bias/vss) layer x1 y1 x2 y2
+    lassign [at $origin(bias) $x2 $y1] bias_right bias_rail
+    rect metal1 [expr {$bias_right - 0.1}] -12.2 -0.4 -12.0
+    foreach x [list [expr {$bias_right - 40.0}] [expr {$bias_right - 10.0}] 5.0 15.0] {
+        rect metal1 [expr {$x - 0.5}] $ring_bottom [expr {$x + 0.5}] -12.0
+    }
+    lassign $pins(ring_buffer/vss) layer x1 y1 x2 y2
+    lassign [at $origin(ring_buffer) $x1 $y1] buffer_left buffer_rail
+    foreach x [list [expr {$buffer_left + 1.0}] [expr {$buffer_left + 14.0}]] {
+        rect metal1 [expr {$x - 0.5}] $ring_bottom [expr {$x + 0.5}] [expr {$buffer_rail + 0.2}]
+    }
+
+    # vss: stack collector up to the run control's vss strip
+    lassign $pins(vbe_stack/vss) layer x1 y1 x2 y2
+    lassign [at $origin(vbe_stack) $x1 [expr {($y1 + $y2) / 2.0}]] stack_x stack_y
+    lassign $anchor(ring/vss_lower) lower_x lower_y
+    path metal1 0.23 [list [expr {$stack_x + 0.2}] $stack_y 22.0 $stack_y 22.0 $lower_y]
+
+    # vcs: stack emitter and bias output to the converter gate
+    lassign [pin_centre vbe_stack/vcs $origin(vbe_stack)] vcs_x vcs_y
+    lassign [pin_centre ring/vcs $origin(ring)] gate_x gate_y
+    set vcs_drop [expr {$gate_x + 0.7}]
+    set vcs_y_low 13.0
+    via1 $vcs_x $vcs_y
+    m2 [list $vcs_x $vcs_y $vcs_x $vcs_y_low $vcs_drop $vcs_y_low $vcs_drop $gate_y]
+    via1 $vcs_drop $gate_y
+    lassign [pin_centre bias/istack2 $origin(bias)] out_x out_y
+    m3 [list $out_x $out_y $vcs_drop $out_y]
+    via2 $vcs_drop $out_y
+
+    # mid: bias output to the stack, stepping over the ring's bias tracks
+    lassign [pin_centre bias/istack1 $origin(bias)] out_x out_y
+    lassign [pin_centre vbe_stack/mid $origin(vbe_stack)] mid_x mid_y
+    set mid_step_x 27.5
+    set mid_step_y 13.4
+    m3 [list $out_x $out_y $mid_step_x $out_y $mid_step_x $mid_step_y $mid_x $mid_step_y $mid_x $mid_y]
+    via2 $mid_x $mid_y
+    via1 $mid_x $mid_y
+
+    # osc: stage 3 output over the ring2 dummy and down to the buffer
+    lassign [pin_centre ring/osc $origin(ring)] osc_x osc_y
+    lassign [pin_centre ring_buffer/in $origin(ring_buffer)] in_x in_y
+    via1 $osc_x $osc_y
+    via2 $osc_x $osc_y
+    m3 [list $osc_x $osc_y $in_x $osc_y $in_x $in_y]
+    via2 $in_x $in_y
+
+    # vreg: buffer rail up to the end of the row rail
+    lassign $pins(ring/vreg) layer x1 y1 x2 y2
+    set row_vreg_y [expr {($y1 + $y2) / 2.0}]
+    set riser_x [expr {$x2 + 0.45}]
+    rect metal1 [expr {$x2 - 0.2}] $y1 [expr {$riser_x + 0.3}] $y2
+    lassign [pin_centre ring_buffer/vreg $origin(ring_buffer)] x buffer_vreg_y
+    via1 $riser_x $buffer_vreg_y
+    via1 $riser_x $row_vreg_y
+    m2 [list $riser_x $buffer_vreg_y $riser_x $row_vreg_y]
+
+    # pins at the edge
+    set depth 0.6
+    lassign [at $origin(bias) 0 0] bias_x
+    lassign $pins(bias/vdd) layer x1 y1 x2 y2
+    set vdd_x [expr {$bias_x + ($x1 + $x2) / 2.0}]
+    set vdd_y [expr {[lindex $core_bias 1] + ($y1 + $y2) / 2.0}]
+    via1 $vdd_x $vdd_y
+    path metal2 0.5 [list $vdd_x $vdd_y $vdd_x [expr {$edge_top - 0.25}]]
+    pin vdd metal2 [expr {$vdd_x - 0.25}] [expr {$edge_top - $depth}] [expr {$vdd_x + 0.25}] $edge_top 1
+
+    pin vss metal1 [expr {$bias_right - 20.0}] $edge_bottom [expr {$bias_right - 19.0}] \
+        [expr {$edge_bottom + $core_tap}] 2
+
+    lassign $anchor(ring/vreg_top) vreg_x vreg_y
+    via1 $vreg_x $vreg_y
+    path metal2 0.5 [list $vreg_x $vreg_y $vreg_x [expr {$edge_top - 0.25}]]
+    pin vreg metal2 [expr {$vreg_x - 0.25}] [expr {$edge_top - $depth}] [expr {$vreg_x + 0.25}] $edge_top 3
+
+    lassign [pin_centre ring/run $origin(ring)] run_x run_y
+    m3 [list $run_x $run_y $run_x [expr {$edge_top - 0.2}]]
+    pin run metal3 [expr {$run_x - 0.2}] [expr {$edge_top - $depth}] [expr {$run_x + 0.2}] $edge_top 4
+
+    lassign [pin_centre ring_buffer/out $origin(ring_buffer)] out_x out_y
+    set out_via_x [expr {$out_x + 0.8}]
+    m1 [list $out_x $out_y $out_via_x $out_y]
+    via1 $out_via_x $out_y
+    m2 [list $out_via_x $out_y [expr {$edge_right - 0.1}] $out_y]
+    pin ring_out metal2 [expr {$edge_right - $depth}] [expr {$out_y - 0.1}] $edge_right \
+        [expr {$out_y + 0.1}] 5
+
+    lassign [pin_centre bias/iota $origin(bias)] out_x out_y
+    set iota_x [expr {$bias_right + 1.2}]
+    m3 [list $out_x $out_y $iota_x $out_y]
+    via3 $iota_x $out_y
+    m4 [list $iota_x $out_y $iota_x [expr {$edge_top - 0.2}]]
+    pin iota metal4 [expr {$iota_x - 0.2}] [expr {$edge_top - $depth}] [expr {$iota_x + 0.2}] $edge_top 6
+
+    finish_cell sense_core
+
+    # Magic leaves the rpm layer out of a cell that it writes a second time in
+    # one session, which turns the high-resistance poly into generic poly, so
+    # the leaves are written only inside the macro.
+    gds write $out_dir/sense_core.gds
 }
 
 # -----------------------------------------------------------------------------
@@ -1111,7 +1294,7 @@ proc draw_vbe_stack {} {
 
 # Magic exits 0 after a script error, so the error is caught and returned.
 if {[catch {
-    foreach cell {ring_buffer vbe_stack ring bias} { draw_$cell }
+    foreach cell {ring_buffer vbe_stack ring bias sense_core} { draw_$cell }
     foreach key [lsort [array names pins]] { puts "PINS $key $pins($key)" }
     foreach key [lsort [array names outline]] { puts "OUTLINE $key $outline($key)" }
 } message]} {
