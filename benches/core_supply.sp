@@ -2,7 +2,6 @@
 * core_supply.sp      Sense core frequency at four supplies, rail held
 * =============================================================================
 .option num_threads=1
-.include netlist/sense_core.spice
 
 * -----------------------------------------------------------------------------
 * Supplies and loads
