@@ -17,7 +17,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# straight segments through the points, each point padded by half the width
+# segments padded by half the width
 proc path {layer width points} {
     set half [expr {$width / 2.0}]
     foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
@@ -62,7 +62,7 @@ proc mos {name model w l x y args} {
     box values [um $x] [um $y] [um $x] [um $y]
     magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf 1 {*}$args
 
-    # the abutment box comes back in Magic's 5 nm internal units
+    # The abutment box comes back in Magic's 5 nm internal units.
     lassign [instance list abutment $name] x1 y1 x2 y2
     set left   [expr {$x1 / 200.0}]
     set bottom [expr {$y1 / 200.0}]
@@ -73,7 +73,8 @@ proc mos {name model w l x y args} {
         bottom $bottom top $top x [expr {($left + $right) / 2.0}] \
         y [expr {($bottom + $top) / 2.0}] inset $inset]
 
-    # a short gate's contact pads are under the metal1 minimum area
+    # A short gate's contact pads are under the metal1 minimum area, so they
+    # are widened away from the channel.
     if {$l < 0.3} {
         foreach {side sign} {top 1 bottom -1} {
             lassign [gate $name $side] gate_x gate_y
@@ -98,7 +99,7 @@ proc gate {name side} {
     return [list [field $name x] [expr {[field $name bottom] + [field $name inset]}]]
 }
 
-# strip to a ring rail, on a narrow line clear of the gate contact
+# strip to a ring rail
 proc to_rail {name side rail_y} {
     lassign [strip $name $side] x y
     set gate_half [expr {max([field $name l] - 0.04, 0.29) / 2.0}]
@@ -170,7 +171,7 @@ proc trigger {x0 tag} {
         m1 [concat [gate $p bottom] [gate $n top]]
     }
 
-    # feedback drains to the opposite rails, sources to pup and pdn
+    # feedback devices
     set vss_x  [expr {$x0 + 0.5}]
     set vreg_x [expr {$x0 + 4.2}]
     m1 [list [x_of [strip $Mpfb a]] $pmos_y $vss_x $pmos_y $vss_x 0]
@@ -182,14 +183,14 @@ proc trigger {x0 tag} {
         m2 [list [x_of [strip $name $side]] $middle $link $middle]
     }
 
-    # trig
+    # trig net
     set trig_x [expr {$x0 + 10.45}]
     m1 [list [x_of [strip $Mpin2 b]] $pmos_y $trig_x $pmos_y $trig_x $nmos_y \
         [x_of [strip $Mnin2 b]] $nmos_y]
     foreach x [list [field $Mpfb x] $trig_x] { via1 $x $trig_y }
     m2 [list [field $Mpfb x] $trig_y $trig_x $trig_y]
 
-    # input
+    # input net
     foreach x [list [field $Mpin1 x] [field $Mpin2 x]] { via1 $x $in_y }
     m2 [list [field $Mpin1 x] $in_y [field $Mpin2 x] $in_y]
 }
@@ -216,7 +217,7 @@ proc draw_ring_buffer {} {
     pin vreg metal1 0.8 [expr {$row_top - 0.115}] $right [expr {$row_top + 0.3}] 1
     pin vss  metal1 0.3 -0.3 $right 0.115 2
 
-    # inverters: vreg and vss meet the shared source strips
+    # inverter supplies
     set pmos_y [y_of [strip Mpsharp a]]
     set nmos_y [y_of [strip Mnsharp a]]
     set link [field Mpsharp right]
@@ -228,7 +229,7 @@ proc draw_ring_buffer {} {
         m1 [concat [gate Mp$role bottom] [gate Mn$role top]]
     }
 
-    # trig on to the sharpening inverter, sharp on to the driver
+    # sharpening inverter and driver
     set sharp_x 11.15
     via1 [field Mpsharp x] $trig_y
     m2 [list 10.45 $trig_y [field Mpsharp x] $trig_y]
@@ -237,7 +238,7 @@ proc draw_ring_buffer {} {
     foreach x [list $sharp_x [field Mpdrive x]] { via1 $x $sharp_y }
     m2 [list $sharp_x $sharp_y [field Mpdrive x] $sharp_y]
 
-    # ports
+    # buffer ports
     m2 [list 0.4 $in_y [field Mpin1 x] $in_y]
     pin in metal2 0.3 [expr {$in_y - 0.1}] 0.7 [expr {$in_y + 0.1}] 3
     set out_x [expr {$right + 0.3}]
@@ -260,10 +261,8 @@ proc draw_ring_buffer {} {
 # tracks.
 #
 # The nbias bus runs on metal2 along the bottom gate contacts of the starving
-# sources, 2 um under the ring tracks, and is carried over the ring1 track on
-# metal4. Each stage column is drawn alike, so the bus passes under every
-# switch gate and every output drop once and couples equally into the three
-# ring nodes.
+# sources, 2 um under the ring tracks, and drops to it on metal4 across the
+# ring1 track. It couples under 1 fF into each ring node.
 
 set stage_pitch 13.0
 set resistor_y  -12.1
@@ -272,7 +271,7 @@ proc draw_ring {} {
     global row_top in_y trig_y stage_pitch resistor_y
     start_cell ring
 
-    # source resistors: the generic poly snake, then the high-resistance poly
+    # source resistors
     box values 0 [um $resistor_y] 0 [um $resistor_y]
     magic::gencell sky130::sky130_fd_pr__res_generic_po Rgeneric \
         w 0.5 l 45.5 nx 17 snake 1 viagb 100
@@ -343,7 +342,7 @@ proc draw_ring {} {
     }
     pin vss metal1 -0.6 -0.3 $row_right 0.115 2
 
-    # resistor rings and the low end of the generic snake to vss
+    # resistor ties to vss
     m1 [list -0.4 0 -0.4 $resistor_y $poly_right $resistor_y]
     set generic_low [list 0.815 [expr {$resistor_y + 0.73}]]
     set generic_high [list [expr {$generic_right - 0.815}] [expr {$generic_top - 0.73}]]
@@ -355,18 +354,19 @@ proc draw_ring {} {
     }
     m1 [list [x_of $generic_low] [y_of $generic_low] [x_of $generic_low] $resistor_y]
 
-    # the snake generators leave their end contacts on li1 only
+    # The snake generators leave their end contacts on li1 only, so mcon and
+    # metal1 are added here.
     foreach {end_x end_y} [list $poly_middle $poly_bottom $poly_end $poly_top] {
         foreach offset {-0.36 0 0.36} { pad mcon $end_x [expr {$end_y + $offset}] 0.085 }
         rect metal1 [expr {$end_x - 0.145}] [expr {$end_y - 0.505}] \
                     [expr {$end_x + 0.145}] [expr {$end_y + 0.505}]
     }
 
-    # rtap: top of the snake to the top of the poly resistor
+    # rtap between the resistors
     lassign $generic_high tap_x rtap_y
     m1 [list $tap_x $rtap_y $poly_end $rtap_y $poly_end $poly_top]
 
-    # degen: converter source to the bottom of the poly resistor
+    # degen to the poly resistor
     lassign [strip Mconvert a] source_x source_y
     set degen_x [expr {[field Mconvert left] - 0.5}]
     m1 [list $source_x $source_y $degen_x $source_y]
@@ -377,7 +377,7 @@ proc draw_ring {} {
     pin vcs metal1 [expr {$gate_x - 1.0}] [expr {$gate_y - 0.115}] \
         [expr {$gate_x + 1.0}] [expr {$gate_y + 0.115}] 3
 
-    # NMOS diode: gate to the drain strip, which rises to the nbias track
+    # NMOS diode and nbias
     to_rail Mndiode a 0
     lassign [strip Mndiode b] nbias_x diode_y
     lassign [gate Mndiode top] gate_x gate_y
@@ -394,7 +394,7 @@ proc draw_ring {} {
     via3 $drop_x $bus_y
     pad metal3 $drop_x $bus_y 0.25
 
-    # stages
+    # stage wiring
     set hold_link_y 4.7
     foreach {k stage_x input output} $stages {
         set pmos_y   [y_of [strip Mpswitch$k a]]
@@ -406,7 +406,7 @@ proc draw_ring {} {
         m1 [list [x_of [strip Mnsource${k}a b]] $source_y [x_of [strip Mnsource${k}b a]] $source_y]
         foreach name [list Mnsource${k}a Mnsource${k}b] { via1 [field $name x] $bus_y }
 
-        # nbot from the switch to the shared drain of the two sources
+        # nbot link
         via1 [x_of [strip Mnswitch$k a]] $switch_y
         via1 $link $source_y
         m2_wide [list [x_of [strip Mnswitch$k a]] $switch_y [x_of [strip Mnswitch$k a]] $source_y \
@@ -422,7 +422,7 @@ proc draw_ring {} {
         via1 [field Mnswitch$k x] $track(in$k)
         via1 $out_x $track(out$k)
 
-        # hold pull-up: source over the rail to the ptop drop, drain to the output
+        # hold pull-up from ptop
         lassign [strip Mphold$k a] hold_source_x hold_y
         lassign [strip Mpswitch$k a] switch_source_x
         set hold_source_y [expr {$row_top + 0.45}]
@@ -439,7 +439,7 @@ proc draw_ring {} {
         via1 $tap_x $gate_y
         via2 $tap_x $gate_y
 
-        # load capacitor: top plate to the output, bottom plate to vss
+        # load capacitor
         via1 $out_x $switch_y
         via2 $out_x $switch_y
         via3 $out_x $switch_y
@@ -453,7 +453,8 @@ proc draw_ring {} {
         }
     }
 
-    # bottom plates joined, since MIM-to-metal3 spacing is 1.34 um otherwise
+    # The bottom plates are joined, since apart they would need the 1.34 um
+    # MIM-to-metal3 spacing.
     foreach stage_x [list $stage1_x $stage2_x] {
         rect metal3 [expr {$stage_x + 12.5}] $resistor_y [expr {$stage_x + 13.8}] [expr {$resistor_y + 10.9}]
     }
@@ -465,7 +466,7 @@ proc draw_ring {} {
     set osc_x [expr {$stage3_x + 10.95}]
     pin osc metal1 [expr {$osc_x - 0.1}] 4.0 [expr {$osc_x + 0.1}] 4.4 5
 
-    # mirror: sources up to vreg, gates on a metal2 line under the rail
+    # mirror sources and gates
     set gate_y [y_of [gate Mpdiode top]]
     set drain_y [expr {$mirror_y + 1.33}]
     foreach name $order {
@@ -474,7 +475,7 @@ proc draw_ring {} {
     }
     m2 [list [field Mpsource3a x] $gate_y [field Mpsource3b x] $gate_y]
 
-    # mirror drains down to metal3 tracks
+    # mirror drains to tracks
     set tracks {ptop1 8.0 ptop2 8.8 ptop3 9.6 pbias 10.4 nbias 11.2}
     set drains {Mpsource1a ptop1 Mpsource1b ptop1 Mpsource2a ptop2 Mpsource2b ptop2
                 Mpsource3a ptop3 Mpsource3b ptop3 Mpdiode pbias Mpcopy nbias}
@@ -489,7 +490,7 @@ proc draw_ring {} {
     lassign [strip Mpdiode b] drain_x
     m2 [list $drain_x $drain_y $drain_x $gate_y]
 
-    # tracks down to the stages, the converter and the bus
+    # track drops
     foreach {k stage_x input output} $stages {
         lassign [strip Mpswitch$k a] source_x pmos_y
         set track_y [dict get $tracks ptop$k]
@@ -561,7 +562,7 @@ proc run_control {mirror_top mirror_right stage1_x stage3_x nbias_x nbias_track}
             [expr {[field $last right] + 0.265}] [expr {[field $last top] + 0.265}]
     }
 
-    # supplies: vss along the lower row, vreg along the upper
+    # row supplies
     set right [expr {[field Mnrun4 right] + 0.1}]
     set vreg_x [expr {$right + 0.4}]
     rect metal1 20.7 [expr {$lower_y - 0.115}] $right [expr {$lower_y + 0.115}]
@@ -582,13 +583,13 @@ proc run_control {mirror_top mirror_right stage1_x stage3_x nbias_x nbias_track}
         to_rail $name a [field $name top]
     }
 
-    # vss reaches the lower row round the left edge and over the resistors
+    # vss round the left edge
     set vss_top [expr {[field Mprun3 top] + 4.0}]
     m1 [list -0.4 0 -0.4 $vss_top 20.8 $vss_top 20.8 $lower_y]
     set anchor(ring/vss_lower) [list 20.8 $lower_y]
     set anchor(ring/vreg_top)  [list $vreg_x $vreg_y]
 
-    # slow inverters: gates and drains joined between the rows
+    # slow inverters
     set gap_y [expr {([field Mnrun3 top] + [field Mprun3 bottom]) / 2.0}]
     foreach {n p} {Mnrun3 Mprun3 Mnrun4 Mprun4} {
         m1 [concat [gate $n top] [gate $p bottom]]
@@ -615,7 +616,7 @@ proc run_control {mirror_top mirror_right stage1_x stage3_x nbias_x nbias_track}
         dict lappend members $net $x
     }
 
-    # short devices: drains from their strips, gates from a tap beside the contact
+    # short devices
     foreach {name drain input} {Mprun1 run_n run Mprun2 run_buf run_n
                                 Mnrun1 run_n run Mnrun2 run_buf run_n} {
         lassign [strip $name b] drain_x drain_y
@@ -635,12 +636,12 @@ proc run_control {mirror_top mirror_right stage1_x stage3_x nbias_x nbias_track}
         rise run_n $tap_x $gate_y
     }
 
-    # run from Mnweak's drain, run_buf into the first slow inverter
+    # run and run_buf
     lassign [strip Mnweak b] drain_x drain_y
     rise run $drain_x $drain_y
     rise run_buf [field Mnrun3 x] $gap_y
 
-    # nbias rises on metal4 from its track to Mnweak's gate and on to Mnstop
+    # nbias to Mnweak and Mnstop
     lassign [gate Mnweak bottom] gate_x gate_y
     set nbias_top [dict get $line_y nbias]
     via1 $gate_x $gate_y
@@ -652,7 +653,7 @@ proc run_control {mirror_top mirror_right stage1_x stage3_x nbias_x nbias_track}
     m4 [list $gate_x $nbias_track $gate_x $nbias_top]
     dict lappend members nbias $gate_x
 
-    # run_buf and run_late fall on metal4 to the hold gate lines
+    # hold gate feeds
     set buf_x  [expr {$stage3_x + 12.1}]
     set late_x [expr {$stage3_x + 12.9}]
     dict lappend members run_buf $buf_x
@@ -670,7 +671,7 @@ proc run_control {mirror_top mirror_right stage1_x stage3_x nbias_x nbias_track}
     m3 [list $stage1_x $hold_bottom $buf_x $hold_bottom]
     m3 [list $stage1_x $hold_top $late_x $hold_top]
 
-    # lines, and run out at the top edge
+    # lines and the run pin
     dict for {net xs} $members {
         set xs [lsort -real $xs]
         set y [dict get $line_y $net]
@@ -702,7 +703,7 @@ proc run_control {mirror_top mirror_right stage1_x stage3_x nbias_x nbias_track}
 # The 5 V devices keep 0.6 um between their rings, since a shared ring leaves
 # the tip implants too close.
 
-# W L of one unit, or a count of units
+# unit sizes and counts
 set bias_mirror         {2 8}      ;# half of MP1 to MP3, quarter of an MPO pair
 set bias_cascode        {4 1}      ;# MPC and MNC
 set bias_output_cascode {8 1}      ;# MPOC
@@ -714,17 +715,17 @@ set bias_mnb            {2 16}
 set bias_pullup         {0.42 20}  ;# MS1A to MS1E
 set bias_kick           {1 1}      ;# MS3, MS4
 
-# RB is bent three times, so each finger is drawn long enough to extract at 57 um
+# RB is bent three times, so each finger is drawn long enough to extract at 57 um.
 set bias_rb_finger      15.19
 
-# mirror array, top row first: unit name and drain net
+# mirror array, top row first
 set bias_mirror_rows {
     {MPO1A po1 MPO3A po3 MP1A pc1 MP2A pc2 MPO3B po3 MPO1B po1}
     {MPO2A po2 MPO2B po2 MP3A pc3 MP3B pc3 MPO2C po2 MPO2D po2}
     {MPO1C po1 MPO3C po3 MP2B pc2 MP1B pc1 MPO3D po3 MPO1D po1}
 }
 
-# channel track of a net, and a strip dropped to it on metal2
+# channel track helpers
 proc track {net} {
     upvar tracks tracks channel_y channel_y
     return [expr {$channel_y + [dict get $tracks $net]}]
@@ -752,7 +753,7 @@ proc draw_bias {} {
     lassign $bias_sense   sense_w   sense_l
     lassign $bias_kick    kick_w    kick_l
 
-    # nd1 row: MN3, MN2 units about MN1, dummies at the ends, MS2 outside
+    # nd1 row
     set half [expr {$bias_pair_units / 2}]
     set names {}
     for {set i 0} {$i < $bias_pair_units} {incr i} {
@@ -768,7 +769,7 @@ proc draw_bias {} {
     mos MS2 nfet_g5v0d10v5 $sense_w $sense_l $x 0 viagb 100
     set pair_top [field MN1 top]
 
-    # NMOS cascodes, each source strip over the drain strip it takes
+    # NMOS cascodes
     set cascode_row_y [expr {$pair_top + 1.2}]
     set shift [expr {$pair_l / 2.0 + 0.145 + $cascode_l / 2.0 + 0.145}]
     foreach {name under} [list MNC3 MN3 MNC2 [lindex $names 0] MNC1 MN1] {
@@ -785,7 +786,7 @@ proc draw_bias {} {
     mos MNB nfet_g5v0d10v5 $mnb_w $mnb_l [expr {[field MNC1 right] + 1.0}] $cascode_row_y viagb 100
     set channel_y [field MNC1 top]
 
-    # RB, four bent fingers right of MS2
+    # RB right of MS2
     set rb_x [expr {[field MS2 right] + 1.5}]
     box values [um $rb_x] 0 [um $rb_x] 0
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 RB \
@@ -794,7 +795,7 @@ proc draw_bias {} {
     set rb_left  [expr {$x1 / 200.0}]
     set rb_right [expr {$x2 / 200.0}]
 
-    # PMOS cascodes on the left, pull-up chain and MPB on the right
+    # PMOS cascodes, pull-up chain, MPB
     set channel_tracks {vss 0.75 ns 1.5 vbn 2.25 nd1 3.0 vbp 3.75 pg 4.5 iota 5.25 istack2 6.0 istack1 6.75}
     set tracks $channel_tracks
     set cascode_y [expr {$channel_y + 7.5}]
@@ -831,7 +832,7 @@ proc draw_bias {} {
     set cascode_right [field MS1A right]
     set cascode_top [expr {max([field MPB top], [field MPOC1 top])}]
 
-    # PMOS mirror, three rows of six units
+    # PMOS mirror array
     set mirror_y [expr {$cascode_top + 2.6}]
     set row_index 2
     foreach row $bias_mirror_rows {
@@ -851,7 +852,7 @@ proc draw_bias {} {
     rect nwell [expr {$left_x - 0.475}] [expr {$cascode_y - 0.475}] \
         [expr {$cascode_right + 0.475}] [expr {$mirror_top + 0.475}]
 
-    # rails, body strips and their ties at the left edge
+    # rails and body ties
     pin vss metal1 [expr {$left_x - 1.2}] -0.3 $right 0.115 2
     rect metal1 [expr {$left_x - 0.6}] [expr {$cascode_row_y - 0.115}] [field MNB right] \
         [expr {$cascode_row_y + 0.115}]
@@ -864,8 +865,8 @@ proc draw_bias {} {
         m1 [list $x $cascode_y $x $mirror_top]
     }
 
-    # nd1 row
-    set gate_n [y_of [gate MN1 top]]
+    # nd1 row wiring
+    set pair_gate_y [y_of [gate MN1 top]]
     set drain_middle 4.3
     foreach name [list DN1 DN2] {
         to_rail $name a 0
@@ -875,12 +876,12 @@ proc draw_bias {} {
     }
     foreach name [list MN3 MN1 MS2] { to_rail $name a 0 }
     foreach name [concat MN3 $names MN1 MS2] {
-        via1 [field $name x] $gate_n
-        via2 [field $name x] $gate_n
+        via1 [field $name x] $pair_gate_y
+        via2 [field $name x] $pair_gate_y
     }
-    m3 [list [field MN3 x] $gate_n [field MS2 x] $gate_n]
+    m3 [list [field MN3 x] $pair_gate_y [field MS2 x] $pair_gate_y]
 
-    # nr and nc2 on metal3, RB's ends on its bottom contacts
+    # nr, nc2 and RB ends
     set nr_y 1.645
     set nc2_y 3.0
     foreach name $names {
@@ -903,7 +904,7 @@ proc draw_bias {} {
     m3 [list [x_of [strip [lindex $names 0] a]] $nr_y $nr_x $nr_y]
     m3 [list [x_of [strip [lindex $names 0] b]] $nc2_y [x_of [strip [lindex $names end] b]] $nc2_y]
 
-    # NMOS cascode sources from the drains below
+    # NMOS cascode sources
     set source_y [expr {$cascode_row_y + 1.5}]
     foreach {cascode under y} [list MNC3 MN3 $drain_middle MNC1 MN1 $drain_middle \
             MNC2 [lindex $names 0] $nc2_y] {
@@ -913,14 +914,14 @@ proc draw_bias {} {
         m2 [list $drain_x $y $drain_x $source_y]
     }
     drop ns [x_of [strip MS2 b]] $drain_middle
-    drop nd1 [field MN1 x] $gate_n
+    drop nd1 [field MN1 x] $pair_gate_y
 
-    # NMOS cascode row
-    set gate_c [y_of [gate MNC1 top]]
-    set drain_c [expr {$cascode_row_y + 4.4}]
+    # NMOS cascode wiring
+    set nmos_cascode_gate_y [y_of [gate MNC1 top]]
+    set nmos_cascode_drain_y [expr {$cascode_row_y + 4.4}]
     foreach {name net} {MNC1 nd1 MNC2 pg MNC3 vbp} {
-        drop vbn [field $name x] $gate_c
-        drop $net [x_of [strip $name b]] $drain_c
+        drop vbn [field $name x] $nmos_cascode_gate_y
+        drop $net [x_of [strip $name b]] $nmos_cascode_drain_y
     }
     foreach {name net} {MS3 pg MS4 vbp MNB vbn} {
         to_rail $name a $cascode_row_y
@@ -928,16 +929,16 @@ proc draw_bias {} {
         drop $net [x_of [strip $name b]] [y_of [strip $name b]]
     }
 
-    # PMOS cascodes: gates on a metal1 line, drains down, sources up
-    set gate_p [y_of [gate MPC1 bottom]]
-    set cascode_drain_y [expr {$cascode_y + 1.51}]
-    m1 [list [field MPC1 x] $gate_p [field MPOC3 x] $gate_p]
-    drop vbp [field MPC1 x] $gate_p
+    # PMOS cascode wiring
+    set pmos_cascode_gate_y [y_of [gate MPC1 bottom]]
+    set pmos_cascode_drain_y [expr {$cascode_y + 1.51}]
+    m1 [list [field MPC1 x] $pmos_cascode_gate_y [field MPOC3 x] $pmos_cascode_gate_y]
+    drop vbp [field MPC1 x] $pmos_cascode_gate_y
     set upper_tracks {pc1 0.6 pc2 1.35 pc3 2.1 po1 2.85 po2 3.6 po3 4.35}
     set upper_y [expr {$cascode_top + 0.1}]
     foreach {name drain source} {MPC1 nd1 pc1 MPC2 pg pc2 MPC3 vbn pc3
                                  MPOC1 istack1 po1 MPOC2 istack2 po2 MPOC3 iota po3} {
-        drop $drain [x_of [strip $name b]] $cascode_drain_y
+        drop $drain [x_of [strip $name b]] $pmos_cascode_drain_y
         lassign [strip $name a] source_x
         set source_top [expr {[field $name top] - 1.51}]
         set track_y [expr {$upper_y + [dict get $upper_tracks $source]}]
@@ -947,7 +948,7 @@ proc draw_bias {} {
         lappend upper($source) $source_x
     }
 
-    # MPB diode, its drain down to vbp
+    # MPB diode
     to_rail MPB a [field MPB top]
     lassign [strip MPB b] drain_x drain_y
     lassign [gate MPB top] gate_x gate_y
@@ -955,13 +956,13 @@ proc draw_bias {} {
     m2 [list $gate_x $gate_y $drain_x $gate_y $drain_x $drain_y]
     drop vbp $drain_x $drain_y
 
-    # the ring tops of MPB and MS1A carry their sources to the vdd strap
+    # MPB and MS1A to vdd
     foreach name {MPB MS1A} {
         rect metal1 [field $name left] [expr {[field $name top] - 0.115}] [expr {$right - 0.3}] \
             [expr {[field $name top] + 0.115}]
     }
 
-    # pull-up chain: MS1A source to vdd, links along and between rows
+    # pull-up chain
     to_rail MS1A a [field MS1A top]
     foreach {first second} {MS1D MS1E MS1C MS1B} {
         set y [y_of [strip $first b]]
@@ -988,15 +989,14 @@ proc draw_bias {} {
         drop vss $gate_x $top_gate
     }
 
-    # vss track to the rail at the left edge
+    # vss track to the rail
     set vss_x [expr {$left_x - 1.0}]
     lappend reach(vss) $vss_x
     via2 $vss_x [track vss]
     via1 $vss_x 0
     m2 [list $vss_x [track vss] $vss_x 0]
 
-    # mirror: sources to the ring above, gates on metal3 lines
-    set lane_offsets {}
+    # mirror sources and gates
     foreach row $bias_mirror_rows {
         foreach {name net} $row {
             lassign [gate $name top] gate_x gate_y
@@ -1019,9 +1019,9 @@ proc draw_bias {} {
     m4 [list [expr {$left_x - 1.0}] [track pg] [expr {$left_x - 1.0}] [lindex $pg_lines 0]]
     lappend reach(pg) [expr {$left_x - 1.0}]
 
-    # mirror drains jog to a lane over their own gate and fall to the upper
-    # channel; the lanes of the two left columns step clear of the cascode
-    # sources rising through the channel
+    # Mirror drains jog to a lane over their own gate and fall to the upper
+    # channel. The lanes of the two left columns are shifted to clear the
+    # cascode sources that rise through the channel.
     set column_shift {0 2.36 1 0.59}
     set row_index 2
     foreach row $bias_mirror_rows {
@@ -1045,7 +1045,7 @@ proc draw_bias {} {
         m3 [list [lindex $xs 0] $y [lindex $xs end] $y]
     }
 
-    # channel tracks and outputs at the right edge
+    # channel tracks and outputs
     foreach net {istack1 istack2 iota} { lappend reach($net) [expr {$right - 0.3}] }
     foreach {net offset} $tracks {
         set xs [lsort -real $reach($net)]
@@ -1093,7 +1093,7 @@ proc draw_vbe_stack {} {
         rect metal1 [expr {$x + 2.0}] 2.0 [expr {$x + 4.7}] 4.7
     }
 
-    # Q1 base on the collector rail, Q1 emitter to Q2 base
+    # Q1 base and emitter
     rect metal1 1.1 [expr {$collector - 0.115}] 5.6 [expr {$base + 0.115}]
     pin vss metal1 0.3 [expr {$collector - 0.115}] [expr {$pitch + 6.4}] \
         [expr {$collector + 0.115}] 3
@@ -1112,8 +1112,8 @@ proc draw_vbe_stack {} {
 # The ring keeps its own origin. The bias stands left of it across a routing
 # gap, its vss rail in line with the vss strip under the ring's resistors; the
 # stack sits in the free corner above the converter and the buffer under the
-# row's right end. A p-tap ring on vss closes the macro, and every pin crosses
-# it to the outer edge.
+# row's right end. A p-tap ring on vss closes the macro, and every other pin
+# crosses it to the outer edge.
 
 set core_bias    {-72.74 -12.1}
 set core_stack   {24.0 14.0}
@@ -1129,8 +1129,8 @@ proc place {cell origin} {
 
 # leaf point in macro coordinates
 proc at {origin x y} {
-    lassign $origin ox oy
-    return [list [expr {$ox + $x}] [expr {$oy + $y}]]
+    lassign $origin origin_x origin_y
+    return [list [expr {$origin_x + $x}] [expr {$origin_y + $y}]]
 }
 
 proc pin_centre {key origin} {
@@ -1144,12 +1144,15 @@ proc substrate_ring {x1 y1 x2 y2 width} {
     set sides [list [list $x1 $y1 $x2 $y1] [list $x1 $y2 $x2 $y2] \
                     [list $x1 $y1 $x1 $y2] [list $x2 $y1 $x2 $y2]]
     foreach side $sides {
-        lassign $side a b c d
+        lassign $side start_x start_y end_x end_y
         foreach layer {psd locali metal1} {
-            rect $layer [expr {$a - $half}] [expr {$b - $half}] [expr {$c + $half}] [expr {$d + $half}]
+            rect $layer [expr {$start_x - $half}] [expr {$start_y - $half}] \
+                        [expr {$end_x + $half}] [expr {$end_y + $half}]
         }
-        rect psc   [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
-        rect mcon  [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+        foreach layer {psc mcon} {
+            rect $layer [expr {$start_x - 0.085}] [expr {$start_y - 0.085}] \
+                        [expr {$end_x + 0.085}] [expr {$end_y + 0.085}]
+        }
     }
 }
 
@@ -1163,7 +1166,7 @@ proc draw_sense_core {} {
     set origin(ring_buffer) $core_buffer
     foreach cell {ring bias vbe_stack ring_buffer} { place $cell $origin($cell) }
 
-    # outline of the leaves and the ring round them
+    # p-tap ring round the leaves
     set left 1e9; set bottom 1e9; set right -1e9; set top -1e9
     foreach cell {ring bias vbe_stack ring_buffer} {
         lassign $outline($cell) x1 y1 x2 y2
@@ -1185,7 +1188,7 @@ proc draw_sense_core {} {
     set edge_right  [expr {$ring_right + $core_tap / 2.0}]
     set edge_top    [expr {$ring_top + $core_tap / 2.0}]
 
-    # vss: bias rail to the strip under the resistors, rails down to the ring
+    # vss ties
     lassign $pins(bias/vss) layer x1 y1 x2 y2
     lassign [at $origin(bias) $x2 $y1] bias_right bias_rail
     rect metal1 [expr {$bias_right - 0.1}] -12.2 -0.4 -12.0
@@ -1198,13 +1201,13 @@ proc draw_sense_core {} {
         rect metal1 [expr {$x - 0.5}] $ring_bottom [expr {$x + 0.5}] [expr {$buffer_rail + 0.2}]
     }
 
-    # vss: stack collector up to the run control's vss strip
+    # stack collector to vss
     lassign $pins(vbe_stack/vss) layer x1 y1 x2 y2
     lassign [at $origin(vbe_stack) $x1 [expr {($y1 + $y2) / 2.0}]] stack_x stack_y
     lassign $anchor(ring/vss_lower) lower_x lower_y
     path metal1 0.23 [list [expr {$stack_x + 0.2}] $stack_y 22.0 $stack_y 22.0 $lower_y]
 
-    # vcs: stack emitter and bias output to the converter gate
+    # vcs to the converter gate
     lassign [pin_centre vbe_stack/vcs $origin(vbe_stack)] vcs_x vcs_y
     lassign [pin_centre ring/vcs $origin(ring)] gate_x gate_y
     set vcs_drop [expr {$gate_x + 0.7}]
@@ -1216,7 +1219,7 @@ proc draw_sense_core {} {
     m3 [list $out_x $out_y $vcs_drop $out_y]
     via2 $vcs_drop $out_y
 
-    # mid: bias output to the stack, stepping over the ring's bias tracks
+    # mid to the stack
     lassign [pin_centre bias/istack1 $origin(bias)] out_x out_y
     lassign [pin_centre vbe_stack/mid $origin(vbe_stack)] mid_x mid_y
     set mid_step_x 27.5
@@ -1225,7 +1228,7 @@ proc draw_sense_core {} {
     via2 $mid_x $mid_y
     via1 $mid_x $mid_y
 
-    # osc: stage 3 output over the ring2 dummy and down to the buffer
+    # osc to the buffer
     lassign [pin_centre ring/osc $origin(ring)] osc_x osc_y
     lassign [pin_centre ring_buffer/in $origin(ring_buffer)] in_x in_y
     via1 $osc_x $osc_y
@@ -1233,7 +1236,7 @@ proc draw_sense_core {} {
     m3 [list $osc_x $osc_y $in_x $osc_y $in_x $in_y]
     via2 $in_x $in_y
 
-    # vreg: buffer rail up to the end of the row rail
+    # buffer vreg to the row
     lassign $pins(ring/vreg) layer x1 y1 x2 y2
     set row_vreg_y [expr {($y1 + $y2) / 2.0}]
     set riser_x [expr {$x2 + 0.45}]
