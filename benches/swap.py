@@ -23,8 +23,10 @@ REMOTE_SETTLED  = (40e-6, 58e-6)
 
 # the remote runs hot and the local cool
 HOT_C, COOL_C   = 150.0, 60.0
-CURRENT_RUN_S   = 20e-6
-CURRENT_FROM_S  = 5e-6
+CURRENT_RUN_S     = 32e-6
+CURRENT_FROM_S    = 5e-6
+CURRENT_STOP_S    = 20e-6
+CURRENT_STOPPED_S = 26e-6
 
 
 class BenchError(RuntimeError):
@@ -36,13 +38,14 @@ class BenchError(RuntimeError):
 
 
 def current_deck(settings):
-    """One macro on an ideal rail, running, at the hot and cool temperatures."""
-    lines = ["* ring current at %g C and %g C" % (HOT_C, COOL_C),
+    """One macro on an ideal rail, running and then stopped, at the hot and cool temperatures."""
+    lines = ["* macro current at %g C and %g C" % (HOT_C, COOL_C),
              spice.header(settings, ["sense_core"]),
              ".option num_threads=1",
              "Vdd   vdd  0 {vdd}",
              "Vreg  vreg 0 1.8",
-             "Vrun  run  0 pwl(0 0 0.2u 0 0.2002u {vccd})",
+             "Vrun  run  0 pwl(0 0 0.2u 0 0.2002u {vccd} %g {vccd} %g 0)"
+             % (CURRENT_STOP_S, CURRENT_STOP_S + 0.2e-9),
              "Xiota iota iota 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=20 nf=1 "
              "ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2",
              "Xcore vdd 0 vreg run ring_out iota sense_core",
@@ -56,8 +59,12 @@ def current_deck(settings):
                   "meas tran %s_start when v(ring_out)=0.9 rise=3 from=%g" % (name, CURRENT_FROM_S),
                   "meas tran %s_end   when v(ring_out)=0.9 rise=23 from=%g" % (name, CURRENT_FROM_S),
                   "meas tran %s_a avg i(vreg) from=%s_start to=%s_end" % (name, name, name),
+                  "meas tran %s_s avg i(vreg) from=%g to=%g"
+                  % (name, CURRENT_STOPPED_S, CURRENT_RUN_S),
                   "let %s_ua = -1e6 * %s_a" % (name, name),
-                  'echo "ring_%s_ua = $&%s_ua"' % (name, name),
+                  "let %s_stopped_ua = -1e6 * %s_s" % (name, name),
+                  'echo "run_%s_ua = $&%s_ua"' % (name, name),
+                  'echo "stopped_%s_ua = $&%s_stopped_ua"' % (name, name),
                   "destroy all"]
     return "\n".join(lines + [".endc", ".end", ""])
 
@@ -75,23 +82,34 @@ def with_sink(level, rail):
         raise BenchError("the analog top has no end line")
     return text.replace(".ends riotherm", sink + "\n.ends riotherm_sink")
 
+
+def sink_levels(currents):
+    """Sink levels on the remote's rail (remote stopped, remote running).
+
+    The hot remote's current differs from the cool one's by a step of its own
+    in each state. A sink can only add current, so it carries the difference
+    less the smaller of the two, which keeps every step of the rail's load.
+    """
+    stopped = currents["stopped_hot_ua"] - currents["stopped_cool_ua"]
+    running = currents["run_hot_ua"] - currents["run_cool_ua"]
+    least = min(stopped, running)
+    return stopped - least, running - least
+
 # -----------------------------------------------------------------------------
 # Swap deck
 # -----------------------------------------------------------------------------
 
 
-def sink_wave(sink_ua):
-    """The sink carries the difference on whichever core draws more, while it runs."""
+def sink_wave(levels):
+    """Sink current through the run, following the remote's state."""
+    stopped, running = levels
     step = 1e-9
-    if sink_ua > 0:
-        return "pwl(0 0 %g 0 %g %gu %g %gu %g 0)" % (
-            TO_REMOTE_S, TO_REMOTE_S + step, sink_ua, TO_LOCAL_S, sink_ua, TO_LOCAL_S + step)
-    size = -sink_ua
-    return "pwl(0 %gu %g %gu %g 0 %g 0 %g %gu)" % (
-        size, TO_REMOTE_S, size, TO_REMOTE_S + step, TO_LOCAL_S, TO_LOCAL_S + step, size)
+    return "pwl(0 %gu %g %gu %g %gu %g %gu %g %gu)" % (
+        stopped, TO_REMOTE_S, stopped, TO_REMOTE_S + step, running,
+        TO_LOCAL_S, running, TO_LOCAL_S + step, stopped)
 
 
-def swap_deck(settings, sink_ua):
+def swap_deck(settings, levels=None):
     edge = 0.2e-9
     lines = temperature_sweep.circuit(settings, "* channel swap at %s" % settings["corner"],
                                       run=("run_local", "run_remote"))
@@ -99,11 +117,11 @@ def swap_deck(settings, sink_ua):
               % (0.2e-6 + edge, TO_REMOTE_S, TO_REMOTE_S + edge, TO_LOCAL_S, TO_LOCAL_S + edge),
               "Vfar   run_remote 0 pwl(0 0 %g 0 %g {vccd} %g {vccd} %g 0)"
               % (TO_REMOTE_S, TO_REMOTE_S + edge, TO_LOCAL_S, TO_LOCAL_S + edge)]
-    if sink_ua:
+    if levels:
         lines = [line.replace(" ring_remote riotherm", " ring_remote sink_gate riotherm_sink")
                  if line.startswith("Xdut") else line for line in lines]
         lines += [".include sink_top.spice",
-                  "Isink  0 sink_gate %s" % sink_wave(sink_ua),
+                  "Isink  0 sink_gate %s" % sink_wave(levels),
                   "Xdiode sink_gate sink_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 nf=1 "
                   "ad=1.16 as=1.16 pd=8.58 ps=8.58",
                   "Cdiode sink_gate 0 1p"]
@@ -146,21 +164,21 @@ def main():
     hot = len(sys.argv) > 1 and sys.argv[1] == "hot"
     prefix = "hot_" if hot else ""
 
-    sink_ua = 0.0
+    levels = None
     if hot:
-        currents = spice.run(current_deck(settings), "ring_current", folder,
-                             expect=("ring_hot_ua", "ring_cool_ua"))
-        sink_ua = currents["ring_hot_ua"] - currents["ring_cool_ua"]
-        if sink_ua == 0:
-            raise BenchError("the ring draws the same at %g C as at %g C" % (HOT_C, COOL_C))
+        names = ("run_hot_ua", "run_cool_ua", "stopped_hot_ua", "stopped_cool_ua")
+        currents = spice.run(current_deck(settings), "macro_current", folder, expect=names)
+        levels = sink_levels(currents)
+        if levels == (0, 0):
+            raise BenchError("the macro draws the same at %g C as at %g C" % (HOT_C, COOL_C))
         level = (spice.ROOT / "netlist" / "riotherm.spice").read_text()
-        rail = "vreg_far" if sink_ua > 0 else "vreg"
-        (folder / "sink_top.spice").write_text(with_sink(level, rail))
-        print("ring_hot_ua = %.4f" % currents["ring_hot_ua"])
-        print("ring_cool_ua = %.4f" % currents["ring_cool_ua"])
-        print("sink_ua = %.4f" % sink_ua)
+        (folder / "sink_top.spice").write_text(with_sink(level, "vreg_far"))
+        for name in names:
+            print("%s = %.4f" % (name, currents[name]))
+        print("sink_stopped_ua = %.4f" % levels[0])
+        print("sink_running_ua = %.4f" % levels[1])
 
-    spice.run(swap_deck(settings, sink_ua), "swap", folder)
+    spice.run(swap_deck(settings, levels), "swap", folder)
     threshold = settings["vccd"] / 2
     local = measure.rising_crossings(*spice.read_waveform(folder / "local.txt"), threshold)
     remote = measure.rising_crossings(*spice.read_waveform(folder / "remote.txt"), threshold)

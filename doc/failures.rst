@@ -361,6 +361,19 @@ because ngspice ends a run a fraction of a nanosecond before its stop time and
 the bench required the waveform to reach the end of the settled span exactly.
 The check now allows 10 ns.
 
+4.6 Hot swap modelled in one state only
+---------------------------------------
+
+The swap bench runs at one temperature, so a sink stands in for a remote at
+150 C beside a local at 60 C. Its first form added the difference of the
+running macro's current between the two temperatures, 4.72 uA at typical,
+while the cooler core ran, and nothing while it was stopped. A stopped macro
+also draws less when hot (2.33 uA at 150 C against 4.95 uA at 60 C, since the
+converter and its copy still run), so the real step at a swap is the
+difference of the two states, 2.10 uA. The sink now follows the remote's
+state with both differences, and hot_swap_rail at typical went from 2.50% to
+1.54% (swap_hot, schematic).
+
 5. Layout
 =========
 
@@ -490,3 +503,41 @@ These attempts are recorded:
   0.625 / 0.125 C.
 
 The row stays printed and stands in the pending list with its figure.
+
+8. Second sense point
+=====================
+
+8.1 Long run devices outside the slow bin
+-----------------------------------------
+
+The slow inverters and the weak pull-down of the ring's run control were
+first drawn as 0.42/20 devices. At ss the kit's nfet_01v8 bin for that size
+fails its own parameter check, and ngspice stops. They are now 0.5/20.
+
+8.2 Rail dip through a channel swap
+-----------------------------------
+
+At a swap the stopping ring's holds charge its low nodes to ptop, and the
+starting ring holds ring1 and ring2 against their sinks until run_late rises,
+while its run_buf charges the gates of the slow inverters. About 0.9 pC leaves
+the rail within 0.1 us, far inside the loop's 0.15 MHz to 0.19 MHz unity-gain
+frequency, so the 29 pF on vreg gives it up alone. The rail fell 35 mV
+(1.94% from its mean before the swap, rail_startup at slow_cold, -40 C, 2.7 V,
+nominal devices, schematic), and mismatch sample 1 of swap_rail_mismatch read
+2.16% against the 2% row. These attempts are recorded, each on the same
+nominal run:
+
+- The hold of ring2 on run_buf, so that only ring1 is held against its sink
+  at a start: 2.79%. osc and ring2 fell together, osc turned back up, and the
+  first edge came 0.18 us later.
+- A series device on run_late in the hold of osc, so that a stopped ring
+  charges its nodes only once run_late falls: the dip split in two, 0.99% at
+  the start and 1.91% when the holds engaged 0.3 us later, before the rail had
+  recovered.
+- 12.6 pF more on vreg as seven 30 by 30 um units of cap_mim_m3_2, stacked
+  over the load capacitor so that the drawn regulator needs no more area:
+  1.36%. With it, mismatch sample 1 reads 1.38%, swap_rail at slow_cold 1.43%,
+  and the phase margin is 55.9, 58.3 and 53.2 degrees at typical, slow_cold
+  and fast_hot (regulator_loop, schematic).
+
+The stacked capacitor is kept, and the holds stay as they were.

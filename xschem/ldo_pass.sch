@@ -14,6 +14,8 @@ T {cascode compensation into the
 fold node: main UGF near 0.15 MHz} 420 670 0 0 0.2 0.2 {}
 T {ring charge pulses
 dip under 1 percent} 1010 670 0 0 0.2 0.2 {}
+T {stacked over CL: channel
+swap dip under 1.5 percent} 1010 870 0 0 0.2 0.2 {}
 T {Feedback divider} 1200 220 0 0 0.35 0.35 {}
 T {nine equal wide units:
 2/3 tap by matching, 8 uA} 1430 670 0 0 0.2 0.2 {}
@@ -131,6 +133,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 680 0 0 {name=CC model=cap_mim_m3_1 W=30 L
 C {devices/lab_pin.sym} 300 760 0 1 {name=l5 lab=comp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 680 0 0 {name=CL model=cap_mim_m3_1 W=30 L=30 MF=13 spiceprefix=X}
 C {devices/lab_pin.sym} 900 760 0 1 {name=l6 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 900 880 0 0 {name=CL2 model=cap_mim_m3_2 W=30 L=30 MF=7 spiceprefix=X}
+C {devices/lab_pin.sym} 900 850 0 1 {name=l27 lab=vreg}
+C {devices/lab_pin.sym} 900 910 0 1 {name=l28 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1300 680 0 0 {name=R1
 W=1.41
 L=104
