@@ -230,7 +230,7 @@ by block runs of the same netlists.
      - -40 C to 125 C at 2.7 V and 3.6 V, every corner read through the typical part's trim line
      -
      - -1.38 / +70.88 / -98.38 C
-     - records, model (Section 8)
+     - records, model (Section 9)
    * - Ring frequency change with supply
      - 2.7 V to 3.6 V against 3.3 V, 27 C
      - at most 0.5 %
@@ -356,7 +356,7 @@ states in the table below. ``window_long`` is sampled as the window opens.
      - Outputs update and ``eoc`` pulses.
 
 A conversion takes 39 clk cycles with the 32-cycle window and 263 cycles with
-the 256-cycle window (power_up run of Section 8, EOC at 79.5 us, 118.5 us and
+the 256-cycle window (power_up run of Section 9, EOC at 79.5 us, 118.5 us and
 157.5 us). The first EOC after a 10 us supply ramp, with ``rst_n`` released at
 the start of the ramp, arrives at 79.5 us.
 
@@ -417,7 +417,83 @@ The watchdog reaches ``shdn`` and ``fault`` without passing a clk flop, so a
 stopped clock cannot hold the flag low. A dead ring, a stopped clock and a
 ring far too fast all shut the power stage down.
 
-7. Trim
+7. Second sense point
+=====================
+
+A second copy of the sense core, ``remote``, is placed at the power stage,
+about 1 mm from the ``local`` copy beside the logic and the regulator. Both
+run from ``vdd`` and from the one ``vreg``, and the remote's bias output sinks
+into a dummy diode of the OTA's input size, so both carry the same currents.
+Each copy is one drawn macro with a ``run`` input on the logic rail. With
+``run`` low the ring stops with every node high while its bias and stack stay
+on, and a weak pull-down inside the macro stops the ring when ``run`` is
+undriven.
+
+The logic gains the pins in the table below. ``remote_on`` is sampled at
+reset only. With it low the remote ring never runs and the IP behaves exactly
+as in Sections 5 and 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 8 56
+
+   * - Pin
+     - Direction
+     - Width
+     - Description
+   * - ring_remote
+     - internal
+     - 1
+     - remote ring from the analog top's input cell to the logic
+   * - remote_on
+     - input
+     - 1
+     - 1 alternates local and remote conversions, sampled at reset
+   * - trim_slope_remote, trim_offset_remote
+     - input
+     - 18, 16
+     - the remote channel's trim, in the formats of the local trim
+   * - run_local, run_remote
+     - internal
+     - 1 each
+     - run inputs of the two macros, from the logic
+   * - channel
+     - output
+     - 1
+     - channel of the outputs updated at the last EOC (0 local, 1 remote)
+
+With ``remote_on`` high the conversions alternate local and remote. Exactly
+one ring runs at a time, because two rings of one design on one rail near the
+same frequency would pull each other through the rail's ripple. Once STOP has
+taken a count, ``run`` passes to the other ring on one clk edge, so one
+``run`` is always high, and COMPUTE, EOC and CLEAR give the new ring four clk
+cycles before its window opens. ``window_long`` is sampled as each window
+opens, so the two channels may use different windows. With the 32-cycle
+window on both, each channel is updated every 78 us, and with the 256-cycle
+window every 526 us, well inside a power stage's thermal time constant. After
+a 10 us supply ramp the first EOC is the local's at 79.5 us and the remote's
+first follows at 118.5 us.
+
+Each channel has its own ring counter, enable synchroniser, acknowledge,
+watchdog and stored shutdown state, and is read through its own trim codes.
+Each is trimmed at 30 C and 100 C with ``remote_on`` high, in the mode in
+which it will run. ``shdn`` and ``fault`` are the OR of both channels and both
+watchdogs, so the flag follows the hotter point. With ``remote_on`` high,
+``shdn`` stays high after power-up until the remote's first valid reading
+below ``release``, at 118.5 us after a 10 us ramp with the 32-cycle window. A
+dead remote ring or an open ``run_remote`` route fails the remote's
+acknowledge and raises ``fault`` and ``shdn``. Since one ``run`` is always
+high, a stopped clk leaves one ring running, and that ring's watchdog raises
+``shdn``.
+
+A swap is a load step on ``vreg``. The stopping ring charges its nodes high
+and the starting one holds two of its nodes against their sinks for about
+0.1 us, which the loop cannot follow, so the 12.6 pF stacked over the load
+capacitor takes the charge (design failure note 8.2). Where the remote runs
+hot, its macro draws less than the local one in both states, and each swap
+steps the load by the difference.
+
+8. Trim
 =======
 
 Each part is trimmed at 30 C and 100 C with vdd at 3.3 V and the 256-cycle
@@ -434,7 +510,7 @@ At the typical corner the extracted core gives N30 = 899.5 and
 N100 = 607.5 (temperature_sweep of the CI run of Section 4), so that
 trim_slope = -15708 and trim_offset = 7859.
 
-8. Typical characteristics
+9. Typical characteristics
 ==========================
 
 The curves of this section come from ``make plots`` on main at 2305329,
@@ -524,8 +600,8 @@ core is extracted and the logic co-simulated.
 .. image:: power_up.png
    :alt: vreg and eoc through power-up
 
-9. Layout
-=========
+10. Layout
+==========
 
 The sense core is drawn by ``layout/sense_core.tcl`` with the kit's device
 generators and is shown below. The ring lies across the top, with bias,
@@ -565,7 +641,7 @@ extraction of the CI run at 2305329.
      - 101 um2
      - 4 fF
 
-10. Verification
+11. Verification
 ================
 
 Sign-off runs two configurations. ``riotherm`` holds every row of the

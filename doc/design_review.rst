@@ -386,8 +386,14 @@ the table below gives each with its fix and the run or row that covers it.
        bus couples unequally into the ring nodes, and the bias box is
        5,790 um2.
      - low
-     - Taken by the next build, which redraws the sense core as one macro.
-     - Not yet covered. It stands in the pending list.
+     - The sense core is drawn as one macro. As the layout script places
+       them, MP1 and MP2 form a cross-coupled quad about the MP3 pair in a
+       three-by-six array of equal units, the bias box is 3,480 um2 (67.8
+       by 51.3 um, as make layout prints it), and the nbias bus runs clear
+       of the ring tracks.
+     - DRC and LVS of the sense_core macro in both configurations, the
+       layout picture in the datasheet, and every row of the whole circuit
+       on the extracted macro.
    * - D8
      - At fs with passives nominal the trimmed part read 3.5 C low at
        125 C, because the lvt mirror diode fell into weak inversion and
