@@ -3,29 +3,37 @@
 * =============================================================================
 .option num_threads=1
 
+* Each copy is the sense core macro with its ring held stopped by run low,
+* on a ring rail that follows the supply up to 1.8 V. The stack current is
+* read at iota, its copy from the same mirror, which sinks into a copy of the
+* OTA's input diode.
+
 * ---------------------------------------------------------------- fast ramp
-Vdd1   vdd1 0 pwl(0 0 10u {vdd})
-Xb1    vdd1 0 is1a is2a iota1 bias
-Vm1    is1a is1 0
-Xs1    is2a is1 0 vbe_stack
-Xo1    iota1 iota1 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vdd1   vdd1  0 pwl(0 0 10u {vdd})
+Breg1  vreg1 0 v = min(v(vdd1), 1.8)
+Xc1    vdd1  0 vreg1 0 out1 iota1 sense_core
+Vm1    iota1 load1 0
+Xo1    load1 load1 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2
+Cout1  out1  0 2f
 
 * ---------------------------------------------------------------- slow ramp
 * A 10 ms ramp couples almost nothing into the loop, so only the start-up
 * branch can take the core out of its zero-current state.
-Vdd2   vdd2 0 pwl(0 0 10m {vdd})
-Xb2    vdd2 0 is1b is2b iota2 bias
-Vm2    is1b is1c 0
-Xs2    is2b is1c 0 vbe_stack
-Xo2    iota2 iota2 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vdd2   vdd2  0 pwl(0 0 10m {vdd})
+Breg2  vreg2 0 v = min(v(vdd2), 1.8)
+Xc2    vdd2  0 vreg2 0 out2 iota2 sense_core
+Vm2    iota2 load2 0
+Xo2    load2 load2 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2
+Cout2  out2  0 2f
 
 * ---------------------------------------------------------------- forced zero state
-Vdd3   vdd3 0 {vdd}
-Xb3    vdd3 0 is1d is2d iota3 bias
-Vm3    is1d is1e 0
-Xs3    is2d is1e 0 vbe_stack
-Xo3    iota3 iota3 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ic v(xb3.pg)={vdd} v(xb3.vbp)={vdd} v(xb3.nd1)=0 v(xb3.vbn)=0 v(xb3.ns)=0
+Vdd3   vdd3  0 {vdd}
+Vreg3  vreg3 0 1.8
+Xc3    vdd3  0 vreg3 0 out3 iota3 sense_core
+Vm3    iota3 load3 0
+Xo3    load3 load3 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=2
+Cout3  out3  0 2f
+.ic v(xc3.xbias.pg)={vdd} v(xc3.xbias.vbp)={vdd} v(xc3.xbias.nd1)=0 v(xc3.xbias.vbn)=0 v(xc3.xbias.ns)=0
 
 * ---------------------------------------------------------------- step control
 * The long run steps 10 us at a time, which would hide a start-up that keeps

@@ -16,14 +16,19 @@ Vref vref 0 {vref}
 * -----------------------------------------------------------------------------
 * Regulators, divider load only
 * -----------------------------------------------------------------------------
+* Each regulator takes its bias from a sense core macro whose ring is held
+* stopped by run low. That ring sits on a rail of its own, which follows the
+* supply up to 1.8 V, so the regulator carries its divider alone.
 
-Xbias1  vdd1 0 mid1 vcs1 iota1 bias
-Xstack1 vcs1 mid1 0 vbe_stack
+Breg1   rail1 0 v = min(v(vdd1), 1.8)
+Xcore1  vdd1 0 rail1 0 ring_out1 iota1 sense_core
 Xreg1   vdd1 0 vref iota1 vreg1 regulator
+Cout1   ring_out1 0 2f
 
-Xbias2  vdd2 0 mid2 vcs2 iota2 bias
-Xstack2 vcs2 mid2 0 vbe_stack
+Breg2   rail2 0 v = min(v(vdd2), 1.8)
+Xcore2  vdd2 0 rail2 0 ring_out2 iota2 sense_core
 Xreg2   vdd2 0 vref iota2 vreg2 regulator
+Cout2   ring_out2 0 2f
 
 .include netlist/regulator.spice
 

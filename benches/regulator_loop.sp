@@ -10,11 +10,13 @@
 Vdd    vdd  0 {vdd}
 Vref   vref 0 {vref}
 
-* one bias cell and stack for each copy, as in the sense core
-Xbias_l  vdd 0 mid_l vcs_l ib_l bias
-Xstack_l vcs_l mid_l 0 vbe_stack
-Xbias_h  vdd 0 mid_h vcs_h ib_h bias
-Xstack_h vcs_h mid_h 0 vbe_stack
+* Each copy takes its bias from a sense core macro whose ring is held
+* stopped by run low, on a rail of its own, so that ring loads no regulator.
+Vrail    rail 0 1.8
+Xcore_l  vdd 0 rail 0 ring_out_l ib_l sense_core
+Xcore_h  vdd 0 rail 0 ring_out_h ib_h sense_core
+Cout_l   ring_out_l 0 2f
+Cout_h   ring_out_h 0 2f
 
 * -----------------------------------------------------------------------------
 * Divider alone
@@ -57,7 +59,6 @@ Xreg_r  vdd 0 vref iota_r vreg_s regulator
 Vring   vreg_s vreg_r 0
 Cnext   ring_out_r 0 2f
 
-.include netlist/sense_core.spice
 .include netlist/regulator.spice
 
 .control

@@ -2,7 +2,6 @@
 * regulator_op.sp     Regulator cascode margins, divider alone and ring load
 * =============================================================================
 .option num_threads=1
-.include netlist/sense_core.spice
 .include netlist/regulator.spice
 
 * -----------------------------------------------------------------------------
@@ -13,10 +12,13 @@ Vdd    vdd    0 {vdd}
 Vref   vref_s 0 {vref}
 Rref   vref_s vref 1k
 
-Xbias_l  vdd 0 mid_l vcs_l ib_l bias
-Xstack_l vcs_l mid_l 0 vbe_stack
-Xbias_h  vdd 0 mid_h vcs_h ib_h bias
-Xstack_h vcs_h mid_h 0 vbe_stack
+* Each copy takes its bias from a sense core macro whose ring is held
+* stopped by run low, on a rail of its own, so that ring loads no regulator.
+Vrail    rail 0 1.8
+Xcore_l  vdd 0 rail 0 ring_out_l ib_l sense_core
+Xcore_h  vdd 0 rail 0 ring_out_h ib_h sense_core
+Cout_l   ring_out_l 0 2f
+Cout_h   ring_out_h 0 2f
 
 * -----------------------------------------------------------------------------
 * Regulators

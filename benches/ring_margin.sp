@@ -2,7 +2,6 @@
 * ring_margin.sp      Converter headroom and leakage, ring rail 2% low
 * =============================================================================
 .option num_threads=1
-.include netlist/sense_core.spice
 
 Vdd    vdd  0 {vdd}
 Vreg   vreg 0 {0.98 * 1.8}
