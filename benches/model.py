@@ -2,6 +2,7 @@
 # model.py            Model from block runs, against the extracted core
 # =============================================================================
 
+import re
 import sys
 from pathlib import Path
 
@@ -32,13 +33,18 @@ NOISE_SWEEP         = "dec 10 1 1g"
 RING_RUN_S          = 12e-6
 RING_SETTLED_S      = 4e-6
 
-# Ring cell nodes and its place in the analog top
+# Sense core nets, named flat as in the extracted macro, and its place in the top
+CORE_CELL           = "sense_core"
+CORE_PATH           = "xdut.xlocal"
+RING_NETS           = "xring_"
 CONVERTER_GATE      = "vcs"
-CONVERTER_SOURCE    = "degen"
+CONVERTER_SOURCE    = "xring_degen"
 SWITCH_GATE         = "osc"
-SWITCH_DRAIN        = "ring1"
-RING_PATH           = "xdut.xlocal.xring"
-HOLD_NODE           = "xdut.xlocal.osc"
+SWITCH_DRAIN        = "xring_ring1"
+HOLD_NODE           = CORE_PATH + ".osc"
+
+# A parameter value may be quoted or braced, with spaces inside
+TOKEN               = re.compile(r"(?:'[^']*'|\{[^}]*\}|[^\s'{])+")
 
 
 class NetlistError(RuntimeError):
@@ -62,66 +68,128 @@ def sweep_points(sweep):
 
 
 # -----------------------------------------------------------------------------
-# Ring cell devices
+# Sense core devices
 # -----------------------------------------------------------------------------
 
-def cell_lines(netlist, cell):
-    """Instance lines of one subcircuit, continuations joined."""
-    lines, inside = [], False
+def subcircuits(netlist):
+    """Ports and instance lines of every subcircuit, continuations joined."""
+    found, name = {}, None
     for raw in Path(netlist).read_text().splitlines():
         fields = raw.split()
-        if not fields:
+        if not fields or raw.startswith("*"):
             continue
         if fields[0].lower() == ".subckt":
-            inside = len(fields) > 1 and fields[1] == cell
+            name = fields[1].lower() if len(fields) > 1 else None
+            if name:
+                found[name] = ([port.lower() for port in fields[2:] if "=" not in port], [])
             continue
         if fields[0].lower() == ".ends":
-            inside = False
+            name = None
             continue
-        if not inside or raw.startswith("*"):
+        if name is None:
             continue
+        lines = found[name][1]
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:].strip()
-        else:
+        elif not raw.startswith("+") and not raw.startswith("."):
             lines.append(raw.strip())
-    if not lines:
+    return found
+
+
+def instance(line):
+    """Name, nodes, model and parameter text of one X line."""
+    fields = TOKEN.findall(line)
+    count = next((index for index, field in enumerate(fields) if "=" in field), len(fields))
+    if count < 3:
+        raise NetlistError("cannot read the instance '%s'" % line[:80])
+    return (fields[0].lower(), [node.lower() for node in fields[1:count - 1]], fields[count - 1],
+            " ".join(fields[count:]))
+
+
+def core_devices(netlist, cell=CORE_CELL):
+    """Kit devices of a cell, its own subcircuits expanded.
+
+    A device is (path, nodes, model, parameters), its path relative to the
+    cell's instance. A net inside instance x1 is named x1_n, as Magic names it
+    in the extracted macro, so one name finds a device in the schematic and in
+    the extracted netlist.
+    """
+    found = subcircuits(netlist)
+    if cell not in found:
         raise NetlistError("%s holds no subcircuit %s" % (netlist, cell))
-    return lines
+    devices = []
+
+    def expand(name, outer, path, flat):
+        _, lines = found[name]
+        for line in lines:
+            if not line.lower().startswith("x"):
+                continue
+            instance_name, nodes, model, parameters = instance(line)
+            mapped = [outer.get(node, flat + node) for node in nodes]
+            if model.lower() in found:
+                inner = found[model.lower()][0]
+                if len(inner) != len(mapped):
+                    raise NetlistError("%s has %d nodes, and %s %d ports"
+                                       % (instance_name, len(mapped), model, len(inner)))
+                expand(model.lower(), dict(zip(inner, mapped)), path + instance_name + ".",
+                       flat + instance_name + "_")
+            else:
+                devices.append((path + instance_name, mapped, model, parameters))
+
+    expand(cell, {port: port for port in found[cell][0]}, "", "")
+    return devices
 
 
-def transistor(lines, model, gate, drain=None, source=None):
-    """Name, model and parameter text of the one MOS instance that matches."""
+def transistor(devices, model, gate, drain=None, source=None):
+    """Path, model and parameter text of the one MOS device that matches."""
     found = []
-    for line in lines:
-        fields = line.split()
-        if len(fields) < 6 or not fields[0].lower().startswith("x"):
-            continue
-        name, nodes, device = fields[0], fields[1:5], fields[5]
-        if not device.endswith("__" + model):
+    for path, nodes, device, parameters in devices:
+        if len(nodes) != 4 or not device.endswith("__" + model):
             continue
         if nodes[1] != gate or (drain and nodes[0] != drain) or (source and nodes[2] != source):
             continue
-        found.append((name.lower(), device, " ".join(fields[6:])))
+        found.append((path, device, parameters))
     if len(found) != 1:
-        raise NetlistError("%d %s instances with gate %s in the ring" % (len(found), model, gate))
+        raise NetlistError("%d %s devices with gate %s in the ring" % (len(found), model, gate))
     return found[0]
 
 
+def converter_branch(devices, converter):
+    """The converter with the diode on its drain and the resistors from its source to vss."""
+    found = [device for device in devices if device[0] == converter[0]]
+    drain, _, source, _ = found[0][1]
+    diodes = [device for device in devices if len(device[1]) == 4 and device[0] != converter[0]
+              and device[1][0] == device[1][1] == drain]
+    if len(diodes) != 1:
+        raise NetlistError("%d diodes on the converter's drain %s" % (len(diodes), drain))
+    found += diodes
+    reached, waiting = {"vss"}, [source]
+    while waiting:
+        node = waiting.pop()
+        reached.add(node)
+        for device in devices:
+            if "__res_" in device[2] and node in device[1] and device not in found:
+                found.append(device)
+                waiting += [other for other in device[1] if other not in reached]
+    if len(found) < 3:
+        raise NetlistError("no resistor below the converter's source %s" % source)
+    return found
+
+
 def ring_devices(settings):
-    lines = cell_lines(settings["netlist"], "ring")
-    return {"converter": transistor(lines, "nfet_01v8", CONVERTER_GATE, source=CONVERTER_SOURCE),
-            "nswitch": transistor(lines, "nfet_01v8", SWITCH_GATE, drain=SWITCH_DRAIN),
-            "pswitch": transistor(lines, "pfet_01v8", SWITCH_GATE, drain=SWITCH_DRAIN)}
+    devices = core_devices(settings["netlist"])
+    converter = transistor(devices, "nfet_01v8", CONVERTER_GATE, source=CONVERTER_SOURCE)
+    return {"converter": converter,
+            "branch": converter_branch(devices, converter),
+            "nswitch": transistor(devices, "nfet_01v8", SWITCH_GATE, drain=SWITCH_DRAIN),
+            "pswitch": transistor(devices, "pfet_01v8", SWITCH_GATE, drain=SWITCH_DRAIN)}
 
 
 def resistors(settings):
-    """Paths in the top of the ring cell's resistors, whatever their kit device."""
-    found = []
-    for line in cell_lines(settings["netlist"], "ring"):
-        fields = line.split()
-        if fields[0].lower().startswith("x") and any("__res_" in field for field in fields[1:]
-                                                      if "=" not in field):
-            found.append("%s.%s" % (RING_PATH, fields[0].lower()))
+    """Paths in the top of the ring's resistors, whatever their kit device."""
+    devices = core_devices(settings["netlist"])
+    found = ["%s.%s" % (CORE_PATH, path) for path, nodes, model, _ in devices
+             if "__res_" in model and any(node.startswith(RING_NETS) for node in nodes)]
     if not found:
         raise NetlistError("the ring holds no resistor")
     return found
@@ -148,30 +216,37 @@ def supply_deck(settings, supplies):
     """Bias, stack and regulator over temperature, loaded by the rest of the top."""
     low, high, step = GRID_C
     lines = top_circuit(settings, "* stack and rail at %s" % settings["corner"])
-    lines += [".control", "save v(xdut.xlocal.vcs) v(xdut.vreg)"]
+    lines += [".control", "save v(%s.vcs) v(xdut.vreg)" % CORE_PATH]
     for index, supply in enumerate(supplies):
         lines += ["alterparam vdd = %g" % supply,
                   "reset",
                   "dc temp %g %g %g" % (low, high, step),
-                  "wrdata supply_%d.txt v(xdut.xlocal.vcs) v(xdut.vreg)" % index,
+                  "wrdata supply_%d.txt v(%s.vcs) v(xdut.vreg)" % (index, CORE_PATH),
                   "destroy all"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
 def converter_deck(settings, devices, vreg):
-    """Ring cell with osc held low, so the converter runs alone at DC."""
+    """The converter's branch of the ring alone, so it runs at DC on a forced vcs.
+
+    The bias cell needs gmin stepping at every DC point in signoff's ngspice
+    set-up, which makes this sweep take about 40 minutes in the top and 5 on
+    the macro alone. The branch carries all the DC current of the converter.
+    """
     low, high, step = GRID_C
-    probe = current_probe("xring", devices["converter"])
     lines = preamble(settings, "* converter at %s" % settings["corner"]) + [
         "Vreg vreg 0 %.6f" % vreg,
-        "Vcs  vcs  0 1.4",
-        "Vosc osc  0 %g" % HOLD_OFFSET_V,
-        "xring vreg 0 vcs osc ring",
-        ".control",
-        "save %s v(xring.degen)" % probe,
-        "dc Vcs %g %g %g temp %g %g %g" % (CONVERTER_SWEEP + (low, high, step)),
-        "wrdata converter.txt %s v(xring.degen)" % probe,
-        ".endc", ".end", ""]
+        "Vcs  %s 0 1.4" % CONVERTER_GATE]
+    names = ["xconverter"] + ["xbranch%d" % index for index in range(1, len(devices["branch"]))]
+    for name, (_, nodes, model, parameters) in zip(names, devices["branch"]):
+        nodes = ["0" if node == "vss" else node for node in nodes]
+        lines.append(" ".join([name] + nodes + [model, parameters]).rstrip())
+    probe = "@m.xconverter.m%s[id]" % devices["converter"][1]
+    lines += [".control",
+              "save %s v(%s)" % (probe, CONVERTER_SOURCE),
+              "dc Vcs %g %g %g temp %g %g %g" % (CONVERTER_SWEEP + (low, high, step)),
+              "wrdata converter.txt %s v(%s)" % (probe, CONVERTER_SOURCE),
+              ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -206,7 +281,7 @@ def noise_deck(settings, points, converter):
                   "option temp = %g" % temp,
                   "op",
                   "let stage_%d = abs(i(Vosc))" % index,
-                  "let converter_%d = abs(%s)" % (index, current_probe(RING_PATH, converter)),
+                  "let converter_%d = abs(%s)" % (index, current_probe(CORE_PATH, converter)),
                   "print stage_%d converter_%d" % (index, index),
                   "noise v(sense) Vosc %s 1" % NOISE_SWEEP,
                   "print all > totals_%d.txt" % index,

@@ -247,55 +247,112 @@ def test_saved_parameters_read_back(tmp_path):
 
 
 # -----------------------------------------------------------------------------
-# Ring cell devices and block run files
+# Sense core devices and block run files
 # -----------------------------------------------------------------------------
+# The schematic holds the macro's leaves as subcircuits. The extracted macro is
+# flat, with inner nets named x1_n and its devices renumbered.
 
-RING_TEXT = """* ring, extracted
-.subckt ring vreg vss vcs osc
-X0 ring2 ring1 nbot2 vss sky130_fd_pr__nfet_01v8 ad=0.12 pd=1.42
-+ as=0.12 ps=1.42 w=0.42 l=0.5
-X1 ring1 osc nbot1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
-X2 ring1 osc ptop1 vreg sky130_fd_pr__pfet_01v8 w=2 l=0.5
-X3 pbias vcs degen vss sky130_fd_pr__nfet_01v8 w=0.7 l=4
-X4 rtap degen vss sky130_fd_pr__res_high_po w=1 l=45
-XRfill vss rtap sky130_fd_pr__res_generic_po w=1 l=10
-.ends ring
-.subckt other a b
-X9 a osc b b sky130_fd_pr__nfet_01v8 w=1 l=1
-.ends other
+CORE_SCHEMATIC = """* sense core, schematic
+.subckt ring vreg vss vcs run osc
+X0 ring2 ring1 nbot2 vss sky130_fd_pr__nfet_01v8 ad='int((nf+1)/2) * W/nf * 0.29'
++ W=0.42 L=0.5
+X1 ring1 osc nbot1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
+X2 ring1 osc ptop1 vreg sky130_fd_pr__pfet_01v8 W=2 L=0.5
+X3 pbias vcs degen vss sky130_fd_pr__nfet_01v8 W=0.7 L=4
+X6 pbias pbias vreg vreg sky130_fd_pr__pfet_01v8_lvt W=16 L=4
+X7 nbias pbias vreg vreg sky130_fd_pr__pfet_01v8_lvt W=16 L=4
+X4 rtap degen vss sky130_fd_pr__res_high_po W=1 L=45
+XRfill vss rtap sky130_fd_pr__res_generic_po W=1 L=10
+X5 run run_n vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20
+.ends
+.subckt bias vdd vss istack1 istack2 iota
+X0 istack2 vbp po vdd sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1
+XRB vss nr vss sky130_fd_pr__res_high_po_0p35 L=57 mult=1 m=1
+.ends
+.subckt sense_core vdd vss vreg run ring_out iota
+xbias vdd vss mid vcs iota bias
+xring vreg vss vcs run osc ring
+.ends sense_core
+"""
+
+CORE_EXTRACTED = """* sense_core, extracted by Magic
+.subckt sense_core vdd vss vreg run ring_out iota
+X0 xring_ring2 xring_ring1 xring_nbot2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+X11 xring_pbias xring_pbias vreg vreg sky130_fd_pr__pfet_01v8_lvt w=16 l=4
+X7 xring_ring1 osc xring_ptop1 vreg sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.58
++ as=0.58 ps=4.58 w=2 l=1
+X54 xring_rtap vss sky130_fd_pr__res_generic_po w=0.5 l=769.9
+X60 xring_pbias vcs xring_degen vss sky130_fd_pr__nfet_01v8 w=0.7 l=4
+X63 xring_rtap xring_degen vss sky130_fd_pr__res_high_po w=1 l=108.16
+X83 xring_ring1 osc xring_nbot1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+X88 vss xbias_nr vss sky130_fd_pr__res_high_po_0p35 l=56.99
+Cw0 xring_ring1 vss 1.5e-15
+.ends sense_core
 """
 
 
-def test_ring_devices_are_found(tmp_path):
+def netlist(tmp_path, text):
     path = tmp_path / "cells.spice"
-    path.write_text(RING_TEXT)
-    devices = bench().ring_devices({"netlist": str(path)})
-    assert devices["converter"][0] == "x3"
-    assert devices["nswitch"] == ("x1", "sky130_fd_pr__nfet_01v8", "w=0.42 l=0.5")
-    assert devices["pswitch"][0] == "x2"
+    path.write_text(text)
+    return {"netlist": str(path)}
 
 
-def test_continuation_lines_are_joined(tmp_path):
-    path = tmp_path / "cells.spice"
-    path.write_text(RING_TEXT)
-    lines = bench().cell_lines(path, "ring")
-    assert lines[0].endswith("ps=1.42 w=0.42 l=0.5")
+def test_ring_devices_are_found_in_the_schematic(tmp_path):
+    devices = bench().ring_devices(netlist(tmp_path, CORE_SCHEMATIC))
+    assert devices["converter"][0] == "xring.x3"
+    assert devices["nswitch"] == ("xring.x1", "sky130_fd_pr__nfet_01v8", "W=0.42 L=0.5")
+    assert devices["pswitch"][0] == "xring.x2"
+
+
+def test_ring_devices_are_found_in_the_extracted_macro(tmp_path):
+    devices = bench().ring_devices(netlist(tmp_path, CORE_EXTRACTED))
+    assert devices["converter"][0] == "x60"
+    assert devices["nswitch"][0] == "x83"
+    assert devices["pswitch"] == ("x7", "sky130_fd_pr__pfet_01v8",
+                                  "ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=1")
+
+
+def test_quoted_parameters_stay_whole(tmp_path):
+    devices = bench().core_devices(netlist(tmp_path, CORE_SCHEMATIC)["netlist"])
+    first = devices[0]
+    assert first[:3] == ("xbias.x0", ["vcs", "xbias_vbp", "xbias_po", "vdd"], "sky130_fd_pr__pfet_g5v0d10v5")
+    stage = next(device for device in devices if device[0] == "xring.x0")
+    assert stage[1] == ["xring_ring2", "xring_ring1", "xring_nbot2", "vss"]
+    assert stage[3] == "ad='int((nf+1)/2) * W/nf * 0.29' W=0.42 L=0.5"
+
+
+def test_converter_branch_runs_from_the_diode_to_vss(tmp_path):
+    module = bench()
+    branch = module.ring_devices(netlist(tmp_path, CORE_SCHEMATIC))["branch"]
+    assert [device[0] for device in branch] == ["xring.x3", "xring.x6", "xring.x4", "xring.xrfill"]
+    branch = module.ring_devices(netlist(tmp_path, CORE_EXTRACTED))["branch"]
+    assert [device[0] for device in branch] == ["x60", "x11", "x63", "x54"]
+    assert branch[2][1] == ["xring_rtap", "xring_degen", "vss"]
+
+
+def test_converter_without_its_diode_fails(tmp_path):
+    module = bench()
+    with pytest.raises(module.NetlistError):
+        module.ring_devices(netlist(tmp_path, CORE_EXTRACTED.replace("X11 xring_pbias xring_pbias", "X11 xring_nbias xring_pbias")))
 
 
 def test_missing_switch_fails(tmp_path):
-    path = tmp_path / "cells.spice"
-    path.write_text(RING_TEXT.replace("X2 ring1 osc", "X2 ring1 ring2"))
     module = bench()
     with pytest.raises(module.NetlistError):
-        module.ring_devices({"netlist": str(path)})
+        module.ring_devices(netlist(tmp_path, CORE_SCHEMATIC.replace("X2 ring1 osc", "X2 ring1 ring2")))
 
 
-def test_missing_ring_fails(tmp_path):
-    path = tmp_path / "cells.spice"
-    path.write_text(RING_TEXT.replace(".subckt ring", ".subckt gnir"))
+def test_missing_core_fails(tmp_path):
     module = bench()
     with pytest.raises(module.NetlistError):
-        module.cell_lines(path, "ring")
+        module.ring_devices(netlist(tmp_path, CORE_SCHEMATIC.replace(".subckt sense_core", ".subckt other")))
+
+
+def test_leaf_with_other_ports_fails(tmp_path):
+    module = bench()
+    text = CORE_SCHEMATIC.replace(".subckt ring vreg vss vcs run osc", ".subckt ring vreg vss vcs osc")
+    with pytest.raises(module.NetlistError):
+        module.ring_devices(netlist(tmp_path, text))
 
 
 def test_columns_are_read(tmp_path):
@@ -321,20 +378,30 @@ def test_short_sweep_fails(tmp_path):
 
 
 def test_ring_resistors_are_found_by_device(tmp_path):
-    path = tmp_path / "cells.spice"
-    path.write_text(RING_TEXT)
     module = bench()
-    assert module.resistors({"netlist": str(path)}) == [module.RING_PATH + ".x4",
-                                                         module.RING_PATH + ".xrfill"]
+    assert module.resistors(netlist(tmp_path, CORE_SCHEMATIC)) == [
+        module.CORE_PATH + ".xring.x4", module.CORE_PATH + ".xring.xrfill"]
+    assert module.resistors(netlist(tmp_path, CORE_EXTRACTED)) == [
+        module.CORE_PATH + ".x54", module.CORE_PATH + ".x63"]
 
 
 def test_ring_without_resistor_fails(tmp_path):
-    path = tmp_path / "cells.spice"
-    path.write_text(RING_TEXT.replace("__res_high_po", "__cap_mim_m3_1")
-                    .replace("__res_generic_po", "__cap_mim_m3_1"))
     module = bench()
+    text = CORE_SCHEMATIC.replace("__res_high_po ", "__cap_mim_m3_1 ").replace("__res_generic_po", "__cap_mim_m3_1")
     with pytest.raises(module.NetlistError):
-        module.resistors({"netlist": str(path)})
+        module.resistors(netlist(tmp_path, text))
+
+
+def test_converter_deck_holds_the_branch_alone(tmp_path):
+    module = bench()
+    settings = dict(netlist(tmp_path, CORE_EXTRACTED), corner="typical", header="h.spice")
+    deck = module.converter_deck(settings, module.ring_devices(settings), 1.79).splitlines()
+    assert "Vreg vreg 0 1.790000" in deck
+    assert "Vcs  vcs 0 1.4" in deck
+    assert "xconverter xring_pbias vcs xring_degen 0 sky130_fd_pr__nfet_01v8 w=0.7 l=4" in deck
+    assert "xbranch3 xring_rtap 0 sky130_fd_pr__res_generic_po w=0.5 l=769.9" in deck
+    assert not any(line.startswith("xbranch4") for line in deck)
+    assert "save @m.xconverter.msky130_fd_pr__nfet_01v8[id] v(xring_degen)" in deck
 
 
 # -----------------------------------------------------------------------------
@@ -410,7 +477,7 @@ def test_noise_deck_holds_the_ring_in_the_top():
     assert not any(line.split()[0] in ("Vreg", "Vcs") for line in deck if line.strip())
     assert deck.count("alter Vosc dc = 1.500000") == 1
     assert "print all > totals_1.txt" in deck
-    assert "let converter_1 = abs(@m.%s.x3.msky130_fd_pr__nfet_01v8[id])" % module.RING_PATH in deck
+    assert "let converter_1 = abs(@m.%s.x3.msky130_fd_pr__nfet_01v8[id])" % module.CORE_PATH in deck
 
 
 def test_mirror_ratio_of_known_currents():

@@ -36,8 +36,8 @@ the wiring and the next stage's gates.
 
 The command bench `model` (`benches/model.py`) simulates the blocks at the
 corner, supply and corner parameters that signoff passes, through
-`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. The four sense-core leaves are
-simulated as extracted and the regulator as schematic. No result is shared
+`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. The sense core macro is simulated
+as extracted and the regulator as schematic. No result is shared
 with another bench or kept from an earlier run.
 
 The ring transients run in the analog top, so the ring is fed by its own
@@ -51,17 +51,31 @@ The runs are listed in the table below.
 | Run | Circuit | Analysis | Gives |
 |---|---|---|---|
 | supply | analog top `riotherm` | DC from -40 C to 125 C in 5 C steps, at the run's supply and at 3.3 V | vcs(T), vreg(T) |
-| converter | ring cell with `osc` held at 0.3 V | DC, vcs from 0.85 V to 1.9 V at each temperature | VGS(I, T), Rs(I, T) |
+| converter | the converter's branch of the ring on the supply run's `vreg` at 30 C | DC, vcs from 0.85 V to 1.9 V at each temperature | VGS(I, T), Rs(I, T) |
 | switches | the ring's two switch devices, diode-connected in series | DC, 0.5 uA to 30 uA at each temperature | VGSn(I, T), VSGp(I, T) |
 | ring | analog top `riotherm`, ring kicked | 12 us transients at -40, -15, 0, 15, 30, 55, 80, 100 and 125 C, with 30 C and 100 C also at 3.3 V | C(T) from -40, -15, 15, 55, 80 and 125 C, transistor frequencies at -40, 0, 30, 100 and 125 C |
 | noise | analog top with `osc` held 0.3 V from either rail | `.noise` of the stage current at -40, 30 and 125 C | jitter estimate |
 
-The converter and the switches are found in the ring's netlist at run time.
-The converter is the nfet_01v8 with its gate on `vcs` and its source on
-`degen`, and the switches are the two devices that `osc` drives into `ring1`.
-The ring's resistors are every instance of a kit resistor in the ring cell.
-These node names and the ring's place in the top are set once, at the head
-of the bench.
+The converter and the switches are found in the sense core's netlist at run
+time. The extracted macro is flat, and its devices are renumbered, so the
+schematic's leaves are expanded and a net inside a leaf is named as Magic
+names it (`xring_degen` for `degen` of the ring). One set of names then finds
+the devices in either netlist. The converter is the nfet_01v8 with its gate on
+`vcs` and its source on `xring_degen`, and the switches are the two devices
+that `osc` drives into `xring_ring1`. The ring's resistors are the kit
+resistors on a net of the ring's own (`xring_*`), which leaves out the bias
+resistor. These names and the core's place in the top are set once, at the
+head of the bench.
+
+The converter run copies the converter's branch out of the macro: the
+converter, the diode on its drain and the resistors from its source to
+ground, which carry all of its DC current. The whole macro is not swept
+because its bias cell needs gmin stepping at every DC point under the
+`ngbehavior=hsa` start-up file that signoff gives ngspice. The 3,604 points
+of the sweep then take 223 s on the schematic macro alone, 336 s on the
+extracted one and about 0.7 s each in the top, against 0.35 s for the branch.
+The branch's current lies within 0.0005% of the extracted macro's, and
+`degen` within 0.3 uV, over the whole sweep at typical.
 The parameter set of the run is written to `model_parameters.json` in its
 folder, for the records.
 
@@ -120,7 +134,7 @@ not a bound of the jitter.
 
 The kit's resistors in the models that signoff includes are plain resistor
 elements, which make thermal noise in `.noise`. Every noise point is run with
-the per-device summary, and the bench fails if a resistor of the ring cell
+the per-device summary, and the bench fails if a resistor of the ring
 gives no thermal noise, or if any device gives negative or unknown noise, as
 the kit's fully-on nfet_g5v0d10v5 can.
 
