@@ -2,7 +2,6 @@
 * rail_startup.sp     Rail through a supply ramp, a hold and a swap
 * =============================================================================
 .option num_threads=1
-.include netlist/sense_core.spice
 .include netlist/regulator.spice
 .include netlist/riotherm.spice
 

@@ -2,7 +2,6 @@
 * supply_current.sp   Mean vdd current with either ring running
 * =============================================================================
 .option num_threads=1
-.include netlist/sense_core.spice
 .include netlist/regulator.spice
 .include netlist/riotherm.spice
 

@@ -2,7 +2,6 @@
 * supply_step.sp      Ring frequency and rail at four supplies
 * =============================================================================
 .option num_threads=1
-.include netlist/sense_core.spice
 .include netlist/regulator.spice
 .include netlist/riotherm.spice
 
