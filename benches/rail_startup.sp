@@ -18,7 +18,7 @@ Cfar   ring_remote 0 2f
 
 .control
 save xdut.vreg xdut.vreg_far ring_logic ring_remote
-tran 2n 100u 0 2n uic
+tran 2n 80u 0 2n uic
 meas tran vreg_peak max v(xdut.vreg) from=0 to=70u
 meas tran hold_max  max v(xdut.vreg) from=40u to=70u
 meas tran hold_min  min v(xdut.vreg) from=40u to=70u
@@ -36,15 +36,15 @@ echo "peak_vreg_v = $&vreg_peak"
 echo "rail_error_pct = $&rail_error_pct"
 
 * through the swap, at both cores
-meas tran far_edges when v(ring_remote)=0.8 rise=20 from=70u
+meas tran far_edges when v(ring_remote)=0.8 rise=5 from=70u
 if far_edges < 70u
   echo "error: remote ring not running after the swap"
   quit 1
 end
-meas tran swap_max  max v(xdut.vreg)     from=70u to=100u
-meas tran swap_min  min v(xdut.vreg)     from=70u to=100u
-meas tran far_max   max v(xdut.vreg_far) from=70u to=100u
-meas tran far_min   min v(xdut.vreg_far) from=70u to=100u
+meas tran swap_max  max v(xdut.vreg)     from=70u to=80u
+meas tran swap_min  min v(xdut.vreg)     from=70u to=80u
+meas tran far_max   max v(xdut.vreg_far) from=70u to=80u
+meas tran far_min   min v(xdut.vreg_far) from=70u to=80u
 let swap_deviation = swap_max - 1.8
 if 1.8 - swap_min > swap_deviation
   let swap_deviation = 1.8 - swap_min

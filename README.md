@@ -7,21 +7,31 @@ its own 1.8 V rail, made by a folded-cascode regulator from the 2.7 V to 3.6 V
 supply. Conversion logic on the 1.8 V logic rail counts ring edges over 32 or
 256 cycles of the 1 MHz clock, maps the count to temperature through a
 two-point trim line (30 C and 100 C), and drives a shutdown flag with
-hysteresis.
+hysteresis. The sense core is one drawn macro with a run input, and a second
+copy sits at the power stage on the same rail. With `remote_on` high the logic
+alternates conversions between the two, each on its own trim, and the
+shutdown flag follows the hotter point.
 
 ```
- vdd 2.7-3.6 V                                                    vccd 1.8 V
-  |                                                                |
- +------+ istack1,2 +-----------+ vcs +------------+ ring_out +---------------+
- | bias |---------->| vbe_stack |---->| ring       |--------->| conversion    |--> count, temp
- |      |           +-----------+     | (starved,  |          | logic         |--> eoc, shdn, fault
- |      | iota                        |  dummies,  |          +---------------+
- +------+----+                        |  buffer)   |            ^ clk 1 MHz, rst_n, window_long,
-             v                        +------------+            | trim_slope, trim_offset, trip, release
-          +-----+ gate +----------+ vreg 1.8 V ^
- vref --->| ota |----->| ldo_pass |------------+--- MIM load
- 1.2 V    +-----+      +----------+ fb (res_high_po divider)
-               ^-------------------'
+ vdd 2.7-3.6 V                                                         vccd 1.8 V
+  |                                                                     |
+ +-------------------- sense_core, local --------------------+        +--------------+
+ | bias --istack--> vbe_stack --vcs--> ring --osc--> buffer  |--ring->| conversion   |--> count, temp, channel
+ |  |                                    ^ run               |        | logic        |--> eoc, shdn, fault
+ +--+------------------------------------+-------------------+        |              |
+    | iota               ^ vreg          +------- run_local ----------|              |
+    v                    |                                            |              |
+ +-----+ gate +----------+-+ vreg 1.8 V                               |              |
+ | ota |----->| ldo_pass   |---+--- MIM load                          |              |
+ +-----+      +------------+   |                                      |              |
+  ^ vref 1.2 V                 | 1 mm route                           |              |
+                               v                                      |              |
+ +-------------------- sense_core, remote -------------------+        |              |
+ | at the power stage, iota into a dummy OTA input diode     |--ring->|              |
+ |                                     ^ run                 |  1 mm  |              |
+ +-------------------------------------+---------------------+        +--------------+
+                                       +------- run_remote -------------+  ^ clk 1 MHz, rst_n, remote_on, window_long,
+                                                                           | trims of both channels, trip, release
 ```
 
 ## 1. Results
