@@ -404,3 +404,72 @@ the table below gives each with its fix and the run or row that covers it.
      - The record rows trimmed_error_skewed, hot_error_skewed and
        cold_error_skewed of temperature_sweep at sf and fs at both supply
        ends, in make crossings.
+
+7. Review of the second sense point
+===================================
+
+Section 6 of the architecture (reading up to 165 C, power-up and reset, the
+sense core as one macro with a run input, and a second sense point with
+time-multiplexed rings) was read against the specification by reading and
+hand calculation before this build. Five findings were shown, and the table
+below gives each with its fix and the run or case that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - With one run raised a clk cycle before the other falls, both rings
+       run for 1 us and add about 11 uA to vreg, an estimated dip of 3.6% to
+       3.9% at slow_cold.
+     - high
+     - One run falls and the other rises on the same clk edge, and the
+       window opens 4 clk cycles later. The charge of the swap itself is
+       taken by 12.6 pF stacked over the load capacitor (design failure
+       note 8.2).
+     - The swap bench at every corner (rows swap_rail and swap_window), its
+       hot case with the remote stepping as at 150 C (hot_swap_rail and
+       hot_swap_window), the swap case of rail_startup over 30 mismatch
+       samples at slow_cold (swap_rail_mismatch), and the logic bench's
+       monitor, which checks that exactly one run is high at every change.
+   * - N2
+     - With remote_on high, reset sets the remote's stored state, which
+       clears only at the remote's first valid EOC, so shdn stays high past
+       the first EOC.
+     - medium
+     - The datasheet says so (Section 7), and the power-up bench with
+       remote_on high judges shdn at the remote's first EOC.
+     - power_up with remote_on high at every corner, both ramps (rows
+       remote_first_shdn and slow_ramp_remote_first_shdn), and the logic
+       case remote_power_up.
+   * - N3
+     - The remote's 256-cycle conversion in a whole-circuit run nears 30
+       minutes of wall time, and trim counts from windows of each channel
+       would cost about 320 CPU minutes a trim point.
+     - medium
+     - The local converts with the 32-cycle window while the remote uses
+       the 256-cycle window, and the trim counts come from each ring's
+       frequency with the other macro present and stopped.
+     - conversion of the remote channel (row function_remote), the remote
+       channel's temperature_sweep (remote_trimmed_error, remote_hot_error),
+       and the README's run time table.
+   * - N4
+     - The supply budget left out the stopped ring's converter and copy and
+       the second bias, about 58 uA in place of 54 uA.
+     - low
+     - The budget is corrected.
+     - supply_current in both modes (rows supply_current and
+       supply_current_remote).
+   * - N5
+     - An open run_remote route leaves the remote ring running under the
+       local window, while every check passes.
+     - low
+     - A weak pull-down inside the macro stops the ring when run is
+       undriven, so an open route fails the remote's acknowledge.
+     - ring_run with run undriven (row run_open_stops) and the logic cases
+       of remote_ring_faults with run_remote stuck and undriven.
