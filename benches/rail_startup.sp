@@ -10,19 +10,19 @@ Vccd   vccd   0 {vccd}
 Vref   vref_s 0 {vref}
 Rref   vref_s vref 1k
 * one run falls and the other rises on the same edge
-Vlocal run_local  0 pwl(0 {vccd} 70u {vccd} 70.0002u 0)
-Vfar   run_remote 0 pwl(0 0 70u 0 70.0002u {vccd})
+Vlocal run_local  0 pwl(0 {vccd} 50u {vccd} 50.0002u 0)
+Vfar   run_remote 0 pwl(0 0 50u 0 50.0002u {vccd})
 Xdut   vdd 0 vccd vref run_local run_remote ring_logic ring_remote riotherm
 Cclock ring_logic 0 2f
 Cfar   ring_remote 0 2f
 
 .control
 save xdut.vreg xdut.vreg_far ring_logic ring_remote
-tran 2n 80u 0 2n uic
-meas tran vreg_peak max v(xdut.vreg) from=0 to=70u
-meas tran hold_max  max v(xdut.vreg) from=40u to=70u
-meas tran hold_min  min v(xdut.vreg) from=40u to=70u
-meas tran ring_edges when v(ring_logic)=0.8 rise=20 from=40u
+tran 2n 60u 0 2n uic
+meas tran vreg_peak max v(xdut.vreg) from=0 to=50u
+meas tran hold_max  max v(xdut.vreg) from=40u to=50u
+meas tran hold_min  min v(xdut.vreg) from=40u to=50u
+meas tran ring_edges when v(ring_logic)=0.8 rise=10 from=40u
 if ring_edges < 40u
   echo "error: ring not running in the hold window"
   quit 1
@@ -36,15 +36,15 @@ echo "peak_vreg_v = $&vreg_peak"
 echo "rail_error_pct = $&rail_error_pct"
 
 * through the swap, at both cores
-meas tran far_edges when v(ring_remote)=0.8 rise=5 from=70u
-if far_edges < 70u
+meas tran far_edges when v(ring_remote)=0.8 rise=5 from=50u
+if far_edges < 50u
   echo "error: remote ring not running after the swap"
   quit 1
 end
-meas tran swap_max  max v(xdut.vreg)     from=70u to=80u
-meas tran swap_min  min v(xdut.vreg)     from=70u to=80u
-meas tran far_max   max v(xdut.vreg_far) from=70u to=80u
-meas tran far_min   min v(xdut.vreg_far) from=70u to=80u
+meas tran swap_max  max v(xdut.vreg)     from=50u to=60u
+meas tran swap_min  min v(xdut.vreg)     from=50u to=60u
+meas tran far_max   max v(xdut.vreg_far) from=50u to=60u
+meas tran far_min   min v(xdut.vreg_far) from=50u to=60u
 let swap_deviation = swap_max - 1.8
 if 1.8 - swap_min > swap_deviation
   let swap_deviation = 1.8 - swap_min

@@ -603,43 +603,27 @@ core is extracted and the logic co-simulated.
 10. Layout
 ==========
 
-The sense core is drawn by ``layout/sense_core.tcl`` with the kit's device
-generators and is shown below. The ring lies across the top, with bias,
-stack and buffer under it. In the bias's PMOS mirror row every output pair is
-centred on MP2, while MP1 and MP2, which set the beta multiplier's ratio, stand
-side by side and are not in common centroid (design review finding D7, taken
-by the next build). The ring's source resistors, a 17-finger res_generic_po
-snake and a 3-finger res_high_po snake, stand left of the converter. The three
-ring stages stand between two dummy loads at one 13 um pitch, each over its
-MIM load, and the ring's eight 16/4 PMOS mirror devices stand in one row with
-the diode and its copy in the middle and each stage's pair placed
-symmetrically about them.
+The sense core is one macro, drawn by ``layout/sense_core.tcl`` with the
+kit's device generators and shown below. The ring keeps its own origin on the
+right. Left to right it holds the source resistors (a 17-finger
+res_generic_po snake and a 3-finger res_high_po snake), the converter and its
+NMOS diode, and one row of five equal columns at a 13 um pitch: the dummy
+load on ring1, stages 1 to 3, and the dummy load on ring2, each over its MIM
+load. The ring's eight 16/4 PMOS mirror devices stand in one row above the
+stages, with the diode and its copy in the middle and each stage's pair placed
+symmetrically about them, and the run control sits above the mirror. The bias
+stands left of the ring across a routing gap. Its mirror units form a
+three-by-six array in which MP1 and MP2 make a cross-coupled quad about the
+MP3 pair. The stack sits above the converter and the buffer under the right
+end of the row. A p-tap ring on vss closes the macro, and the pins ``vdd``,
+``vss``, ``vreg``, ``run``, ``ring_out`` and ``iota`` cross it to the edge.
 
 .. image:: sense_core_layout.png
-   :alt: drawn sense core leaves
+   :alt: drawn sense core macro
 
-The leaves have the area and wiring capacitance in the table below, from the
-extraction of the CI run at 2305329.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 35 35
-
-   * - Leaf
-     - Area
-     - Wiring capacitance
-   * - bias
-     - 5790 um2
-     - 595 fF
-   * - ring
-     - 4960 um2
-     - 311 fF
-   * - ring_buffer
-     - 120 um2
-     - 21 fF
-   * - vbe_stack
-     - 101 um2
-     - 4 fF
+The macro is 177.5 um by 57.6 um, 10,281 um2 (@@area), and the bias within
+it 3,480 um2. The second sense point adds one more macro and the dummy diode
+of its bias output.
 
 11. Verification
 ================
@@ -652,7 +636,7 @@ self-checking cocotb bench against the model's arithmetic, with the reset
 test in Icarus) and ``logic_flow`` (the kit's stock OpenROAD flow, routed, at
 slow and fast corners with a 5% derate).
 
-Four planted faults, each a slip a designer could make, are applied to a copy
+Five planted faults, each a slip a designer could make, are applied to a copy
 of the project by sign-off and must each fail a row that passes without them.
 They are listed in the table below.
 
@@ -671,9 +655,12 @@ They are listed in the table below.
      - bias_current
    * - open_degen_via
      - An open via in the converter's degeneration path of the drawn ring.
-     - LVS of the ring
+     - LVS of the sense_core macro
    * - release_at_or_below
      - The release compare taken at or below release.
+     - logic_failures
+   * - remote_state_left_out
+     - The remote's stored shutdown state left out of shdn.
      - logic_failures
 
 With the short bias resistor the core current rises from 2.0 uA to 4.7 uA at
