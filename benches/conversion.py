@@ -29,9 +29,11 @@ def whole_deck(settings, slope_code, offset_code, window_long=True, ramp_s=None,
     inputs = ["clk", "rst_n", "ring", "one" if window_long else "zero"]
     inputs += bits(slope_code, 18) + bits(offset_code, 16)
     inputs += bits(TRIP_C, 9) + bits(RELEASE_C, 9)
+    inputs += ["zero", "zero"] + bits(0, 18) + bits(0, 16)
     counts = ["count%d" % index for index in reversed(range(13))]
     temps = ["temp%d" % index for index in reversed(range(12))]
     outputs = counts + temps + ["eoc", "shdn", "fault", "gate"]
+    outputs += ["run_local", "run_remote", "channel", "gate_remote"]
     read_counts = ["c%d" % index for index in reversed(range(13))]
     read_temps = ["t%d" % index for index in reversed(range(12))]
     flags = ["veoc", "vshdn", "vfault", "vgate"]

@@ -13,6 +13,7 @@ CASES = ROOT / "benches" / "logic"
 SOURCES = ["rtl/synchroniser.sv",
            "rtl/ring_counter.sv",
            "rtl/clock_watchdog.sv",
+           "rtl/ring_channel.sv",
            "rtl/temperature_arithmetic.sv",
            "rtl/conversion_sequencer.sv",
            "rtl/riotherm_logic.sv"]
@@ -23,8 +24,11 @@ UNKNOWN_PRINTED = 3
 # Each reset case needs a simulation of its own, started at time zero
 RUNS = [("reset_ring_running", "reset_cases", "reset_ring_running"),
         ("reset_ring_silent", "reset_cases", "reset_ring_silent"),
+        ("reset_both_running", "remote_reset_cases", "reset_both_running"),
+        ("reset_both_silent", "remote_reset_cases", "reset_both_silent"),
         ("directed", "directed_cases", None),
-        ("random", "random_cases", None)]
+        ("random", "random_cases", None),
+        ("remote", "remote_cases", None)]
 
 
 class BenchError(RuntimeError):

@@ -7,22 +7,35 @@
 module conversion_sequencer (
     input  logic               clk,
     input  logic               reset_n,
-    input  logic               acknowledge,
-    input  logic               alarm,
-    input  logic        [12:0] ring_count,
+    input  logic               remote_on,
+    input  logic               acknowledge_local,
+    input  logic               acknowledge_remote,
+    input  logic               alarm_local,
+    input  logic               alarm_remote,
+    input  logic        [12:0] ring_count_local,
+    input  logic        [12:0] ring_count_remote,
     input  logic               window_long,
     input  logic signed [17:0] trim_slope,
     input  logic signed [15:0] trim_offset,
+    input  logic signed [17:0] trim_slope_remote,
+    input  logic signed [15:0] trim_offset_remote,
     input  logic signed  [8:0] trip,
     input  logic signed  [8:0] \release ,
-    output logic               gate,
+    output logic               remote_mode,
+    output logic               run_remote,
+    output logic               gate_local,
+    output logic               gate_remote,
     output logic               counter_clear,
-    output logic               alarm_taken,
+    output logic               alarm_taken_local,
+    output logic               alarm_taken_remote,
     output logic        [12:0] count,
     output logic signed [11:0] temp,
     output logic               eoc,
-    output logic               shutdown,
-    output logic               fault
+    output logic               channel,
+    output logic               shutdown_local,
+    output logic               shutdown_remote,
+    output logic               fault_local,
+    output logic               fault_remote
 );
 
     // ---------------------------------------------------------------------
@@ -51,13 +64,23 @@ module conversion_sequencer (
     logic  [8:0] step;
     logic  [8:0] window_last;
     logic        window_mode;
+    logic        window_remote;
+    logic        stop_done;
+    logic        local_synced;
+    logic        remote_synced;
+    logic        local_previous;
+    logic        remote_previous;
     logic        acknowledge_synced;
-    logic        acknowledge_previous;
+    logic        acknowledge_edge;
     logic        acknowledge_rose;
     logic        acknowledge_fault;
-    logic        alarm_synced;
-    logic        spoiled;
+    logic        alarm_local_synced;
+    logic        alarm_remote_synced;
+    logic        spoiled_local;
+    logic        spoiled_remote;
     logic [12:0] raw_count;
+    logic signed [17:0] slope;
+    logic signed [15:0] offset;
     logic [12:0] scaled_count;
     logic        short_overflow;
 
@@ -67,22 +90,46 @@ module conversion_sequencer (
     logic               below_release;
     logic               conversion_fault;
 
-    // Crossings from the ring domain
+    // Crossings from the ring domains
     synchroniser acknowledge_synchroniser (
         .clock   (clk),
         .clear_n (reset_n),
-        .data    (acknowledge),
-        .synced  (acknowledge_synced)
+        .data    (acknowledge_local),
+        .synced  (local_synced)
+    );
+
+    synchroniser remote_acknowledge_synchroniser (
+        .clock   (clk),
+        .clear_n (reset_n),
+        .data    (acknowledge_remote),
+        .synced  (remote_synced)
     );
 
     synchroniser alarm_synchroniser (
         .clock   (clk),
         .clear_n (reset_n),
-        .data    (alarm),
-        .synced  (alarm_synced)
+        .data    (alarm_local),
+        .synced  (alarm_local_synced)
     );
 
+    synchroniser remote_alarm_synchroniser (
+        .clock   (clk),
+        .clear_n (reset_n),
+        .data    (alarm_remote),
+        .synced  (alarm_remote_synced)
+    );
+
+    // Mode, sampled while reset is held
+    always_ff @(posedge clk)
+        if (!reset_n) remote_mode <= remote_on;
+
+    // Channel of the window under way
+    assign acknowledge_synced = window_remote ? remote_synced : local_synced;
+    assign acknowledge_edge   = window_remote ? remote_synced && !remote_previous
+                                              : local_synced && !local_previous;
+
     assign window_last = window_mode ? LONG_LAST : SHORT_LAST;
+    assign stop_done   = state == STOP && (!acknowledge_synced || step == STOP_LAST);
 
     // State and step counter
     always_ff @(posedge clk or negedge reset_n)
@@ -107,7 +154,7 @@ module conversion_sequencer (
                         step  <= '0;
                     end
                 STOP:
-                    if (!acknowledge_synced || step == STOP_LAST) begin
+                    if (stop_done) begin
                         state <= COMPUTE;
                         step  <= '0;
                     end
@@ -127,20 +174,33 @@ module conversion_sequencer (
             endcase
         end
 
-    // Gate, counter clear and window mode
+    // Ring swap
+    // Once STOP has taken the count, run passes to the other ring on one
+    // edge. COMPUTE, EOC and CLEAR then give the new ring four clk cycles
+    // before its gate rises.
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n)                    run_remote <= 1'b0;
+        else if (remote_mode && stop_done) run_remote <= !run_remote;
+
+    // Gates, counter clear and window mode
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            gate          <= 1'b0;
+            gate_local    <= 1'b0;
+            gate_remote   <= 1'b0;
+            window_remote <= 1'b0;
             counter_clear <= 1'b0;
             window_mode   <= 1'b0;
         end else begin
             counter_clear <= (state == SETTLE && step == SETTLE_LAST) ||
                              state == EOC;
             if (state == CLEAR) begin
-                gate        <= 1'b1;
-                window_mode <= window_long;
+                gate_local    <= !run_remote;
+                gate_remote   <= run_remote;
+                window_remote <= run_remote;
+                window_mode   <= window_long;
             end else if (state == WINDOW && step == window_last) begin
-                gate <= 1'b0;
+                gate_local  <= 1'b0;
+                gate_remote <= 1'b0;
             end
         end
 
@@ -153,20 +213,21 @@ module conversion_sequencer (
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            acknowledge_previous <= 1'b0;
-            acknowledge_rose     <= 1'b0;
-            acknowledge_fault    <= 1'b0;
-            raw_count            <= '0;
+            local_previous    <= 1'b0;
+            remote_previous   <= 1'b0;
+            acknowledge_rose  <= 1'b0;
+            acknowledge_fault <= 1'b0;
+            raw_count         <= '0;
         end else begin
-            acknowledge_previous <= acknowledge_synced;
+            local_previous  <= local_synced;
+            remote_previous <= remote_synced;
 
             // The acknowledge is in time when the first synchroniser flop
             // takes it high by the fourth clk edge after the gate rises. The
             // two flops add two edges, so its rise is accepted up to step 5.
             if (state == CLEAR)
                 acknowledge_rose <= 1'b0;
-            else if (state == WINDOW && step <= ACKNOWLEDGE_LAST &&
-                     acknowledge_synced && !acknowledge_previous)
+            else if (state == WINDOW && step <= ACKNOWLEDGE_LAST && acknowledge_edge)
                 acknowledge_rose <= 1'b1;
 
             // Count capture, or zero on timeout
@@ -175,7 +236,8 @@ module conversion_sequencer (
             // at least one clk cycle.
             if (state == STOP) begin
                 if (!acknowledge_synced) begin
-                    raw_count         <= ring_count;
+                    raw_count         <= window_remote ? ring_count_remote
+                                                       : ring_count_local;
                     acknowledge_fault <= !acknowledge_rose;
                 end else if (step == STOP_LAST) begin
                     raw_count         <= '0;
@@ -199,10 +261,13 @@ module conversion_sequencer (
             else                        scaled_count <= {raw_count[9:0], 3'b000};
         end
 
+    assign slope  = window_remote ? trim_slope_remote  : trim_slope;
+    assign offset = window_remote ? trim_offset_remote : trim_offset;
+
     temperature_arithmetic arithmetic (
         .count         (scaled_count),
-        .trim_slope    (trim_slope),
-        .trim_offset   (trim_offset),
+        .trim_slope    (slope),
+        .trim_offset   (offset),
         .trip          (trip),
         .\release      (\release ),
         .temperature   (temperature),
@@ -211,49 +276,73 @@ module conversion_sequencer (
         .below_release (below_release)
     );
 
-    assign conversion_fault = implausible || short_overflow ||
-                              acknowledge_fault || spoiled;
+    assign conversion_fault = implausible || short_overflow || acknowledge_fault ||
+                              (window_remote ? spoiled_remote : spoiled_local);
 
     // ---------------------------------------------------------------------
-    // Results and stored shutdown state
+    // Results and stored shutdown states
     // ---------------------------------------------------------------------
-    // Shutdown is set by reset, by any fault, by the watchdog and by a
-    // reading at or above trip; only a fault-free reading below release
-    // clears it. Setting is tested first, so it wins when release >= trip.
+    // Each channel's shutdown is set by reset, by its faults, by its watchdog
+    // and by its reading at or above trip; only its own fault-free reading
+    // below release clears it. Setting is tested first, so it wins when
+    // release >= trip.
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            count       <= '0;
-            temp        <= '0;
-            eoc         <= 1'b0;
-            shutdown    <= 1'b1;
-            fault       <= 1'b0;
-            spoiled     <= 1'b0;
-            alarm_taken <= 1'b0;
+            count              <= '0;
+            temp               <= '0;
+            eoc                <= 1'b0;
+            channel            <= 1'b0;
+            shutdown_local     <= 1'b1;
+            shutdown_remote    <= 1'b1;
+            fault_local        <= 1'b0;
+            fault_remote       <= 1'b0;
+            spoiled_local      <= 1'b0;
+            spoiled_remote     <= 1'b0;
+            alarm_taken_local  <= 1'b0;
+            alarm_taken_remote <= 1'b0;
         end else begin
             eoc <= 1'b0;
 
             if (state == COMPUTE && step == COMPUTE_LAST) begin
-                count <= scaled_count;
-                temp  <= temperature;
-                eoc   <= 1'b1;
-                fault <= conversion_fault;
-                if (conversion_fault || at_trip) shutdown <= 1'b1;
-                else if (below_release)          shutdown <= 1'b0;
+                count   <= scaled_count;
+                temp    <= temperature;
+                eoc     <= 1'b1;
+                channel <= window_remote;
+                if (window_remote) begin
+                    fault_remote <= conversion_fault;
+                    if (conversion_fault || at_trip) shutdown_remote <= 1'b1;
+                    else if (below_release)          shutdown_remote <= 1'b0;
+                end else begin
+                    fault_local <= conversion_fault;
+                    if (conversion_fault || at_trip) shutdown_local <= 1'b1;
+                    else if (below_release)          shutdown_local <= 1'b0;
+                end
             end
 
-            if (state == CLEAR) spoiled <= 1'b0;
-
-            // Watchdog alarm taken into the stored state
-            // Only the arrival of the alarm spoils the conversion under way;
-            // the next window starts after it and may clear shdn.
-            alarm_taken <= alarm_synced;
-            if (alarm_synced) begin
-                shutdown <= 1'b1;
-                fault    <= 1'b1;
+            if (state == CLEAR) begin
+                if (run_remote) spoiled_remote <= 1'b0;
+                else            spoiled_local  <= 1'b0;
             end
-            if (alarm_synced && !alarm_taken)
-                spoiled <= 1'b1;
+
+            // Watchdog alarms taken into the stored states
+            // Only the arrival of an alarm spoils its channel's conversion
+            // under way; the channel's next window starts after it and may
+            // clear shdn.
+            alarm_taken_local  <= alarm_local_synced;
+            alarm_taken_remote <= alarm_remote_synced;
+            if (alarm_local_synced) begin
+                shutdown_local <= 1'b1;
+                fault_local    <= 1'b1;
+            end
+            if (alarm_remote_synced) begin
+                shutdown_remote <= 1'b1;
+                fault_remote    <= 1'b1;
+            end
+            if (alarm_local_synced && !alarm_taken_local)
+                spoiled_local <= 1'b1;
+            if (alarm_remote_synced && !alarm_taken_remote)
+                spoiled_remote <= 1'b1;
         end
 
 endmodule

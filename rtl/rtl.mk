@@ -10,6 +10,7 @@ RTL_BUILD      := build/rtl
 RTL_SOURCES    := rtl/synchroniser.sv \
                   rtl/ring_counter.sv \
                   rtl/clock_watchdog.sv \
+                  rtl/ring_channel.sv \
                   rtl/temperature_arithmetic.sv \
                   rtl/conversion_sequencer.sv \
                   rtl/riotherm_logic.sv

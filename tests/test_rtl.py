@@ -70,6 +70,11 @@ def test_cosim_smoke(built):
     assert float(values["fault"]) == 0.0
     assert float(values["unknown_outputs"]) == 0.0
 
+    # remote_on tied low: the local ring runs throughout
+    assert float(values["run_local_low"]) == 1.0
+    assert float(values["run_remote_high"]) == 0.0
+    assert float(values["channel_high"]) == 0.0
+
     # Reset at 2.2 us, then 40 + 1 + 32 cycles and STOP, COMPUTE
     first = float(values["first_eoc"])
     second = float(values["second_eoc"])

@@ -59,6 +59,7 @@ TIMED_OUT_HZ      = 0.25e6          # acknowledge falls after STOP has timed out
 
 STATES = {"SETTLE": 0, "CLEAR": 1, "WINDOW": 2, "STOP": 3, "COMPUTE": 4, "EOC": 5}
 OUTPUTS = ("count", "temp", "eoc", "shdn", "fault")
+WATCHED = OUTPUTS + ("run_local", "run_remote", "channel")
 
 SHORT_SATURATED = 1024              # any raw 32-cycle count from here reads 8191
 COUNTER_FULL = 8191
@@ -155,8 +156,10 @@ class Device:
         self.burst_delay_ps = 0
         self.watch_task = None
         self.reset_sample = None
+        self.reset_ports = None
         self.settings = {"window_long": True, "slope": 16384, "offset": -1280,
-                         "trip": 125, "release": 100}
+                         "trip": 125, "release": 100, "remote_on": False,
+                         "slope_remote": 0, "offset_remote": 0}
         self.shutdown = True
 
     # Inputs
@@ -168,11 +171,15 @@ class Device:
         self.dut.trim_offset.value = self.settings["offset"]
         self.dut.trip.value = self.settings["trip"]
         getattr(self.dut, "release").value = self.settings["release"]
+        self.dut.remote_on.value = int(self.settings["remote_on"])
+        self.dut.trim_slope_remote.value = self.settings["slope_remote"]
+        self.dut.trim_offset_remote.value = self.settings["offset_remote"]
 
     def start(self, ring_hz=RESET_RING_HZ):
         """Every input driven from the call, clk running from low."""
         self.dut.rst_n.value = 1
         self.dut.ring.value = 0
+        self.dut.ring_remote.value = 0
         self.drive()
         if ring_hz:
             self.ring_periodic(ring_hz)
@@ -193,6 +200,8 @@ class Device:
             self.watch_task = cocotb.start_soon(self.watch_outputs())
         await Timer(RESET_LOW_NS // 2, "ns")
         self.reset_sample = self.sample()
+        self.reset_ports = {name: sample_value(getattr(self.dut, name))
+                            for name in ("run_local", "run_remote", "channel")}
         await Timer(RESET_LOW_NS - RESET_LOW_NS // 2 - 1, "ns")
         self.dut.rst_n.value = 1
         self.shutdown = True
@@ -201,11 +210,11 @@ class Device:
     # Unknown outputs, sampled at every change, every clk edge and while clk is held
     async def watch_outputs(self):
         dut = self.dut
-        signals = [getattr(dut, name) for name in OUTPUTS]
+        signals = [getattr(dut, name) for name in WATCHED]
         while True:
             await ReadOnly()
-            values = {name: str(getattr(dut, name).value) for name in OUTPUTS}
-            if not all(getattr(dut, name).value.is_resolvable for name in OUTPUTS):
+            values = {name: str(getattr(dut, name).value) for name in WATCHED}
+            if not all(getattr(dut, name).value.is_resolvable for name in WATCHED):
                 self.checker.unknown(get_sim_time("ns"), values)
             await First(*[ValueChange(signal) for signal in signals],
                         RisingEdge(dut.clk), FallingEdge(dut.clk),

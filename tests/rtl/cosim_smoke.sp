@@ -33,27 +33,34 @@ alow  zero low_level
 * -----------------------------------------------------------------------------
 * Logic
 * -----------------------------------------------------------------------------
-* Input vector, 56 bits, each bus most significant bit first:
+* Input vector, 92 bits, each bus most significant bit first:
 *   0 clk, 1 rst_n, 2 ring, 3 window_long, 4-21 trim_slope[17:0],
-*   22-37 trim_offset[15:0], 38-46 trip[8:0], 47-55 release[8:0]
-* Output vector, 28 bits, each bus most significant bit first:
-*   0-12 count[12:0], 13-24 temp[11:0], 25 eoc, 26 shdn, 27 fault
+*   22-37 trim_offset[15:0], 38-46 trip[8:0], 47-55 release[8:0],
+*   56 ring_remote, 57 remote_on, 58-75 trim_slope_remote[17:0],
+*   76-91 trim_offset_remote[15:0]
+* Output vector, 33 bits, each bus most significant bit first:
+*   0-12 count[12:0], 13-24 temp[11:0], 25 eoc, 26 shdn, 27 fault,
+*   28 gate, 29 run_local, 30 run_remote, 31 channel, 32 gate_remote
 *
 * window_long  0        32-cycle window
 * trim_slope   14895    0.2273 C per count
 * trim_offset  -6583    -205.72 C
 * trip         125 C
 * release      100 C
+* remote_on    0        local channel only, remote ring and trim tied low
 
 adut [clk rst_n ring zero
 + zero zero zero zero one one one zero one zero zero zero one zero one one one one
 + one one one zero zero one one zero zero one zero zero one zero zero one
 + zero zero one one one one one zero one
-+ zero zero one one zero zero one zero zero]
++ zero zero one one zero zero one zero zero
++ zero zero
++ zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
++ zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero]
 + [count12 count11 count10 count9 count8 count7 count6 count5 count4 count3
 + count2 count1 count0
 + temp11 temp10 temp9 temp8 temp7 temp6 temp5 temp4 temp3 temp2 temp1 temp0
-+ eoc shdn fault gate] logic_model
++ eoc shdn fault gate run_local run_remote channel gate_remote] logic_model
 .model logic_model d_cosim simulation="ivlng"
 + sim_args=["build/rtl/riotherm_cosim.vvp"] delay=1e-12
 
@@ -65,10 +72,10 @@ adut [clk rst_n ring zero
 aread [count12 count11 count10 count9 count8 count7 count6 count5 count4 count3
 + count2 count1 count0
 + temp11 temp10 temp9 temp8 temp7 temp6 temp5 temp4 temp3 temp2 temp1 temp0
-+ eoc shdn fault]
++ eoc shdn fault run_local run_remote channel]
 + [c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
 + t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
-+ veoc vshdn vfault] readout
++ veoc vshdn vfault vrun_local vrun_remote vchannel] readout
 .model readout dac_bridge out_low=0 out_high=1 out_undef=2
 + input_load=1e-12 t_rise=1e-12 t_fall=1e-12
 
@@ -76,6 +83,7 @@ aread [count12 count11 count10 count9 count8 count7 count6 count5 count4 count3
 set num_threads=1
 save c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
 + t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 veoc vshdn vfault
++ vrun_local vrun_remote vchannel
 tran 10n 170u
 
 * Final values
@@ -91,10 +99,16 @@ let temp_last  = temp[last]
 let shdn_last  = v(vshdn)[last]
 let fault_last = v(vfault)[last]
 
+* Remote ports, from the reset release on
+meas tran run_local_low   min v(vrun_local)  from=3u to=170u
+meas tran run_remote_high max v(vrun_remote) from=3u to=170u
+meas tran channel_high    max v(vchannel)    from=3u to=170u
+
 * Outputs ever unknown
 let unknown = 0
 foreach bit c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
 + t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 veoc vshdn vfault
++ vrun_local vrun_remote vchannel
   if vecmax(v($bit)) > 1.5
     let unknown = unknown + 1
   end
@@ -112,6 +126,9 @@ echo "shdn = $&shdn_last"
 echo "fault = $&fault_last"
 echo "first_eoc = $&first_eoc"
 echo "second_eoc = $&second_eoc"
+echo "run_local_low = $&run_local_low"
+echo "run_remote_high = $&run_remote_high"
+echo "channel_high = $&channel_high"
 echo "unknown_outputs = $&unknown"
 .endc
 

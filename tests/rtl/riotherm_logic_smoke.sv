@@ -50,21 +50,32 @@ module riotherm_logic_smoke;
     logic               eoc;
     logic               shdn;
     logic               fault;
+    logic               run_local;
+    logic               run_remote;
+    logic               channel;
 
+    // Remote channel tied off, as with remote_on low in the IP
     riotherm_logic dut (
-        .clk         (clk),
-        .rst_n       (rst_n),
-        .ring        (ring),
-        .window_long (window_long),
-        .trim_slope  (trim_slope),
-        .trim_offset (trim_offset),
-        .trip        (trip),
-        .\release    (release_level),
-        .count       (count),
-        .temp        (temp),
-        .eoc         (eoc),
-        .shdn        (shdn),
-        .fault       (fault)
+        .clk                (clk),
+        .rst_n              (rst_n),
+        .ring               (ring),
+        .ring_remote        (1'b0),
+        .remote_on          (1'b0),
+        .window_long        (window_long),
+        .trim_slope         (trim_slope),
+        .trim_offset        (trim_offset),
+        .trim_slope_remote  (18'sd0),
+        .trim_offset_remote (16'sd0),
+        .trip               (trip),
+        .\release           (release_level),
+        .count              (count),
+        .temp               (temp),
+        .eoc                (eoc),
+        .shdn               (shdn),
+        .fault              (fault),
+        .run_local          (run_local),
+        .run_remote         (run_remote),
+        .channel            (channel)
     );
 
     // ---------------------------------------------------------------------
