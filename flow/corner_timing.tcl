@@ -33,8 +33,8 @@ proc domain_slack {clock delay} {
     return [get_property $end slack]
 }
 
-foreach clock {clk ring} {
-    puts [format "%-5s setup %10.4f ns   hold %8.4f ns" $clock \
+foreach clock {clk ring ring_remote} {
+    puts [format "%-11s setup %10.4f ns   hold %8.4f ns" $clock \
         [domain_slack $clock max] [domain_slack $clock min]]
 }
 

@@ -8,9 +8,11 @@ import sys
 from pathlib import Path
 
 CORNERS = ("slow", "fast")
+DOMAINS = ("clk", "ring", "ring_remote")
 SLACK_LIMIT_NS = 1e6
 
 VIOLATIONS = re.compile(r"Number of violations = (\S+?)\.?\s*$", re.MULTILINE)
+DOMAIN_LINE = r"^{}\s+setup\s+(\S+) ns\s+hold\s+(\S+) ns\s*$"
 
 
 class FigureError(Exception):
@@ -53,6 +55,40 @@ def slacks(text):
     return figures
 
 
+def checked_slack(text, name):
+    try:
+        value = float(text)
+    except ValueError:
+        raise FigureError(f"unreadable {name} '{text}'") from None
+    if not math.isfinite(value) or abs(value) >= SLACK_LIMIT_NS:
+        raise FigureError(f"{name} {value} ns is unconstrained")
+    return value
+
+
+def domain_slacks(text):
+    """Setup and hold slack of each clock domain's own paths at one corner."""
+    figures = {}
+    for domain in DOMAINS:
+        found = re.findall(DOMAIN_LINE.format(re.escape(domain)), text, re.MULTILINE)
+        if len(found) != 1:
+            raise FigureError(f"the {domain} domain printed {len(found)} times, not once")
+        setup, hold = found[0]
+        figures[domain] = {"setup": checked_slack(setup, f"{domain} setup slack"),
+                           "hold": checked_slack(hold, f"{domain} hold slack")}
+    return figures
+
+
+def domain_figures(timing_reports):
+    """Worst slack of each clock domain over the corners."""
+    corner_slacks = [domain_slacks(text) for text in timing_reports.values()]
+    lines = []
+    for domain in DOMAINS:
+        for check in ("setup", "hold"):
+            worst = min(values[domain][check] for values in corner_slacks)
+            lines.append(f"{check}_slack_{domain}_ns = {worst:.4f}")
+    return lines
+
+
 def size(text):
     cells = named_value(text, "cells")
     if cells <= 0 or cells != int(cells):
@@ -89,10 +125,10 @@ def main(arguments):
         return 2
     route_path, size_path, *timing_paths = map(Path, arguments)
     try:
-        lines = figures(route_path.read_text(),
-                        {corner: path.read_text()
-                         for corner, path in zip(CORNERS, timing_paths)},
-                        size_path.read_text())
+        reports = {corner: path.read_text()
+                   for corner, path in zip(CORNERS, timing_paths)}
+        lines = figures(route_path.read_text(), reports, size_path.read_text())
+        lines += domain_figures(reports)
     except (OSError, FigureError) as error:
         print(f"flow_figures: {error}", file=sys.stderr)
         return 1

@@ -15,17 +15,20 @@ set port_load        0.010
 
 create_clock -name clk  -period $clock_period [get_ports clk]
 
-# The ring is timed at 50 MHz, well above the 16 MHz at which a 32-cycle
+# Both rings are timed at 50 MHz, well above the 16 MHz at which a 32-cycle
 # count already faults, so every count that the logic must take is covered.
-create_clock -name ring -period $ring_period  [get_ports ring]
+create_clock -name ring        -period $ring_period [get_ports ring]
+create_clock -name ring_remote -period $ring_period [get_ports ring_remote]
 
 # Crossings
-# The acknowledge, the alarm, its echo and the reset cross through two-flop
-# synchronisers. The clk domain reads the ring count, and releases the
-# counter's clear, only while the counter's enable is low and its value held.
+# The acknowledges, the alarms, their echoes and the resets cross through
+# two-flop synchronisers. The clk domain reads a ring count, and releases the
+# counters' clear, only while that counter's enable is low and its value held.
+# The two rings never meet in one register.
 set_clock_groups -asynchronous \
     -group [get_clocks clk] \
-    -group [get_clocks ring]
+    -group [get_clocks ring] \
+    -group [get_clocks ring_remote]
 
 # -----------------------------------------------------------------------------
 # Ports

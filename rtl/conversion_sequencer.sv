@@ -179,7 +179,7 @@ module conversion_sequencer (
     // edge. COMPUTE, EOC and CLEAR then give the new ring four clk cycles
     // before its gate rises.
     always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n)                    run_remote <= 1'b0;
+        if (!reset_n)                      run_remote <= 1'b0;
         else if (remote_mode && stop_done) run_remote <= !run_remote;
 
     // Gates, counter clear and window mode
