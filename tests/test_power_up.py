@@ -4,6 +4,7 @@
 
 import pytest
 
+import conversion as conversion_bench
 import measure
 import power_up
 import spice
@@ -275,3 +276,173 @@ def test_garbled_case_file_fails(tmp_path):
     (tmp_path / "shdn.txt").write_text("0 0\n1e-6 x\n")
     with pytest.raises(spice.SimulationError):
         power_up.read_case(tmp_path)
+
+
+# -----------------------------------------------------------------------------
+# Remote channel
+# -----------------------------------------------------------------------------
+# Fast ramp with remote_on high: local window 42.5 us to 74.5 us and EOC at
+# 79.5 us, remote windows from 83.5 us and 161.5 us with EOCs at 118.5 us and
+# 196.5 us, the local's second EOC at 157.5 us between them
+
+REMOTE_OPEN_S = (83.5e-6, 161.5e-6)
+REMOTE_EOC_S = 118.5e-6
+EOCS = ((EOC_S, 0), (REMOTE_EOC_S, 1), (157.5e-6, 0), (196.5e-6, 1))
+END_S = 210e-6
+
+
+def steps(changes, end_s=END_S, step_s=0.1e-6, start=0.0):
+    """Piecewise-constant wave: each (time, value) holds from its time on."""
+    times = [index * step_s for index in range(int(end_s / step_s) + 1)]
+    values = []
+    for time in times:
+        value = start
+        for change_s, level in changes:
+            if time >= change_s:
+                value = level
+        values.append(value)
+    return times, values
+
+
+def remote_ring(first_hz, settled_hz, end_s=END_S):
+    """Remote ring running only between its swaps, 4 us before each window."""
+    spans = [(opening - 4e-6, opening + 35e-6) for opening in REMOTE_OPEN_S]
+
+    def phase(time):
+        total = 0.25
+        for (start, stop), frequency in zip(spans, (first_hz, settled_hz)):
+            total += frequency * (min(max(time, start), stop) - start)
+        return total
+
+    return ring_from_phase(phase, end_s=end_s)
+
+
+def remote_waves(local_code=216.0, remote_code=216.0, remote_fault=0.0, shdn_low_s=REMOTE_EOC_S,
+                 ring=None, remote_count=1024.0, channel=None):
+    eoc_changes = []
+    for time, _ in EOCS:
+        eoc_changes += [(time, 1.0), (time + 1e-6, 0.0)]
+    channel = channel if channel is not None else [(time, float(number))
+                                                   for time, number in EOCS]
+    return {"eoc": steps(eoc_changes),
+            "count": steps([(EOC_S, 1024.0), (REMOTE_EOC_S, remote_count)]),
+            "code": steps([(EOC_S, local_code), (REMOTE_EOC_S, remote_code)]),
+            "fault": steps([(REMOTE_EOC_S, remote_fault)]),
+            "shdn": steps([(0.05e-6, 1.0), (shdn_low_s, 0.0)]),
+            "channel": steps(channel),
+            "gate_remote": steps([(REMOTE_OPEN_S[0], 1.0), (REMOTE_OPEN_S[0] + 32e-6, 0.0),
+                                  (REMOTE_OPEN_S[1], 1.0), (REMOTE_OPEN_S[1] + 32e-6, 0.0)],
+                                 step_s=1e-9),
+            "undefined": steps([]),
+            "ring": ring if ring is not None else remote_ring(4e6, 4e6),
+            "vreg": steps([(20e-6, 1.8)]),
+            "vreg_far": steps([(20e-6, 1.79), (100e-6, 1.83)])}
+
+
+def remote_figures(wave_set, bench_temp=27.0):
+    return power_up.remote_conversion(wave_set, 0.9, 0.3e-6, 0.0, bench_temp)
+
+
+def test_channel_eoc_picks_each_channel():
+    wave_set = remote_waves(local_code=200.0, remote_code=232.0)
+    time, sample = conversion_bench.channel_eoc(wave_set, conversion_bench.LOCAL)
+    assert time == pytest.approx(EOC_S, abs=0.1e-6)
+    assert sample["code"] == 200.0
+    time, sample = conversion_bench.channel_eoc(wave_set, conversion_bench.REMOTE)
+    assert time == pytest.approx(REMOTE_EOC_S, abs=0.1e-6)
+    assert sample["code"] == 232.0
+
+
+def test_channel_eoc_fails_without_the_channel_or_with_it_unknown():
+    only_local = remote_waves(channel=[(0.0, 0.0)])
+    with pytest.raises(measure.MeasureError):
+        conversion_bench.channel_eoc(only_local, conversion_bench.REMOTE)
+    unknown = remote_waves(channel=[(0.0, 0.0), (REMOTE_EOC_S, 2.0)])
+    with pytest.raises(measure.MeasureError):
+        conversion_bench.channel_eoc(unknown, conversion_bench.REMOTE)
+    wave_set = remote_waves()
+    wave_set["undefined"] = steps([(EOC_S, 1.0)])
+    with pytest.raises(measure.MeasureError):
+        conversion_bench.channel_eoc(wave_set, conversion_bench.REMOTE)
+
+
+def test_window_input_choices():
+    assert conversion_bench.window_input(True) == "one"
+    assert conversion_bench.window_input(False) == "zero"
+    assert conversion_bench.window_input("remote") == "run_remote"
+    with pytest.raises(measure.MeasureError):
+        conversion_bench.window_input("local")
+
+
+def test_gate_windows_in_order():
+    windows = power_up.gate_windows(remote_waves()["gate_remote"], 0.3e-6, 2)
+    assert windows[0] == pytest.approx((83.5e-6, 115.5e-6), abs=2e-9)
+    assert windows[1] == pytest.approx((161.5e-6, 193.5e-6), abs=2e-9)
+    with pytest.raises(measure.MeasureError):
+        power_up.gate_windows(remote_waves()["gate_remote"], 0.3e-6, 3)
+
+
+def test_known_remote_conversion():
+    figures = remote_figures(remote_waves())
+    assert figures["eoc_time_us"] == pytest.approx(118.5, abs=0.1)
+    assert figures["local_eoc_time_us"] == pytest.approx(79.5, abs=0.1)
+    assert figures["window_open_us"] == pytest.approx(83.5, abs=0.01)
+    assert figures["first_window_error_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["settled_frequency_mhz"] == pytest.approx(4.0, rel=1e-4)
+    assert figures["count_error"] == pytest.approx(0.0, abs=0.1)
+    assert figures["first_reading_error_c"] == pytest.approx(0.0)
+    assert figures["shdn_mismatches"] == 0
+    assert figures["peak_vreg_v"] == pytest.approx(1.83)
+
+
+def test_remote_first_window_against_its_second():
+    figures = remote_figures(remote_waves(ring=remote_ring(3.98e6, 4e6)))
+    assert figures["first_window_error_pct"] == pytest.approx(0.5, rel=1e-2)
+    assert figures["count_error"] == pytest.approx(0.0, abs=0.1)
+    figures = remote_figures(remote_waves(remote_count=1040.0))
+    assert figures["count_error"] == pytest.approx(2.0, abs=0.1)
+
+
+def test_remote_reading_uses_the_remote_eoc():
+    figures = remote_figures(remote_waves(local_code=216.0, remote_code=240.0))
+    assert figures["first_reading_c"] == pytest.approx(30.0)
+    assert figures["local_reading_c"] == pytest.approx(27.0)
+    assert figures["first_reading_error_c"] == pytest.approx(3.0)
+
+
+def test_shdn_falling_at_the_local_eoc_is_a_mismatch():
+    figures = remote_figures(remote_waves(shdn_low_s=EOC_S))
+    assert figures["shdn_mismatches"] == 1
+
+
+def test_remote_shdn_mismatches_of_either_channel():
+    held = pulse(0.05e-6, REMOTE_EOC_S - 0.05e-6)
+    cold, band, hot = (27.0, 0), (110.0, 0), (130.0, 0)
+    assert power_up.remote_shdn_mismatches(held, REMOTE_EOC_S, 0.0, cold, cold, 27.0) == 0
+    assert power_up.remote_shdn_mismatches(held, REMOTE_EOC_S, 0.0, band, cold, 27.0) == 1
+    assert power_up.remote_shdn_mismatches(held, REMOTE_EOC_S, 0.0, cold, band, 27.0) == 1
+    assert power_up.remote_shdn_mismatches(held, REMOTE_EOC_S, 1.0, cold, hot, 27.0) == 1
+    assert power_up.remote_shdn_mismatches(held, REMOTE_EOC_S, 1.0, hot, cold, 130.0) == 0
+    assert power_up.remote_shdn_mismatches(held, REMOTE_EOC_S, 0.0, cold, (27.0, 1), 27.0) == 1
+    with pytest.raises(measure.MeasureError):
+        power_up.remote_shdn_mismatches(held, REMOTE_EOC_S, 2.0, cold, cold, 27.0)
+
+
+def test_remote_before_local_fails():
+    channel = [(time, 1.0 - number) for time, number in EOCS]
+    with pytest.raises(measure.MeasureError):
+        remote_figures(remote_waves(channel=channel))
+
+
+def test_remote_cases_are_named_apart():
+    names = [(name, prefix) for name, _, _, prefix in power_up.cases(remote=True)]
+    assert names == [("ramp_10us_remote", "remote_"), ("ramp_100us_remote", "slow_ramp_remote_")]
+
+
+def test_remote_case_files_are_read(tmp_path):
+    for stem in power_up.REMOTE_FILES.values():
+        (tmp_path / (stem + ".txt")).write_text("0 0\n1e-6 1\n")
+    assert set(power_up.read_case(tmp_path, power_up.REMOTE_FILES)) == set(power_up.REMOTE_FILES)
+    (tmp_path / "gate_remote.txt").unlink()
+    with pytest.raises(spice.SimulationError):
+        power_up.read_case(tmp_path, power_up.REMOTE_FILES)
