@@ -1,5 +1,5 @@
 # =============================================================================
-# sense_core.tcl      Magic layout of the sense core leaf cells
+# sense_core.tcl      Magic layout of the sense core macro
 # =============================================================================
 
 set out_dir build/layout
@@ -17,7 +17,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# straight segments through the points, each point padded by half the width
+# segments padded by half the width
 proc path {layer width points} {
     set half [expr {$width / 2.0}]
     foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
@@ -42,9 +42,11 @@ proc via2 {x y} { pad metal2 $x $y 0.19; pad metal3 $x $y 0.2;  pad via2 $x $y 0
 proc via3 {x y} { pad metal3 $x $y 0.2;  pad metal4 $x $y 0.2;  pad via3 $x $y 0.16 }
 
 proc pin {name layer x1 y1 x2 y2 index} {
+    global current_cell pins
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
     port make $index
+    set pins($current_cell/$name) [list $layer $x1 $y1 $x2 $y2]
 }
 
 # -----------------------------------------------------------------------------
@@ -60,7 +62,7 @@ proc mos {name model w l x y args} {
     box values [um $x] [um $y] [um $x] [um $y]
     magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf 1 {*}$args
 
-    # the abutment box comes back in Magic's 5 nm internal units
+    # The abutment box comes back in Magic's 5 nm internal units.
     lassign [instance list abutment $name] x1 y1 x2 y2
     set left   [expr {$x1 / 200.0}]
     set bottom [expr {$y1 / 200.0}]
@@ -71,57 +73,61 @@ proc mos {name model w l x y args} {
         bottom $bottom top $top x [expr {($left + $right) / 2.0}] \
         y [expr {($bottom + $top) / 2.0}] inset $inset]
 
-    # a short gate's contact pads are under the metal1 minimum area
+    # A short gate's contact pads are under the metal1 minimum area, so they
+    # are widened away from the channel.
     if {$l < 0.3} {
         foreach {side sign} {top 1 bottom -1} {
-            lassign [gate $name $side] gx gy
-            rect metal1 [expr {$gx - 0.145}] [expr {$gy - $sign * 0.115}] \
-                        [expr {$gx + 0.145}] [expr {$gy + $sign * 0.175}]
+            lassign [gate $name $side] gate_x gate_y
+            rect metal1 [expr {$gate_x - 0.145}] [expr {$gate_y - $sign * 0.115}] \
+                        [expr {$gate_x + 0.145}] [expr {$gate_y + $sign * 0.175}]
         }
     }
 }
 
-proc dev {name key} { global device; return [dict get $device($name) $key] }
+proc field {name key} { global device; return [dict get $device($name) $key] }
 
-proc sd {name side} {
-    set offset [expr {[dev $name l] / 2.0 + 0.145}]
+proc strip {name side} {
+    set offset [expr {[field $name l] / 2.0 + 0.145}]
     set sign [expr {$side eq "a" ? -1 : 1}]
-    return [list [expr {[dev $name x] + $sign * $offset}] [dev $name y]]
+    return [list [expr {[field $name x] + $sign * $offset}] [field $name y]]
 }
 
 proc gate {name side} {
     if {$side eq "top"} {
-        return [list [dev $name x] [expr {[dev $name top] - [dev $name inset]}]]
+        return [list [field $name x] [expr {[field $name top] - [field $name inset]}]]
     }
-    return [list [dev $name x] [expr {[dev $name bottom] + [dev $name inset]}]]
+    return [list [field $name x] [expr {[field $name bottom] + [field $name inset]}]]
 }
 
-# strip to a ring rail, on a narrow line clear of the gate contact
+# strip to a ring rail
 proc to_rail {name side rail_y} {
-    lassign [sd $name $side] x y
-    set gate_half [expr {max([dev $name l] - 0.04, 0.29) / 2.0}]
-    set inner [expr {max([dev $name l] / 2.0 + 0.12, $gate_half + 0.14)}]
+    lassign [strip $name $side] x y
+    set gate_half [expr {max([field $name l] - 0.04, 0.29) / 2.0}]
+    set inner [expr {max([field $name l] / 2.0 + 0.12, $gate_half + 0.14)}]
     set sign [expr {$side eq "a" ? -1 : 1}]
-    set x1 [expr {[dev $name x] + $sign * $inner}]
+    set x1 [expr {[field $name x] + $sign * $inner}]
     set x2 [expr {$x1 + $sign * 0.14}]
     rect metal1 $x1 $y $x2 $rail_y
 }
 
-proc xof {point} { return [lindex $point 0] }
-proc yof {point} { return [lindex $point 1] }
+proc x_of {point} { return [lindex $point 0] }
+proc y_of {point} { return [lindex $point 1] }
 
 proc start_cell {name} {
-    global device
+    global device current_cell
     array unset device
+    set current_cell $name
     load $name -silent
     box values 0 0 0 0
 }
 
-proc save_cell {name} {
-    global out_dir
+proc finish_cell {name} {
+    global outline
     load $name
     select top cell
-    gds write $out_dir/$name.gds
+    lassign [box values] x1 y1 x2 y2
+    set outline($name) [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] \
+        [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
 }
 
 # -----------------------------------------------------------------------------
@@ -154,38 +160,39 @@ proc trigger {x0 tag} {
     }
 
     # series links, rail ties and gates
-    set pmid [yof [sd $Mpin1 a]]
-    set nmid [yof [sd $Mnin1 a]]
-    set link [dev $Mpin1 right]
-    m1 [list [xof [sd $Mpin1 b]] $pmid [xof [sd $Mpin2 a]] $pmid]
-    m1 [list [xof [sd $Mnin1 b]] $nmid [xof [sd $Mnin2 a]] $nmid]
+    set pmos_y [y_of [strip $Mpin1 a]]
+    set nmos_y [y_of [strip $Mnin1 a]]
+    set link [field $Mpin1 right]
+    m1 [list [x_of [strip $Mpin1 b]] $pmos_y [x_of [strip $Mpin2 a]] $pmos_y]
+    m1 [list [x_of [strip $Mnin1 b]] $nmos_y [x_of [strip $Mnin2 a]] $nmos_y]
     to_rail $Mpin1 a $row_top
     to_rail $Mnin1 a 0
     foreach {p n} [list $Mpfb $Mnfb $Mpin1 $Mnin1 $Mpin2 $Mnin2] {
         m1 [concat [gate $p bottom] [gate $n top]]
     }
 
-    # feedback drains to the opposite rails, sources to pup and pdn
+    # feedback devices
     set vss_x  [expr {$x0 + 0.5}]
     set vreg_x [expr {$x0 + 4.2}]
-    m1 [list [xof [sd $Mpfb a]] $pmid $vss_x $pmid $vss_x 0]
-    m1 [list [xof [sd $Mnfb b]] $nmid $vreg_x $nmid $vreg_x $row_top]
-    foreach {device mid} [list $Mpfb $pmid $Mnfb $nmid] {
-        set side [expr {$device eq $Mpfb ? "b" : "a"}]
-        via1 [xof [sd $device $side]] $mid
-        via1 $link $mid
-        m2 [list [xof [sd $device $side]] $mid $link $mid]
+    m1 [list [x_of [strip $Mpfb a]] $pmos_y $vss_x $pmos_y $vss_x 0]
+    m1 [list [x_of [strip $Mnfb b]] $nmos_y $vreg_x $nmos_y $vreg_x $row_top]
+    foreach {name middle} [list $Mpfb $pmos_y $Mnfb $nmos_y] {
+        set side [expr {$name eq $Mpfb ? "b" : "a"}]
+        via1 [x_of [strip $name $side]] $middle
+        via1 $link $middle
+        m2 [list [x_of [strip $name $side]] $middle $link $middle]
     }
 
-    # trig
+    # trig net
     set trig_x [expr {$x0 + 10.45}]
-    m1 [list [xof [sd $Mpin2 b]] $pmid $trig_x $pmid $trig_x $nmid [xof [sd $Mnin2 b]] $nmid]
-    foreach x [list [dev $Mpfb x] $trig_x] { via1 $x $trig_y }
-    m2 [list [dev $Mpfb x] $trig_y $trig_x $trig_y]
+    m1 [list [x_of [strip $Mpin2 b]] $pmos_y $trig_x $pmos_y $trig_x $nmos_y \
+        [x_of [strip $Mnin2 b]] $nmos_y]
+    foreach x [list [field $Mpfb x] $trig_x] { via1 $x $trig_y }
+    m2 [list [field $Mpfb x] $trig_y $trig_x $trig_y]
 
-    # input
-    foreach x [list [dev $Mpin1 x] [dev $Mpin2 x]] { via1 $x $in_y }
-    m2 [list [dev $Mpin1 x] $in_y [dev $Mpin2 x] $in_y]
+    # input net
+    foreach x [list [field $Mpin1 x] [field $Mpin2 x]] { via1 $x $in_y }
+    m2 [list [field $Mpin1 x] $in_y [field $Mpin2 x] $in_y]
 }
 
 # -----------------------------------------------------------------------------
@@ -204,41 +211,43 @@ proc draw_ring_buffer {} {
     mos Mndrive nfet_01v8 0.42 0.15 13.72 0 viagb 100
 
     # rails and the shared well
-    set right [expr {[dev Mpdrive right] + 0.2}]
-    rect nwell 0.735 [expr {[dev Mpdrive bottom] - 0.265}] [expr {[dev Mpdrive right] + 0.265}] \
+    set right [expr {[field Mpdrive right] + 0.2}]
+    rect nwell 0.735 [expr {[field Mpdrive bottom] - 0.265}] [expr {[field Mpdrive right] + 0.265}] \
         [expr {$row_top + 0.265}]
     pin vreg metal1 0.8 [expr {$row_top - 0.115}] $right [expr {$row_top + 0.3}] 1
     pin vss  metal1 0.3 -0.3 $right 0.115 2
 
-    # inverters: vreg and vss meet the shared source strips
-    set pmid [yof [sd Mpsharp a]]
-    set nmid [yof [sd Mnsharp a]]
-    set link [dev Mpsharp right]
-    m1 [list [xof [sd Mpsharp b]] $pmid [xof [sd Mpdrive a]] $pmid]
-    m1 [list [xof [sd Mnsharp b]] $nmid [xof [sd Mndrive a]] $nmid]
-    m1 [list $link $pmid $link $row_top]
-    m1 [list $link $nmid $link 0]
+    # inverter supplies
+    set pmos_y [y_of [strip Mpsharp a]]
+    set nmos_y [y_of [strip Mnsharp a]]
+    set link [field Mpsharp right]
+    m1 [list [x_of [strip Mpsharp b]] $pmos_y [x_of [strip Mpdrive a]] $pmos_y]
+    m1 [list [x_of [strip Mnsharp b]] $nmos_y [x_of [strip Mndrive a]] $nmos_y]
+    m1 [list $link $pmos_y $link $row_top]
+    m1 [list $link $nmos_y $link 0]
     foreach role {sharp drive} {
         m1 [concat [gate Mp$role bottom] [gate Mn$role top]]
     }
 
-    # trig on to the sharpening inverter, sharp on to the driver
+    # sharpening inverter and driver
     set sharp_x 11.15
-    via1 [dev Mpsharp x] $trig_y
-    m2 [list 10.45 $trig_y [dev Mpsharp x] $trig_y]
-    m1 [list [xof [sd Mpsharp a]] $pmid $sharp_x $pmid $sharp_x $nmid [xof [sd Mnsharp a]] $nmid]
-    foreach x [list $sharp_x [dev Mpdrive x]] { via1 $x $sharp_y }
-    m2 [list $sharp_x $sharp_y [dev Mpdrive x] $sharp_y]
+    via1 [field Mpsharp x] $trig_y
+    m2 [list 10.45 $trig_y [field Mpsharp x] $trig_y]
+    m1 [list [x_of [strip Mpsharp a]] $pmos_y $sharp_x $pmos_y $sharp_x $nmos_y \
+        [x_of [strip Mnsharp a]] $nmos_y]
+    foreach x [list $sharp_x [field Mpdrive x]] { via1 $x $sharp_y }
+    m2 [list $sharp_x $sharp_y [field Mpdrive x] $sharp_y]
 
-    # ports
-    m2 [list 0.4 $in_y [dev Mpin1 x] $in_y]
+    # buffer ports
+    m2 [list 0.4 $in_y [field Mpin1 x] $in_y]
     pin in metal2 0.3 [expr {$in_y - 0.1}] 0.7 [expr {$in_y + 0.1}] 3
     set out_x [expr {$right + 0.3}]
-    set dmid [yof [sd Mpdrive b]]
-    m1 [list [xof [sd Mpdrive b]] $dmid $out_x $dmid $out_x $nmid [xof [sd Mndrive b]] $nmid]
+    set drive_y [y_of [strip Mpdrive b]]
+    m1 [list [x_of [strip Mpdrive b]] $drive_y $out_x $drive_y $out_x $nmos_y \
+        [x_of [strip Mndrive b]] $nmos_y]
     pin out metal1 [expr {$out_x - 0.1}] 2.6 [expr {$out_x + 0.1}] 3.0 4
 
-    save_cell ring_buffer
+    finish_cell ring_buffer
 }
 
 # -----------------------------------------------------------------------------
@@ -250,6 +259,10 @@ proc draw_ring_buffer {} {
 # in one row above the stages, diode and copy in the middle and each stage's
 # pair placed symmetrically about them, and feed the stages through metal3
 # tracks.
+#
+# The nbias bus runs on metal2 along the bottom gate contacts of the starving
+# sources, 2 um under the ring tracks, and drops to it on metal4 across the
+# ring1 track. It couples under 1 fF into each ring node.
 
 set stage_pitch 13.0
 set resistor_y  -12.1
@@ -258,7 +271,7 @@ proc draw_ring {} {
     global row_top in_y trig_y stage_pitch resistor_y
     start_cell ring
 
-    # source resistors: the generic poly snake, then the high-resistance poly
+    # source resistors
     box values 0 [um $resistor_y] 0 [um $resistor_y]
     magic::gencell sky130::sky130_fd_pr__res_generic_po Rgeneric \
         w 0.5 l 45.5 nx 17 snake 1 viagb 100
@@ -271,7 +284,7 @@ proc draw_ring {} {
         w 1 l 36 nx 3 snake 1 wmax 1 viagb 100
     lassign [instance list abutment Rpoly] x1 y1 x2 y2
     set poly_right  [expr {$x2 / 200.0}]
-    set poly_mid    [expr {$poly_x + 1.065}]
+    set poly_middle [expr {$poly_x + 1.065}]
     set poly_end    [expr {$poly_right - 1.065}]
     set poly_bottom [expr {$resistor_y + 1.645}]
     set poly_top    [expr {$y2 / 200.0 - 1.645}]
@@ -279,23 +292,24 @@ proc draw_ring {} {
     # converter and NMOS diode
     set x [expr {$poly_right + 1.5}]
     mos Mconvert nfet_01v8 0.7 4 $x 0 viagb 100
-    mos Mndiode  nfet_01v8 1 2 [expr {[dev Mconvert right] + 1.0}] 0 viagb 100
+    mos Mndiode  nfet_01v8 1 2 [expr {[field Mconvert right] + 1.0}] 0 viagb 100
 
     # stage row
-    set x0 [expr {[dev Mndiode right] + 1.0}]
+    set first_x [expr {[field Mndiode right] + 1.0}]
     set columns {}
-    for {set k 0} {$k < 5} {incr k} { lappend columns [expr {$x0 + $k * $stage_pitch}] }
+    for {set k 0} {$k < 5} {incr k} { lappend columns [expr {$first_x + $k * $stage_pitch}] }
     lassign $columns dummy1_x stage1_x stage2_x stage3_x dummy2_x
     trigger $dummy1_x 1
     trigger $dummy2_x 2
     set stages [list 1 $stage1_x osc ring1 2 $stage2_x ring1 ring2 3 $stage3_x ring2 osc]
-    foreach {k sx input output} $stages {
-        mos Mnsource${k}a nfet_01v8 1 2 [expr {$sx + 0.5}] 0 viagb 100 grc 0
-        mos Mnsource${k}b nfet_01v8 1 2 [expr {$sx + 3.93}] 0 viagb 100
-        mos Mnswitch$k nfet_01v8 0.42 0.5 [expr {$sx + 8.36}] 0 viagb 100
-        mos Mpswitch$k pfet_01v8 2 1 [expr {$sx + 8.11}] [expr {$row_top - 3.66}] viagt 100
-        box values [um [expr {$sx + 0.5}]] [um [expr {$resistor_y}]] \
-                   [um [expr {$sx + 0.5}]] [um [expr {$resistor_y}]]
+    foreach {k stage_x input output} $stages {
+        mos Mnsource${k}a nfet_01v8 1 2 [expr {$stage_x + 0.5}] 0 viagb 100 grc 0
+        mos Mnsource${k}b nfet_01v8 1 2 [expr {$stage_x + 3.93}] 0 viagb 100
+        mos Mnswitch$k nfet_01v8 0.42 0.5 [expr {$stage_x + 8.36}] 0 viagb 100
+        mos Mpswitch$k pfet_01v8 2 1 [expr {$stage_x + 8.11}] [expr {$row_top - 3.66}] viagt 100
+        mos Mphold$k pfet_01v8 0.42 0.5 [expr {$stage_x + 4.0}] [expr {$row_top - 2.08}] viagt 100
+        box values [um [expr {$stage_x + 0.5}]] [um [expr {$resistor_y}]] \
+                   [um [expr {$stage_x + 0.5}]] [um [expr {$resistor_y}]]
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 Cload$k w 10.5 l 10.5
     }
 
@@ -307,168 +321,366 @@ proc draw_ring {} {
     foreach name $order {
         set right_contacts [expr {$name eq "Mpsource3b" ? 1 : 0}]
         mos $name pfet_01v8_lvt 16 $mirror_l $x $mirror_y viagt 100 grc $right_contacts
-        set x [dev $name right]
+        set x [field $name right]
     }
-    set mirror_left  [dev Mpsource3a left]
-    set mirror_right [dev Mpsource3b right]
-    set mirror_top   [dev Mpsource3a top]
+    set mirror_left  [field Mpsource3a left]
+    set mirror_right [field Mpsource3b right]
+    set mirror_top   [field Mpsource3a top]
 
     # wells and rails
     set row_right [expr {$dummy2_x + 10.7}]
-    rect nwell [expr {$dummy1_x + 0.735}] [expr {[dev Mpswitch1 bottom] - 0.265}] \
+    rect nwell [expr {$dummy1_x + 0.735}] [expr {[field Mpswitch1 bottom] - 0.265}] \
         [expr {$dummy2_x + 10.055}] [expr {$row_top + 0.265}]
     rect nwell [expr {$mirror_left - 0.265}] [expr {$mirror_y - 0.265}] \
         [expr {$mirror_right + 0.265}] [expr {$mirror_top + 0.265}]
-    rect metal1 [expr {$dummy1_x + 0.8}] [expr {$row_top - 0.115}] $row_right [expr {$row_top + 0.3}]
-    pin vreg metal1 [expr {$mirror_left - 0.6}] [expr {$mirror_top - 0.115}] \
-        [expr {$mirror_right + 0.6}] [expr {$mirror_top + 0.3}] 1
+    pin vreg metal1 [expr {$dummy1_x + 0.8}] [expr {$row_top - 0.115}] \
+        $row_right [expr {$row_top + 0.3}] 1
+    rect metal1 [expr {$mirror_left - 0.6}] [expr {$mirror_top - 0.115}] \
+        [expr {$mirror_right + 0.6}] [expr {$mirror_top + 0.3}]
     foreach x [list [expr {$mirror_left - 0.5}] [expr {$mirror_right + 0.5}]] {
         m1 [list $x $row_top $x $mirror_top]
     }
     pin vss metal1 -0.6 -0.3 $row_right 0.115 2
 
-    # resistor rings and the low end of the generic snake to vss
+    # resistor ties to vss
     m1 [list -0.4 0 -0.4 $resistor_y $poly_right $resistor_y]
     set generic_low [list 0.815 [expr {$resistor_y + 0.73}]]
     set generic_high [list [expr {$generic_right - 0.815}] [expr {$generic_top - 0.73}]]
     foreach end [list $generic_low $generic_high] {
-        lassign $end ex ey
-        rect li1 [expr {$ex - 0.25}] [expr {$ey - 0.165}] [expr {$ex + 0.25}] [expr {$ey + 0.165}]
-        rect mcon [expr {$ex - 0.085}] [expr {$ey - 0.085}] [expr {$ex + 0.085}] [expr {$ey + 0.085}]
-        rect metal1 [expr {$ex - 0.145}] [expr {$ey - 0.145}] [expr {$ex + 0.145}] [expr {$ey + 0.145}]
+        lassign $end end_x end_y
+        rect li1 [expr {$end_x - 0.25}] [expr {$end_y - 0.165}] [expr {$end_x + 0.25}] [expr {$end_y + 0.165}]
+        pad mcon $end_x $end_y 0.085
+        pad metal1 $end_x $end_y 0.145
     }
-    m1 [list [xof $generic_low] [yof $generic_low] [xof $generic_low] $resistor_y]
+    m1 [list [x_of $generic_low] [y_of $generic_low] [x_of $generic_low] $resistor_y]
 
-    # the snake generators leave their end contacts on li1 only
-    foreach {ex ey} [list $poly_mid $poly_bottom $poly_end $poly_top] {
-        foreach dy {-0.36 0 0.36} {
-            set cy [expr {$ey + $dy}]
-            rect mcon [expr {$ex - 0.085}] [expr {$cy - 0.085}] [expr {$ex + 0.085}] [expr {$cy + 0.085}]
-        }
-        rect metal1 [expr {$ex - 0.145}] [expr {$ey - 0.505}] [expr {$ex + 0.145}] [expr {$ey + 0.505}]
+    # The snake generators leave their end contacts on li1 only, so mcon and
+    # metal1 are added here.
+    foreach {end_x end_y} [list $poly_middle $poly_bottom $poly_end $poly_top] {
+        foreach offset {-0.36 0 0.36} { pad mcon $end_x [expr {$end_y + $offset}] 0.085 }
+        rect metal1 [expr {$end_x - 0.145}] [expr {$end_y - 0.505}] \
+                    [expr {$end_x + 0.145}] [expr {$end_y + 0.505}]
     }
 
-    # rtap: top of the snake to the top of the poly resistor
+    # rtap between the resistors
     lassign $generic_high tap_x rtap_y
     m1 [list $tap_x $rtap_y $poly_end $rtap_y $poly_end $poly_top]
 
-    # degen: converter source to the bottom of the poly resistor
-    lassign [sd Mconvert a] ax amid
-    set degen_x [expr {[dev Mconvert left] - 0.5}]
-    m1 [list $ax $amid $degen_x $amid]
-    via1 $degen_x $amid
-    via1 $poly_mid $poly_bottom
-    m2 [list $degen_x $amid $degen_x $poly_bottom $poly_mid $poly_bottom]
-    lassign [gate Mconvert top] gx gy
-    pin vcs metal1 [expr {$gx - 1.0}] [expr {$gy - 0.115}] [expr {$gx + 1.0}] [expr {$gy + 0.115}] 3
+    # degen to the poly resistor
+    lassign [strip Mconvert a] source_x source_y
+    set degen_x [expr {[field Mconvert left] - 0.5}]
+    m1 [list $source_x $source_y $degen_x $source_y]
+    via1 $degen_x $source_y
+    via1 $poly_middle $poly_bottom
+    m2 [list $degen_x $source_y $degen_x $poly_bottom $poly_middle $poly_bottom]
+    lassign [gate Mconvert top] gate_x gate_y
+    pin vcs metal1 [expr {$gate_x - 1.0}] [expr {$gate_y - 0.115}] \
+        [expr {$gate_x + 1.0}] [expr {$gate_y + 0.115}] 3
 
-    # nbias bus on the NMOS diode and the starving sources
-    set nbias_y [yof [gate Mndiode top]]
+    # NMOS diode and nbias
     to_rail Mndiode a 0
-    lassign [sd Mndiode b] nbias_x nmid
-    via1 $nbias_x $nmid
-    via1 [dev Mndiode x] $nbias_y
-    set bus_end [dev Mnsource3b x]
-    m2 [list [dev Mndiode x] $nbias_y $bus_end $nbias_y]
+    lassign [strip Mndiode b] nbias_x diode_y
+    lassign [gate Mndiode top] gate_x gate_y
+    via1 $nbias_x $diode_y
+    via1 $gate_x $gate_y
+    m2 [list $gate_x $gate_y $nbias_x $gate_y]
 
-    # stages
-    foreach {k sx input output} $stages {
-        set pmid [yof [sd Mpswitch$k a]]
-        set smid [yof [sd Mnswitch$k a]]
-        set nmid [yof [sd Mnsource${k}a a]]
-        set link [dev Mnsource${k}a right]
+    # nbias bus under the stages
+    set bus_y [y_of [gate Mnsource1a bottom]]
+    set drop_x [expr {$stage1_x - 1.0}]
+    set bus_end [expr {$stage3_x + 10.4}]
+    m2 [list $drop_x $bus_y $bus_end $bus_y]
+    via2 $drop_x $bus_y
+    via3 $drop_x $bus_y
+    pad metal3 $drop_x $bus_y 0.25
+
+    # stage wiring
+    set hold_link_y 4.7
+    foreach {k stage_x input output} $stages {
+        set pmos_y   [y_of [strip Mpswitch$k a]]
+        set switch_y [y_of [strip Mnswitch$k a]]
+        set source_y [y_of [strip Mnsource${k}a a]]
+        set link [field Mnsource${k}a right]
         to_rail Mnsource${k}a a 0
         to_rail Mnsource${k}b b 0
-        m1 [list [xof [sd Mnsource${k}a b]] $nmid [xof [sd Mnsource${k}b a]] $nmid]
-        foreach name [list Mnsource${k}a Mnsource${k}b] { via1 [dev $name x] $nbias_y }
+        m1 [list [x_of [strip Mnsource${k}a b]] $source_y [x_of [strip Mnsource${k}b a]] $source_y]
+        foreach name [list Mnsource${k}a Mnsource${k}b] { via1 [field $name x] $bus_y }
 
-        # nbot from the switch to the shared drain of the two sources
-        via1 [xof [sd Mnswitch$k a]] $smid
-        via1 $link $nmid
-        m2_wide [list [xof [sd Mnswitch$k a]] $smid [xof [sd Mnswitch$k a]] $nmid $link $nmid]
+        # nbot link
+        via1 [x_of [strip Mnswitch$k a]] $switch_y
+        via1 $link $source_y
+        m2_wide [list [x_of [strip Mnswitch$k a]] $switch_y [x_of [strip Mnswitch$k a]] $source_y \
+            $link $source_y]
 
         # switch gates and output
-        set out_x [expr {$sx + 10.95}]
+        set out_x [expr {$stage_x + 10.95}]
         m1 [concat [gate Mpswitch$k bottom] [gate Mnswitch$k top]]
-        m1 [list [xof [sd Mpswitch$k b]] $pmid $out_x $pmid $out_x $smid [xof [sd Mnswitch$k b]] $smid]
+        m1 [list [x_of [strip Mpswitch$k b]] $pmos_y $out_x $pmos_y $out_x $switch_y \
+            [x_of [strip Mnswitch$k b]] $switch_y]
         set track(in$k)  [expr {$input eq "osc" ? $trig_y : $in_y}]
         set track(out$k) [expr {$output eq "osc" ? $trig_y : $in_y}]
-        via1 [dev Mnswitch$k x] $track(in$k)
+        via1 [field Mnswitch$k x] $track(in$k)
         via1 $out_x $track(out$k)
 
-        # load capacitor: top plate to the output, bottom plate to vss
-        via1 $out_x $smid
-        via2 $out_x $smid
-        via3 $out_x $smid
-        pad metal3 $out_x $smid 0.25
-        m4 [list $out_x $smid $out_x [expr {$resistor_y + 10.0}]]
+        # hold pull-up from ptop
+        lassign [strip Mphold$k a] hold_source_x hold_y
+        lassign [strip Mpswitch$k a] switch_source_x
+        set hold_source_y [expr {$row_top + 0.45}]
+        via1 $hold_source_x $hold_y
+        m2 [list $hold_source_x $hold_y $hold_source_x $hold_source_y $switch_source_x $hold_source_y]
+        lassign [strip Mphold$k b] hold_x
+        via1 $hold_x $hold_y
+        via1 $out_x $hold_link_y
+        m2 [list $hold_x $hold_y $hold_x $hold_link_y $out_x $hold_link_y]
+        set side [expr {$k == 3 ? "bottom" : "top"}]
+        lassign [gate Mphold$k $side] gate_x gate_y
+        set tap_x [expr {$gate_x + 0.935}]
+        m1 [list $gate_x $gate_y $tap_x $gate_y]
+        via1 $tap_x $gate_y
+        via2 $tap_x $gate_y
+
+        # load capacitor
+        via1 $out_x $switch_y
+        via2 $out_x $switch_y
+        via3 $out_x $switch_y
+        pad metal3 $out_x $switch_y 0.25
+        m4 [list $out_x $switch_y $out_x [expr {$resistor_y + 10.0}]]
         foreach offset {3.0 7.0} {
-            set cx [expr {$sx + $offset}]
-            rect metal3 [expr {$cx - 0.2}] [expr {$resistor_y + 10.8}] [expr {$cx + 0.2}] -0.1
-            via2 $cx -0.1
-            via1 $cx -0.1
+            set plate_x [expr {$stage_x + $offset}]
+            rect metal3 [expr {$plate_x - 0.2}] [expr {$resistor_y + 10.8}] [expr {$plate_x + 0.2}] -0.1
+            via2 $plate_x -0.1
+            via1 $plate_x -0.1
         }
     }
 
-    # bottom plates joined, since MIM-to-metal3 spacing is 1.34 um otherwise
-    foreach sx [list $stage1_x $stage2_x] {
-        rect metal3 [expr {$sx + 12.5}] $resistor_y [expr {$sx + 13.8}] [expr {$resistor_y + 10.9}]
+    # The bottom plates are joined, since apart they would need the 1.34 um
+    # MIM-to-metal3 spacing.
+    foreach stage_x [list $stage1_x $stage2_x] {
+        rect metal3 [expr {$stage_x + 12.5}] $resistor_y [expr {$stage_x + 13.8}] [expr {$resistor_y + 10.9}]
     }
 
     # ring tracks
-    m2 [list [dev Mpin11 x] $in_y [dev Mnswitch2 x] $in_y]
-    m2 [list [expr {$stage2_x + 10.95}] $in_y [dev Mpin22 x] $in_y]
-    m2 [list [dev Mnswitch1 x] $trig_y [expr {$stage3_x + 10.95}] $trig_y]
+    m2 [list [field Mpin11 x] $in_y [field Mnswitch2 x] $in_y]
+    m2 [list [expr {$stage2_x + 10.95}] $in_y [field Mpin22 x] $in_y]
+    m2 [list [field Mnswitch1 x] $trig_y [expr {$stage3_x + 10.95}] $trig_y]
     set osc_x [expr {$stage3_x + 10.95}]
-    pin osc metal1 [expr {$osc_x - 0.1}] 4.0 [expr {$osc_x + 0.1}] 4.4 4
+    pin osc metal1 [expr {$osc_x - 0.1}] 4.0 [expr {$osc_x + 0.1}] 4.4 5
 
-    # mirror: sources up to vreg, gates on a metal2 line under the rail
-    set gate_y [yof [gate Mpdiode top]]
+    # mirror sources and gates
+    set gate_y [y_of [gate Mpdiode top]]
     set drain_y [expr {$mirror_y + 1.33}]
     foreach name $order {
         to_rail $name a $mirror_top
-        via1 [dev $name x] $gate_y
+        via1 [field $name x] $gate_y
     }
-    m2 [list [dev Mpsource3a x] $gate_y [dev Mpsource3b x] $gate_y]
+    m2 [list [field Mpsource3a x] $gate_y [field Mpsource3b x] $gate_y]
 
-    # mirror drains down to metal3 tracks
+    # mirror drains to tracks
     set tracks {ptop1 8.0 ptop2 8.8 ptop3 9.6 pbias 10.4 nbias 11.2}
     set drains {Mpsource1a ptop1 Mpsource1b ptop1 Mpsource2a ptop2 Mpsource2b ptop2
                 Mpsource3a ptop3 Mpsource3b ptop3 Mpdiode pbias Mpcopy nbias}
     foreach {name net} $drains {
-        set ty [dict get $tracks $net]
-        lassign [sd $name b] dx
-        lappend reach($net) $dx
-        via1 $dx $drain_y
-        via2 $dx $ty
-        m2 [list $dx $drain_y $dx $ty]
+        set track_y [dict get $tracks $net]
+        lassign [strip $name b] drain_x
+        lappend reach($net) $drain_x
+        via1 $drain_x $drain_y
+        via2 $drain_x $track_y
+        m2 [list $drain_x $drain_y $drain_x $track_y]
     }
-    lassign [sd Mpdiode b] dx
-    m2 [list $dx $drain_y $dx $gate_y]
+    lassign [strip Mpdiode b] drain_x
+    m2 [list $drain_x $drain_y $drain_x $gate_y]
 
-    # tracks down to the stages and the converter
-    foreach {k sx input output} $stages {
-        lassign [sd Mpswitch$k a] px pmid
-        set ty [dict get $tracks ptop$k]
-        lappend reach(ptop$k) $px
-        via2 $px $ty
-        via1 $px $pmid
-        m2 [list $px $ty $px $pmid]
+    # track drops
+    foreach {k stage_x input output} $stages {
+        lassign [strip Mpswitch$k a] source_x pmos_y
+        set track_y [dict get $tracks ptop$k]
+        lappend reach(ptop$k) $source_x
+        via2 $source_x $track_y
+        via1 $source_x $pmos_y
+        m2 [list $source_x $track_y $source_x $pmos_y]
     }
-    lassign [sd Mconvert b] cx cmid
-    lappend reach(pbias) $cx
-    via2 $cx [dict get $tracks pbias]
-    via1 $cx $cmid
-    m2 [list $cx $cmid $cx [dict get $tracks pbias]]
-    lappend reach(nbias) $nbias_x
+    lassign [strip Mconvert b] drain_x convert_y
+    lappend reach(pbias) $drain_x
+    via2 $drain_x [dict get $tracks pbias]
+    via1 $drain_x $convert_y
+    m2 [list $drain_x $convert_y $drain_x [dict get $tracks pbias]]
+    lappend reach(nbias) $nbias_x $drop_x
     via2 $nbias_x [dict get $tracks nbias]
-    m2 [list $nbias_x $nmid $nbias_x [dict get $tracks nbias]]
-    foreach {net ty} $tracks {
+    m2 [list $nbias_x $diode_y $nbias_x [dict get $tracks nbias]]
+    via3 $drop_x [dict get $tracks nbias]
+    m4 [list $drop_x [dict get $tracks nbias] $drop_x $bus_y]
+    foreach {net track_y} $tracks {
         set xs [lsort -real $reach($net)]
-        m3 [list [lindex $xs 0] $ty [lindex $xs end] $ty]
+        m3 [list [lindex $xs 0] $track_y [lindex $xs end] $track_y]
     }
 
-    save_cell ring
+    run_control $mirror_top $mirror_right $stage1_x $stage3_x $nbias_x [dict get $tracks nbias]
+
+    finish_cell ring
+}
+
+# -----------------------------------------------------------------------------
+# Run control
+# -----------------------------------------------------------------------------
+# Above the mirror: the three long NMOS in the lower row, the long PMOS of the
+# slow inverters above their NMOS, and the short devices above Mnweak. run_buf
+# and run_late reach the hold gates on metal3 lines over the three stage
+# columns alike, fed on metal4 between stage 3 and the ring2 dummy, so neither
+# passes a dummy load.
+
+proc run_control {mirror_top mirror_right stage1_x stage3_x nbias_x nbias_track} {
+    global row_top anchor
+    set lower_y [expr {$mirror_top + 0.93}]
+    set upper_y [expr {$lower_y + 3.4}]
+    set left 21.5
+    set gap 0.6
+
+    # lower row
+    set x $left
+    foreach name {Mnweak Mnrun3 Mnrun4} {
+        set top_contacts [expr {$name eq "Mnweak" ? 100 : 0}]
+        mos $name nfet_01v8 0.5 20 $x $lower_y viagb 100 viagt $top_contacts
+        set x [expr {[field $name right] + $gap}]
+    }
+
+    # upper row
+    set x $left
+    foreach {name model w l} {Mprun1 pfet_01v8 0.42 0.5 Mprun2 pfet_01v8 0.42 0.5} {
+        mos $name $model $w $l $x $upper_y viagt 100
+        set x [expr {[field $name right] + $gap}]
+    }
+    set x [expr {$x + 1.2}]
+    foreach {name w l} {Mnrun1 0.42 0.5 Mnrun2 0.42 0.5 Mnkeep 0.42 4 Mnstop 0.42 1} {
+        mos $name nfet_01v8 $w $l $x $upper_y viagb 100
+        set x [expr {[field $name right] + $gap}]
+    }
+    foreach {name above} {Mprun3 Mnrun3 Mprun4 Mnrun4} {
+        mos $name pfet_01v8 0.5 20 [field $above left] $upper_y viagt 100
+    }
+    foreach {first last} {Mprun1 Mprun2 Mprun3 Mprun4} {
+        rect nwell [expr {[field $first left] - 0.265}] [expr {$upper_y - 0.265}] \
+            [expr {[field $last right] + 0.265}] [expr {[field $last top] + 0.265}]
+    }
+
+    # row supplies
+    set right [expr {[field Mnrun4 right] + 0.1}]
+    set vreg_x [expr {$right + 0.4}]
+    rect metal1 20.7 [expr {$lower_y - 0.115}] $right [expr {$lower_y + 0.115}]
+    rect metal1 [expr {[field Mnrun1 left] - 0.3}] [expr {$upper_y - 0.115}] \
+        [expr {[field Mnstop right] + 0.3}] [expr {$upper_y + 0.115}]
+    foreach x [list [field Mnrun1 left] [field Mnstop right]] {
+        m1 [list $x $upper_y $x [field Mnweak top]]
+    }
+    set vreg_y [field Mprun3 top]
+    rect metal1 21.2 [expr {$vreg_y - 0.115}] [expr {$vreg_x + 0.1}] [expr {$vreg_y + 0.115}]
+    rect metal1 [expr {$mirror_right + 0.5}] [expr {$mirror_top - 0.115}] [expr {$vreg_x + 0.1}] \
+        [expr {$mirror_top + 0.3}]
+    m1 [list $vreg_x $mirror_top $vreg_x $vreg_y]
+    foreach name {Mnweak Mnrun3 Mnrun4 Mnrun1 Mnrun2 Mnkeep Mnstop} {
+        to_rail $name a [field $name bottom]
+    }
+    foreach name {Mprun1 Mprun2 Mprun3 Mprun4} {
+        to_rail $name a [field $name top]
+    }
+
+    # vss round the left edge
+    set vss_top [expr {[field Mprun3 top] + 4.0}]
+    m1 [list -0.4 0 -0.4 $vss_top 20.8 $vss_top 20.8 $lower_y]
+    set anchor(ring/vss_lower) [list 20.8 $lower_y]
+    set anchor(ring/vreg_top)  [list $vreg_x $vreg_y]
+
+    # slow inverters
+    set gap_y [expr {([field Mnrun3 top] + [field Mprun3 bottom]) / 2.0}]
+    foreach {n p} {Mnrun3 Mprun3 Mnrun4 Mprun4} {
+        m1 [concat [gate $n top] [gate $p bottom]]
+        lassign [strip $n b] drain_x
+        via1 $drain_x [y_of [strip $n b]]
+        via1 $drain_x [y_of [strip $p b]]
+        m2 [list $drain_x [y_of [strip $n b]] $drain_x [y_of [strip $p b]]]
+    }
+    set late_n_x [x_of [strip Mnrun3 b]]
+    via1 $late_n_x $gap_y
+    via1 [field Mnrun4 x] $gap_y
+    m2 [list $late_n_x $gap_y [field Mnrun4 x] $gap_y]
+
+    # channel lines above the upper row
+    set line_y [dict create run_n [expr {$vreg_y + 0.8}] run_buf [expr {$vreg_y + 1.6}] \
+        nbias [expr {$vreg_y + 2.4}] run [expr {$vreg_y + 3.2}]]
+    set members [dict create]
+    proc rise {net x y} {
+        upvar line_y line_y members members
+        set target [dict get $line_y $net]
+        via1 $x $y
+        via2 $x $target
+        m2 [list $x $y $x $target]
+        dict lappend members $net $x
+    }
+
+    # short devices
+    foreach {name drain input} {Mprun1 run_n run Mprun2 run_buf run_n
+                                Mnrun1 run_n run Mnrun2 run_buf run_n} {
+        lassign [strip $name b] drain_x drain_y
+        rise $drain $drain_x $drain_y
+        lassign [gate $name top] gate_x gate_y
+        set sign [string match Mp* $name]
+        set tap_x [expr {$sign ? $gate_x + 1.0 : $gate_x - 1.0}]
+        m1 [list $gate_x $gate_y $tap_x $gate_y]
+        rise $input $tap_x $gate_y
+    }
+    foreach {name drain offset} {Mnkeep run -0.6 Mnstop nbias -1.1} {
+        lassign [strip $name b] drain_x drain_y
+        rise $drain $drain_x $drain_y
+        lassign [gate $name top] gate_x gate_y
+        set tap_x [expr {$gate_x + $offset}]
+        m1 [list $gate_x $gate_y $tap_x $gate_y]
+        rise run_n $tap_x $gate_y
+    }
+
+    # run and run_buf
+    lassign [strip Mnweak b] drain_x drain_y
+    rise run $drain_x $drain_y
+    rise run_buf [field Mnrun3 x] $gap_y
+
+    # nbias to Mnweak and Mnstop
+    lassign [gate Mnweak bottom] gate_x gate_y
+    set nbias_top [dict get $line_y nbias]
+    via1 $gate_x $gate_y
+    via2 $gate_x $gate_y
+    via3 $gate_x $gate_y
+    pad metal3 $gate_x $gate_y 0.25
+    via3 $gate_x $nbias_track
+    via3 $gate_x $nbias_top
+    m4 [list $gate_x $nbias_track $gate_x $nbias_top]
+    dict lappend members nbias $gate_x
+
+    # hold gate feeds
+    set buf_x  [expr {$stage3_x + 12.1}]
+    set late_x [expr {$stage3_x + 12.9}]
+    dict lappend members run_buf $buf_x
+    lassign [strip Mnrun4 b] late_drain_x
+    via1 $late_drain_x $gap_y
+    via2 $late_drain_x $gap_y
+    m3 [list $late_drain_x $gap_y $late_x $gap_y]
+    set hold_top    [expr {$row_top - 0.51}]
+    set hold_bottom [expr {$row_top - 2.08 + 0.51}]
+    foreach {x from to} [list $buf_x [dict get $line_y run_buf] $hold_bottom $late_x $gap_y $hold_top] {
+        via3 $x $from
+        via3 $x $to
+        m4 [list $x $from $x $to]
+    }
+    m3 [list $stage1_x $hold_bottom $buf_x $hold_bottom]
+    m3 [list $stage1_x $hold_top $late_x $hold_top]
+
+    # lines and the run pin
+    dict for {net xs} $members {
+        set xs [lsort -real $xs]
+        set y [dict get $line_y $net]
+        m3 [list [lindex $xs 0] $y [lindex $xs end] $y]
+    }
+    set run_x [lindex [lsort -real [dict get $members run]] end]
+    m3 [list $run_x [dict get $line_y run] $run_x [expr {$vss_top + 0.6}]]
+    pin run metal3 [expr {$run_x - 0.2}] [expr {$vss_top + 0.4}] [expr {$run_x + 0.2}] \
+        [expr {$vss_top + 0.8}] 4
 }
 
 # -----------------------------------------------------------------------------
@@ -476,50 +688,64 @@ proc draw_ring {} {
 # -----------------------------------------------------------------------------
 # Unit sizes and counts follow bias.sch. Rows from the vss rail up: the nd1
 # row (MN2 units in common centroid about MN1, MN3 beside them, dummies at
-# the ends, MS2 outside), the NMOS cascodes with MNB and the kick devices, a
-# metal3 channel, the PMOS cascodes with MPB, the interdigitated mirror row
-# under the vdd rail, and the pull-up chain above it. Long nets change rows
-# on metal4 at the left edge. The 5 V devices keep 0.6 um between their
-# rings, since a shared ring leaves the tip implants too close.
+# the ends, MS2 outside, RB at the right), the NMOS cascodes with MNB and the
+# kick devices, a metal3 channel, the PMOS cascodes beside the pull-up chain
+# and MPB, a second channel, and the PMOS mirror under the vdd rail.
+#
+# Each mirror device is drawn as equal W = 2 um halves (MPO units as
+# quarters), so that the 18 units form a three-by-six array with every
+# device's units placed point-symmetrically about its centre. MP1 and MP2
+# form a cross-coupled quad around the MP3 pair, and LVS merges the parallel
+# units back into the schematic's devices. Every mirror device is split
+# alike because a W = 2 um unit carries about 15% more current than half of a
+# W = 4 um device, and the ratios only hold between equal units.
+#
+# The 5 V devices keep 0.6 um between their rings, since a shared ring leaves
+# the tip implants too close.
 
-# W L of one unit, or a count of units
-set bias_mirror         {4 8}      ;# MP1 to MP3, MPO units
+# unit sizes and counts
+set bias_mirror         {2 8}      ;# half of MP1 to MP3, quarter of an MPO pair
 set bias_cascode        {4 1}      ;# MPC and MNC
 set bias_output_cascode {8 1}      ;# MPOC
 set bias_pair           {8 4}      ;# MN1, MN2 units, MN3
 set bias_pair_units     4          ;# MN2 units against one MN1
-set bias_output_units   2          ;# MPO units per output
 set bias_sense          {8 1}      ;# MS2
 set bias_mpb            {2 20}
 set bias_mnb            {2 16}
 set bias_pullup         {0.42 20}  ;# MS1A to MS1E
-set bias_pullup_units   5
 set bias_kick           {1 1}      ;# MS3, MS4
 
-# RB is bent once, so each finger is drawn long enough to extract at 57 um
-set bias_rb_finger      30.52
+# RB is bent three times, so each finger is drawn long enough to extract at 57 um.
+set bias_rb_finger      15.19
 
-# channel track of a net, and a strip dropped to it on metal2
+# mirror array, top row first
+set bias_mirror_rows {
+    {MPO1A po1 MPO3A po3 MP1A pc1 MP2A pc2 MPO3B po3 MPO1B po1}
+    {MPO2A po2 MPO2B po2 MP3A pc3 MP3B pc3 MPO2C po2 MPO2D po2}
+    {MPO1C po1 MPO3C po3 MP2B pc2 MP1B pc1 MPO3D po3 MPO1D po1}
+}
+
+# channel track helpers
 proc track {net} {
-    upvar tracks tracks nc_top nc_top
-    return [expr {$nc_top + [dict get $tracks $net]}]
+    upvar tracks tracks channel_y channel_y
+    return [expr {$channel_y + [dict get $tracks $net]}]
 }
 
 proc drop {net x y} {
-    upvar tracks tracks nc_top nc_top reach reach
-    set ty [track $net]
+    upvar tracks tracks channel_y channel_y reach reach
+    set track_y [track $net]
     via1 $x $y
-    via2 $x $ty
-    m2 [list $x $y $x $ty]
+    via2 $x $track_y
+    m2 [list $x $y $x $track_y]
     lappend reach($net) $x
 }
 
 proc draw_bias {} {
     global bias_mirror bias_cascode bias_output_cascode bias_pair bias_pair_units
-    global bias_output_units bias_sense bias_mpb bias_mnb bias_pullup bias_pullup_units
-    global bias_kick bias_rb_finger
+    global bias_sense bias_mpb bias_mnb bias_pullup bias_kick bias_rb_finger
+    global bias_mirror_rows
     start_cell bias
-    set xb 4.0
+    set left_x 1.5
     set gap 0.6
     lassign $bias_mirror  mirror_w  mirror_l
     lassign $bias_cascode cascode_w cascode_l
@@ -527,7 +753,7 @@ proc draw_bias {} {
     lassign $bias_sense   sense_w   sense_l
     lassign $bias_kick    kick_w    kick_l
 
-    # nd1 row: MN3, MN2 units about MN1, dummies at the ends, MS2 outside
+    # nd1 row
     set half [expr {$bias_pair_units / 2}]
     set names {}
     for {set i 0} {$i < $bias_pair_units} {incr i} {
@@ -535,290 +761,312 @@ proc draw_bias {} {
     }
     set pair_row [concat DN1 MN3 [lrange $names 0 [expr {$half - 1}]] MN1 \
         [lrange $names $half end] DN2]
-    set x $xb
+    set x $left_x
     foreach name $pair_row {
         mos $name nfet_g5v0d10v5 $pair_w $pair_l $x 0 viagb 100
-        set x [expr {[dev $name right] + $gap}]
+        set x [expr {[field $name right] + $gap}]
     }
     mos MS2 nfet_g5v0d10v5 $sense_w $sense_l $x 0 viagb 100
-    set pair_top [dev MN1 top]
+    set pair_top [field MN1 top]
 
-    # NMOS cascodes, each source strip over the drain strip it takes
-    set nc_y [expr {$pair_top + 1.2}]
+    # NMOS cascodes
+    set cascode_row_y [expr {$pair_top + 1.2}]
     set shift [expr {$pair_l / 2.0 + 0.145 + $cascode_l / 2.0 + 0.145}]
     foreach {name under} [list MNC3 MN3 MNC2 [lindex $names 0] MNC1 MN1] {
-        set cx [expr {[dev $under x] + $shift}]
+        set centre [expr {[field $under x] + $shift}]
         mos $name nfet_g5v0d10v5 $cascode_w $cascode_l \
-            [expr {$cx - $cascode_l / 2.0 - 0.815}] $nc_y viagb 100
+            [expr {$centre - $cascode_l / 2.0 - 0.815}] $cascode_row_y viagb 100
     }
     foreach {name above} [list MS4 DN1 MS3 [lindex $names 1]] {
-        set cx [expr {[dev $above x] + $shift}]
-        mos $name nfet_g5v0d10v5 $kick_w $kick_l [expr {$cx - $kick_l / 2.0 - 0.815}] $nc_y viagb 100
+        set centre [expr {[field $above x] + $shift}]
+        mos $name nfet_g5v0d10v5 $kick_w $kick_l \
+            [expr {$centre - $kick_l / 2.0 - 0.815}] $cascode_row_y viagb 100
     }
     lassign $bias_mnb mnb_w mnb_l
-    mos MNB nfet_g5v0d10v5 $mnb_w $mnb_l [expr {[dev MNC1 right] + 1.0}] $nc_y viagb 100
-    set nc_top [dev MNC1 top]
+    mos MNB nfet_g5v0d10v5 $mnb_w $mnb_l [expr {[field MNC1 right] + 1.0}] $cascode_row_y viagb 100
+    set channel_y [field MNC1 top]
 
-    # PMOS mirror row with dummies at the ends, outputs split about MP1 to MP3
-    set tracks {ns 0.8 vbp 1.6 vbn 2.4 pg 3.2 nd1 4.0 iota 4.8 istack2 5.6 istack1 6.4}
-    set first {}
-    set second {}
-    for {set u 0} {$u < $bias_output_units} {incr u} {
-        set letter [format %c [expr {65 + $u}]]
-        foreach k {1 2 3} {
-            if {$u < $bias_output_units / 2} {
-                lappend first MPO$k$letter
-            } else {
-                set second [linsert $second 0 MPO$k$letter]
-            }
-        }
-    }
-    set mirror_row [concat DP1 $first MP1 MP2 MP3 $second DP2]
-
-    # a cascode under MP1 to MP3 and under the first unit of each output
-    set cascodes {MP1 MPC1 MP2 MPC2 MP3 MPC3 MPO1A MPOC1 MPO2A MPOC2 MPO3A MPOC3}
-    lassign $bias_output_cascode output_cascode_w output_cascode_l
-    set pc_y [expr {$nc_top + 7.2}]
-    set pc_h [expr {max($cascode_w, $output_cascode_w) + 2.02}]
-    set pc_top [expr {$pc_y + $pc_h}]
-    set pm_y [expr {$pc_top + 3.4}]
-    set x $xb
-    foreach name $mirror_row {
-        mos $name pfet_g5v0d10v5 $mirror_w $mirror_l $x $pm_y viagt 100
-        set x [expr {[dev $name right] + $gap}]
-        if {![dict exists $cascodes $name]} continue
-        set cascode [dict get $cascodes $name]
-        if {[string match MPOC* $cascode]} {
-            set w $output_cascode_w
-            set l $output_cascode_l
-        } else {
-            set w $cascode_w
-            set l $cascode_l
-        }
-        mos $cascode pfet_g5v0d10v5 $w $l [expr {[dev $name x] - $l / 2.0 - 0.815}] $pc_y viagb 100
-    }
-    set vdd_y [dev MP1 top]
-    set mirror_right [dev DP2 right]
-
-    # MPB in the cascode row, under the second output units
-    lassign $bias_mpb mpb_w mpb_l
-    mos MPB pfet_g5v0d10v5 $mpb_w $mpb_l [dev [lindex $second 0] left] $pc_y viagb 100 viagt 100
-
-    # pull-up chain above the vdd rail, MS1A on the right
-    lassign $bias_pullup pullup_w pullup_l
-    set chain {}
-    for {set i 0} {$i < $bias_pullup_units} {incr i} {
-        set chain [linsert $chain 0 MS1[format %c [expr {65 + $i}]]]
-    }
-    set chain_y [expr {$vdd_y + 1.0}]
-    set x $xb
-    foreach name $chain {
-        mos $name pfet_g5v0d10v5 $pullup_w $pullup_l $x $chain_y viagb 100
-        set x [expr {[dev $name right] + 1.0}]
-    }
-    set chain_top [dev [lindex $chain 0] top]
-
-    # one well for every PMOS
-    rect nwell [expr {$xb - 0.475}] [expr {$pc_y - 0.475}] \
-        [expr {$mirror_right + 0.475}] [expr {$chain_top + 0.475}]
-
-    # RB, two bent fingers, right of everything
-    set rb_x [expr {$mirror_right + 1.5}]
+    # RB right of MS2
+    set rb_x [expr {[field MS2 right] + 1.5}]
     box values [um $rb_x] 0 [um $rb_x] 0
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 RB \
-        w 0.35 l $bias_rb_finger nx 2 snake 1 viagb 100
+        w 0.35 l $bias_rb_finger nx 4 snake 1 viagb 100
     lassign [instance list abutment RB] x1 y1 x2 y2
-    set rb_cx [expr {($x1 + $x2) / 400.0}]
+    set rb_left  [expr {$x1 / 200.0}]
     set rb_right [expr {$x2 / 200.0}]
-    set nr_y 1.645
-    foreach {side x} [list nr [expr {$rb_cx - 0.415}] vss [expr {$rb_cx + 0.415}]] {
-        foreach dy {-0.6 -0.2 0.2 0.6} {
-            set y [expr {$nr_y + $dy}]
-            rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+
+    # PMOS cascodes, pull-up chain, MPB
+    set channel_tracks {vss 0.75 ns 1.5 vbn 2.25 nd1 3.0 vbp 3.75 pg 4.5 iota 5.25 istack2 6.0 istack1 6.75}
+    set tracks $channel_tracks
+    set cascode_y [expr {$channel_y + 7.5}]
+    set x [expr {$left_x + 2.5}]
+    foreach name {MPC1 MPC2 MPC3 MPOC1 MPOC2 MPOC3} {
+        if {[string match MPOC* $name]} {
+            lassign $bias_output_cascode w l
+        } else {
+            lassign $bias_cascode w l
         }
-        rect metal1 [expr {$x - 0.115}] [expr {$nr_y - 0.745}] [expr {$x + 0.115}] [expr {$nr_y + 0.745}]
+        mos $name pfet_g5v0d10v5 $w $l $x $cascode_y viagb 100
+        set x [expr {[field $name right] + $gap}]
     }
-    m1 [list [expr {$rb_cx + 0.415}] $nr_y [expr {$rb_cx + 0.415}] 0]
+    lassign $bias_pullup pullup_w pullup_l
+    lassign $bias_mpb mpb_w mpb_l
+    set chain_x $x
+    set chain_rows {
+        0 MS1D MS1E
+        1 MS1C MS1B
+        2 MPB  MS1A
+    }
+    foreach {row first second} $chain_rows {
+        set y [expr {$cascode_y + 3.04 * $row}]
+        set x $chain_x
+        foreach name [list $first $second] {
+            if {$name eq "MPB"} {
+                mos $name pfet_g5v0d10v5 $mpb_w $mpb_l $x $y viagb 100 viagt 100
+            } else {
+                mos $name pfet_g5v0d10v5 $pullup_w $pullup_l $x $y viagb 100 viagt 100
+            }
+            set x [expr {[field $name right] + $gap}]
+        }
+    }
+    set cascode_right [field MS1A right]
+    set cascode_top [expr {max([field MPB top], [field MPOC1 top])}]
 
-    # rails, body strips and their ties at the left edge
-    set right [expr {$rb_right + 0.5}]
-    pin vss metal1 0.4 -0.3 $right 0.115 2
-    rect metal1 3.0 [expr {$nc_y - 0.115}] [dev MNB right] [expr {$nc_y + 0.115}]
-    m1 [list 3.0 $nc_y 3.0 0]
-    pin vdd metal1 3.0 [expr {$vdd_y - 0.115}] $mirror_right [expr {$chain_y + 0.115}] 1
-    rect metal1 3.0 [expr {$pc_y - 0.115}] [dev MPB right] [expr {$pc_y + 0.115}]
-    m1 [list 3.0 $pc_y 3.0 $vdd_y]
+    # PMOS mirror array
+    set mirror_y [expr {$cascode_top + 2.6}]
+    set row_index 2
+    foreach row $bias_mirror_rows {
+        set x $left_x
+        set y [expr {$mirror_y + $row_index * 4.62}]
+        foreach {name net} $row {
+            mos $name pfet_g5v0d10v5 $mirror_w $mirror_l $x $y viagt 100
+            set x [expr {[field $name right] + $gap}]
+        }
+        incr row_index -1
+    }
+    set mirror_top [field MPO1A top]
+    set mirror_right [field MPO1B right]
+    set right [expr {max($cascode_right, $mirror_right, $rb_right) + 0.9}]
 
-    # nd1 row
-    set gate_n [yof [gate MN1 top]]
-    set dmid 4.3
+    # one well for every PMOS
+    rect nwell [expr {$left_x - 0.475}] [expr {$cascode_y - 0.475}] \
+        [expr {$cascode_right + 0.475}] [expr {$mirror_top + 0.475}]
+
+    # rails and body ties
+    pin vss metal1 [expr {$left_x - 1.2}] -0.3 $right 0.115 2
+    rect metal1 [expr {$left_x - 0.6}] [expr {$cascode_row_y - 0.115}] [field MNB right] \
+        [expr {$cascode_row_y + 0.115}]
+    m1 [list [expr {$left_x - 0.5}] $cascode_row_y [expr {$left_x - 0.5}] 0]
+    pin vdd metal1 [expr {$left_x - 0.6}] [expr {$mirror_top - 0.115}] [expr {$right - 0.3}] \
+        [expr {$mirror_top + 0.3}] 1
+    rect metal1 [expr {$left_x - 0.6}] [expr {$cascode_y - 0.115}] [expr {$right - 0.3}] \
+        [expr {$cascode_y + 0.115}]
+    foreach x [list [expr {$left_x - 0.5}] [expr {$right - 0.4}]] {
+        m1 [list $x $cascode_y $x $mirror_top]
+    }
+
+    # nd1 row wiring
+    set pair_gate_y [y_of [gate MN1 top]]
+    set drain_middle 4.3
     foreach name [list DN1 DN2] {
         to_rail $name a 0
         to_rail $name b 0
-        lassign [gate $name bottom] gx gy
-        rect metal1 [expr {$gx - $pair_l / 2.0 + 0.02}] 0 [expr {$gx + $pair_l / 2.0 - 0.02}] $gy
+        lassign [gate $name bottom] gate_x gate_y
+        rect metal1 [expr {$gate_x - $pair_l / 2.0 + 0.02}] 0 [expr {$gate_x + $pair_l / 2.0 - 0.02}] $gate_y
     }
     foreach name [list MN3 MN1 MS2] { to_rail $name a 0 }
     foreach name [concat MN3 $names MN1 MS2] {
-        via1 [dev $name x] $gate_n
-        via2 [dev $name x] $gate_n
+        via1 [field $name x] $pair_gate_y
+        via2 [field $name x] $pair_gate_y
     }
-    m3 [list [dev MN3 x] $gate_n [dev MS2 x] $gate_n]
+    m3 [list [field MN3 x] $pair_gate_y [field MS2 x] $pair_gate_y]
+
+    # nr, nc2 and RB ends
+    set nr_y 1.645
     set nc2_y 3.0
     foreach name $names {
-        lassign [sd $name a] ax
-        lassign [sd $name b] bx
-        via1 $ax $nr_y
-        via2 $ax $nr_y
-        via1 $bx $nc2_y
-        via2 $bx $nc2_y
+        lassign [strip $name a] source_x
+        lassign [strip $name b] drain_x
+        via1 $source_x $nr_y
+        via2 $source_x $nr_y
+        via1 $drain_x $nc2_y
+        via2 $drain_x $nc2_y
     }
-    via1 [expr {$rb_cx - 0.415}] $nr_y
-    via2 [expr {$rb_cx - 0.415}] $nr_y
-    m3 [list [xof [sd [lindex $names 0] a]] $nr_y [expr {$rb_cx - 0.415}] $nr_y]
-    m3 [list [xof [sd [lindex $names 0] b]] $nc2_y [xof [sd [lindex $names end] b]] $nc2_y]
-
-    # NMOS cascode sources from the drains below
-    set source_y [expr {$nc_y + 1.5}]
-    foreach {cascode under y} [list MNC3 MN3 $dmid MNC1 MN1 $dmid MNC2 [lindex $names 0] $nc2_y] {
-        lassign [sd $under b] bx
-        if {$y == $dmid} { via1 $bx $dmid }
-        via1 $bx $source_y
-        m2 [list $bx $y $bx $source_y]
+    set rb_ends [list [expr {$rb_left + 0.615}] [expr {$rb_right - 0.615}]]
+    lassign $rb_ends nr_x rb_vss_x
+    foreach x $rb_ends {
+        foreach offset {-0.6 -0.2 0.2 0.6} { pad mcon $x [expr {$nr_y + $offset}] 0.085 }
+        rect metal1 [expr {$x - 0.115}] [expr {$nr_y - 0.745}] [expr {$x + 0.115}] [expr {$nr_y + 0.745}]
     }
-    drop ns [xof [sd MS2 b]] $dmid
-    drop nd1 [dev MN1 x] $gate_n
+    m1 [list $rb_vss_x $nr_y $rb_vss_x 0]
+    via1 $nr_x $nr_y
+    via2 $nr_x $nr_y
+    m3 [list [x_of [strip [lindex $names 0] a]] $nr_y $nr_x $nr_y]
+    m3 [list [x_of [strip [lindex $names 0] b]] $nc2_y [x_of [strip [lindex $names end] b]] $nc2_y]
 
-    # NMOS cascode row
-    set gate_c [yof [gate MNC1 top]]
-    set drain_c [expr {$nc_y + 4.4}]
+    # NMOS cascode sources
+    set source_y [expr {$cascode_row_y + 1.5}]
+    foreach {cascode under y} [list MNC3 MN3 $drain_middle MNC1 MN1 $drain_middle \
+            MNC2 [lindex $names 0] $nc2_y] {
+        lassign [strip $under b] drain_x
+        if {$y == $drain_middle} { via1 $drain_x $drain_middle }
+        via1 $drain_x $source_y
+        m2 [list $drain_x $y $drain_x $source_y]
+    }
+    drop ns [x_of [strip MS2 b]] $drain_middle
+    drop nd1 [field MN1 x] $pair_gate_y
+
+    # NMOS cascode wiring
+    set nmos_cascode_gate_y [y_of [gate MNC1 top]]
+    set nmos_cascode_drain_y [expr {$cascode_row_y + 4.4}]
     foreach {name net} {MNC1 nd1 MNC2 pg MNC3 vbp} {
-        drop vbn [dev $name x] $gate_c
-        drop $net [xof [sd $name b]] $drain_c
+        drop vbn [field $name x] $nmos_cascode_gate_y
+        drop $net [x_of [strip $name b]] $nmos_cascode_drain_y
     }
     foreach {name net} {MS3 pg MS4 vbp MNB vbn} {
-        to_rail $name a $nc_y
-        drop [expr {$name eq "MNB" ? "vbn" : "ns"}] [dev $name x] [yof [gate $name top]]
-        drop $net [xof [sd $name b]] [yof [sd $name b]]
+        to_rail $name a $cascode_row_y
+        drop [expr {$name eq "MNB" ? "vbn" : "ns"}] [field $name x] [y_of [gate $name top]]
+        drop $net [x_of [strip $name b]] [y_of [strip $name b]]
     }
 
-    # PMOS mirror row: sources up, gates on the pg line, drains down
-    set gate_p [yof [gate MP1 top]]
-    set drain_p [expr {$pm_y + 1.51}]
-    set jog_y [expr {$pc_top + 0.6}]
-    set source_p [expr {$pc_y + $cascode_w + 0.51}]
-    foreach name $mirror_row {
-        to_rail $name a $vdd_y
-        if {[string match D* $name]} {
-            to_rail $name b $vdd_y
-            lassign [gate $name top] gx gy
-            rect metal1 [expr {$gx - $mirror_l / 2.0 + 0.02}] $gy [expr {$gx + $mirror_l / 2.0 - 0.02}] $vdd_y
-            continue
-        }
-        via1 [dev $name x] $gate_p
-        lassign [sd $name b] bx
-        via1 $bx $drain_p
-        if {[dict exists $cascodes $name]} {
-            lassign [sd [dict get $cascodes $name] a] ax
-            via1 $ax $source_p
-            m2 [list $bx $drain_p $bx $jog_y $ax $jog_y $ax $source_p]
-        }
-        if {[string match MPO* $name]} {
-            set k [string index $name 3]
-            set y [expr {$pc_top + 0.6 + 0.7 * $k}]
-            m2 [list $bx $drain_p $bx $y]
-            via2 $bx $y
-            lappend po_reach($k) $bx
-        }
+    # PMOS cascode wiring
+    set pmos_cascode_gate_y [y_of [gate MPC1 bottom]]
+    set pmos_cascode_drain_y [expr {$cascode_y + 1.51}]
+    m1 [list [field MPC1 x] $pmos_cascode_gate_y [field MPOC3 x] $pmos_cascode_gate_y]
+    drop vbp [field MPC1 x] $pmos_cascode_gate_y
+    set upper_tracks {pc1 0.6 pc2 1.35 pc3 2.1 po1 2.85 po2 3.6 po3 4.35}
+    set upper_y [expr {$cascode_top + 0.1}]
+    foreach {name drain source} {MPC1 nd1 pc1 MPC2 pg pc2 MPC3 vbn pc3
+                                 MPOC1 istack1 po1 MPOC2 istack2 po2 MPOC3 iota po3} {
+        drop $drain [x_of [strip $name b]] $pmos_cascode_drain_y
+        lassign [strip $name a] source_x
+        set source_top [expr {[field $name top] - 1.51}]
+        set track_y [expr {$upper_y + [dict get $upper_tracks $source]}]
+        via1 $source_x $source_top
+        via2 $source_x $track_y
+        m2 [list $source_x $source_top $source_x $track_y]
+        lappend upper($source) $source_x
     }
 
-    # the units of each output share one node above the cascode row
-    foreach k {1 2 3} {
-        set xs [lsort -real $po_reach($k)]
-        set y [expr {$pc_top + 0.6 + 0.7 * $k}]
+    # MPB diode
+    to_rail MPB a [field MPB top]
+    lassign [strip MPB b] drain_x drain_y
+    lassign [gate MPB top] gate_x gate_y
+    via1 $gate_x $gate_y
+    m2 [list $gate_x $gate_y $drain_x $gate_y $drain_x $drain_y]
+    drop vbp $drain_x $drain_y
+
+    # MPB and MS1A to vdd
+    foreach name {MPB MS1A} {
+        rect metal1 [field $name left] [expr {[field $name top] - 0.115}] [expr {$right - 0.3}] \
+            [expr {[field $name top] + 0.115}]
+    }
+
+    # pull-up chain
+    to_rail MS1A a [field MS1A top]
+    foreach {first second} {MS1D MS1E MS1C MS1B} {
+        set y [y_of [strip $first b]]
+        m1 [list [x_of [strip $first b]] $y [x_of [strip $second a]] $y]
+    }
+    foreach {higher lower side} {MS1A MS1B b MS1C MS1D a} {
+        lassign [strip $higher $side] x higher_y
+        lassign [strip $lower $side] x lower_y
+        via1 $x $higher_y
+        via1 $x $lower_y
+        m2 [list $x $higher_y $x $lower_y]
+    }
+    drop ns [x_of [strip MS1E b]] [y_of [strip MS1E b]]
+
+    # pull-up gates to vss
+    foreach {top_name bottom_name} {MS1C MS1D MS1A MS1E} {
+        lassign [gate $top_name bottom] gate_x top_gate
+        set bottom_gate [y_of [gate $bottom_name bottom]]
+        foreach name {MS1A MS1B MS1C MS1D MS1E} {
+            if {abs([field $name x] - $gate_x) < 0.01} {
+                via1 $gate_x [y_of [gate $name bottom]]
+            }
+        }
+        drop vss $gate_x $top_gate
+    }
+
+    # vss track to the rail
+    set vss_x [expr {$left_x - 1.0}]
+    lappend reach(vss) $vss_x
+    via2 $vss_x [track vss]
+    via1 $vss_x 0
+    m2 [list $vss_x [track vss] $vss_x 0]
+
+    # mirror sources and gates
+    foreach row $bias_mirror_rows {
+        foreach {name net} $row {
+            lassign [gate $name top] gate_x gate_y
+            to_rail $name a [field $name top]
+            via1 $gate_x $gate_y
+            via2 $gate_x $gate_y
+            set row_top [field $name top]
+        }
+        set first [lindex $row 0]
+        set last [lindex $row end-1]
+        m3 [list [expr {$left_x - 1.0}] $gate_y [field $last x] $gate_y]
+        rect metal1 [expr {$left_x - 0.6}] [expr {$row_top - 0.115}] [expr {$right - 0.3}] \
+            [expr {$row_top + 0.115}]
+        lappend pg_lines $gate_y
+    }
+    set pg_lines [lsort -real $pg_lines]
+    m3 [list [expr {$left_x - 1.0}] [lindex $pg_lines 0] [expr {$left_x - 1.0}] [lindex $pg_lines end]]
+    via3 [expr {$left_x - 1.0}] [lindex $pg_lines 0]
+    via3 [expr {$left_x - 1.0}] [track pg]
+    m4 [list [expr {$left_x - 1.0}] [track pg] [expr {$left_x - 1.0}] [lindex $pg_lines 0]]
+    lappend reach(pg) [expr {$left_x - 1.0}]
+
+    # Mirror drains jog to a lane over their own gate and fall to the upper
+    # channel. The lanes of the two left columns are shifted to clear the
+    # cascode sources that rise through the channel.
+    set column_shift {0 2.36 1 0.59}
+    set row_index 2
+    foreach row $bias_mirror_rows {
+        set column 0
+        foreach {name net} $row {
+            lassign [strip $name b] drain_x drain_y
+            set shift [expr {[dict exists $column_shift $column] ? [dict get $column_shift $column] : 0.6}]
+            set lane_x [expr {$drain_x - $shift - 0.6 * $row_index}]
+            set track_y [expr {$upper_y + [dict get $upper_tracks $net]}]
+            via1 $drain_x $drain_y
+            m2 [list $drain_x $drain_y $lane_x $drain_y $lane_x $track_y]
+            via2 $lane_x $track_y
+            lappend upper($net) $lane_x
+            incr column
+        }
+        incr row_index -1
+    }
+    foreach {net offset} $upper_tracks {
+        set xs [lsort -real $upper($net)]
+        set y [expr {$upper_y + $offset}]
         m3 [list [lindex $xs 0] $y [lindex $xs end] $y]
     }
-    set pg_x [expr {$mirror_right + 0.6}]
-    m2 [list [dev [lindex $first 0] x] $gate_p $pg_x $gate_p]
-    via2 $pg_x $gate_p
-    via3 $pg_x $gate_p
-    pad metal3 $pg_x $gate_p 0.25
-    via3 $pg_x [track pg]
-    m4 [list $pg_x $gate_p $pg_x [track pg]]
-    lappend reach(pg) $pg_x
 
-    # PMOS cascode row: gates on a metal1 line into MPB, drains down to the channel
-    set gate_pc [yof [gate MPC1 bottom]]
-    set drain_pc [expr {$pc_y + 1.51}]
-    m1 [list 3.5 $gate_pc [dev MPB x] $gate_pc]
-    drop vbp 3.5 $gate_pc
-    foreach {name net} {MPC1 nd1 MPC2 pg MPC3 vbn MPOC1 istack1 MPOC2 istack2 MPOC3 iota} {
-        drop $net [xof [sd $name b]] $drain_pc
-    }
-
-    # MPB diode. The cascode gate line holds the bottom side, so the source is
-    # tied to the top ring, which reaches the vdd rail through the ring itself.
-    to_rail MPB a [dev MPB top]
-    lassign [sd MPB b] bx by
-    lassign [gate MPB top] gx gy
-    via1 $bx $by
-    via1 $gx $gy
-    m2 [list $bx $by $bx $gy $gx $gy]
-
-    # pull-up chain: gates to vss, links between neighbouring strips
-    set vss_x 2.2
-    set gate_s [yof [gate MS1A top]]
-    set link_y [yof [sd MS1A a]]
-    set vss_y [expr {$chain_top + 0.6}]
-    m1 [list $vss_x $gate_s [dev MS1A x] $gate_s]
-    via1 $vss_x $gate_s
-    m2 [list $vss_x $gate_s $vss_x $vss_y]
-    via2 $vss_x $vss_y
-    m3 [list $vss_x $vss_y 0.6 $vss_y]
-    to_rail MS1A b $chain_y
-    foreach left [lrange $chain 0 end-1] right [lrange $chain 1 end] {
-        m1 [list [xof [sd $left b]] $link_y [xof [sd $right a]] $link_y]
-    }
-
-    # long nets on metal4 at the left edge
-    set ns_y $link_y
-    m1 [list [xof [sd [lindex $chain 0] a]] $ns_y 1.4 $ns_y]
-    via1 1.4 $ns_y
-    via2 1.4 $ns_y
-    pad metal3 1.4 $ns_y 0.25
-    foreach {x y1 y2 net} [list 0.6 $vss_y -0.1 {} 1.4 $ns_y [track ns] ns] {
-        via3 $x $y1
-        via3 $x $y2
-        m4 [list $x $y1 $x $y2]
-        if {$net ne ""} { lappend reach($net) $x }
-    }
-    via2 0.6 -0.1
-    via1 0.6 -0.1
-    pad metal3 0.6 -0.1 0.25
-
-    # tracks and outputs
+    # channel tracks and outputs
+    foreach net {istack1 istack2 iota} { lappend reach($net) [expr {$right - 0.3}] }
     foreach {net offset} $tracks {
         set xs [lsort -real $reach($net)]
         m3 [list [lindex $xs 0] [track $net] [lindex $xs end] [track $net]]
     }
     set index 3
     foreach net {istack1 istack2 iota} {
-        set xs [lsort -real $reach($net)]
-        set x [lindex $xs end]
         set y [track $net]
-        pin $net metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}] $index
+        pin $net metal3 [expr {$right - 0.8}] [expr {$y - 0.2}] [expr {$right - 0.3}] [expr {$y + 0.2}] $index
         incr index
     }
 
-    save_cell bias
+    finish_cell bias
 }
 
 # -----------------------------------------------------------------------------
 # vbe_stack
 # -----------------------------------------------------------------------------
-# The two pnp cells sit side by side, mirrored in their wiring. Their base and
-# collector rings are li only, so each is reached by a row of mcon under a
-# metal1 strip along its bottom side.
+# The two pnp cells sit side by side. Their base and collector rings are li
+# only, so each is reached by a row of mcon under a metal1 strip along its
+# bottom side.
 
 proc mcon_row {x1 x2 y} {
     for {set x $x1} {$x + 0.17 <= $x2} {set x [expr {$x + 0.38}]} {
@@ -845,7 +1093,7 @@ proc draw_vbe_stack {} {
         rect metal1 [expr {$x + 2.0}] 2.0 [expr {$x + 4.7}] 4.7
     }
 
-    # Q1 base on the collector rail, Q1 emitter to Q2 base
+    # Q1 base and emitter
     rect metal1 1.1 [expr {$collector - 0.115}] 5.6 [expr {$base + 0.115}]
     pin vss metal1 0.3 [expr {$collector - 0.115}] [expr {$pitch + 6.4}] \
         [expr {$collector + 0.115}] 3
@@ -855,7 +1103,192 @@ proc draw_vbe_stack {} {
     pin vcs metal1 [expr {$pitch + 6.9}] [expr {$emitter - 0.2}] \
         [expr {$pitch + 7.3}] [expr {$emitter + 0.2}] 1
 
-    save_cell vbe_stack
+    finish_cell vbe_stack
+}
+
+# -----------------------------------------------------------------------------
+# sense_core
+# -----------------------------------------------------------------------------
+# The ring keeps its own origin. The bias stands left of it across a routing
+# gap, its vss rail in line with the vss strip under the ring's resistors; the
+# stack sits in the free corner above the converter and the buffer under the
+# row's right end. A p-tap ring on vss closes the macro, and every other pin
+# crosses it to the outer edge.
+
+set core_bias    {-72.74 -12.1}
+set core_stack   {24.0 14.0}
+set core_buffer  {85.0 -11.0}
+set core_margin  1.5       ;# leaves to the inner edge of the p-tap ring
+set core_tap     0.6       ;# p-tap ring width
+
+proc place {cell origin} {
+    lassign $origin x y
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $cell child 0 0
+}
+
+# leaf point in macro coordinates
+proc at {origin x y} {
+    lassign $origin origin_x origin_y
+    return [list [expr {$origin_x + $x}] [expr {$origin_y + $y}]]
+}
+
+proc pin_centre {key origin} {
+    global pins
+    lassign $pins($key) layer x1 y1 x2 y2
+    return [at $origin [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+proc substrate_ring {x1 y1 x2 y2 width} {
+    set half [expr {$width / 2.0}]
+    set sides [list [list $x1 $y1 $x2 $y1] [list $x1 $y2 $x2 $y2] \
+                    [list $x1 $y1 $x1 $y2] [list $x2 $y1 $x2 $y2]]
+    foreach side $sides {
+        lassign $side start_x start_y end_x end_y
+        foreach layer {psd locali metal1} {
+            rect $layer [expr {$start_x - $half}] [expr {$start_y - $half}] \
+                        [expr {$end_x + $half}] [expr {$end_y + $half}]
+        }
+        foreach layer {psc mcon} {
+            rect $layer [expr {$start_x - 0.085}] [expr {$start_y - 0.085}] \
+                        [expr {$end_x + 0.085}] [expr {$end_y + 0.085}]
+        }
+    }
+}
+
+proc draw_sense_core {} {
+    global pins outline anchor out_dir
+    global core_bias core_stack core_buffer core_margin core_tap
+    start_cell sense_core
+    set origin(ring) {0 0}
+    set origin(bias) $core_bias
+    set origin(vbe_stack) $core_stack
+    set origin(ring_buffer) $core_buffer
+    foreach cell {ring bias vbe_stack ring_buffer} { place $cell $origin($cell) }
+
+    # p-tap ring round the leaves
+    set left 1e9; set bottom 1e9; set right -1e9; set top -1e9
+    foreach cell {ring bias vbe_stack ring_buffer} {
+        lassign $outline($cell) x1 y1 x2 y2
+        lassign [at $origin($cell) $x1 $y1] x1 y1
+        lassign [at $origin($cell) $x2 $y2] x2 y2
+        set left [expr {min($left, $x1)}]
+        set bottom [expr {min($bottom, $y1)}]
+        set right [expr {max($right, $x2)}]
+        set top [expr {max($top, $y2)}]
+    }
+    set offset [expr {$core_margin + $core_tap / 2.0}]
+    set ring_left   [expr {$left - $offset}]
+    set ring_bottom [expr {$bottom - $offset}]
+    set ring_right  [expr {$right + $offset}]
+    set ring_top    [expr {$top + $offset}]
+    substrate_ring $ring_left $ring_bottom $ring_right $ring_top $core_tap
+    set edge_left   [expr {$ring_left - $core_tap / 2.0}]
+    set edge_bottom [expr {$ring_bottom - $core_tap / 2.0}]
+    set edge_right  [expr {$ring_right + $core_tap / 2.0}]
+    set edge_top    [expr {$ring_top + $core_tap / 2.0}]
+
+    # vss ties
+    lassign $pins(bias/vss) layer x1 y1 x2 y2
+    lassign [at $origin(bias) $x2 $y1] bias_right bias_rail
+    rect metal1 [expr {$bias_right - 0.1}] -12.2 -0.4 -12.0
+    foreach x [list [expr {$bias_right - 40.0}] [expr {$bias_right - 10.0}] 5.0 15.0] {
+        rect metal1 [expr {$x - 0.5}] $ring_bottom [expr {$x + 0.5}] -12.0
+    }
+    lassign $pins(ring_buffer/vss) layer x1 y1 x2 y2
+    lassign [at $origin(ring_buffer) $x1 $y1] buffer_left buffer_rail
+    foreach x [list [expr {$buffer_left + 1.0}] [expr {$buffer_left + 14.0}]] {
+        rect metal1 [expr {$x - 0.5}] $ring_bottom [expr {$x + 0.5}] [expr {$buffer_rail + 0.2}]
+    }
+
+    # stack collector to vss
+    lassign $pins(vbe_stack/vss) layer x1 y1 x2 y2
+    lassign [at $origin(vbe_stack) $x1 [expr {($y1 + $y2) / 2.0}]] stack_x stack_y
+    lassign $anchor(ring/vss_lower) lower_x lower_y
+    path metal1 0.23 [list [expr {$stack_x + 0.2}] $stack_y 22.0 $stack_y 22.0 $lower_y]
+
+    # vcs to the converter gate
+    lassign [pin_centre vbe_stack/vcs $origin(vbe_stack)] vcs_x vcs_y
+    lassign [pin_centre ring/vcs $origin(ring)] gate_x gate_y
+    set vcs_drop [expr {$gate_x + 0.7}]
+    set vcs_y_low 13.0
+    via1 $vcs_x $vcs_y
+    m2 [list $vcs_x $vcs_y $vcs_x $vcs_y_low $vcs_drop $vcs_y_low $vcs_drop $gate_y]
+    via1 $vcs_drop $gate_y
+    lassign [pin_centre bias/istack2 $origin(bias)] out_x out_y
+    m3 [list $out_x $out_y $vcs_drop $out_y]
+    via2 $vcs_drop $out_y
+
+    # mid to the stack
+    lassign [pin_centre bias/istack1 $origin(bias)] out_x out_y
+    lassign [pin_centre vbe_stack/mid $origin(vbe_stack)] mid_x mid_y
+    set mid_step_x 27.5
+    set mid_step_y 13.4
+    m3 [list $out_x $out_y $mid_step_x $out_y $mid_step_x $mid_step_y $mid_x $mid_step_y $mid_x $mid_y]
+    via2 $mid_x $mid_y
+    via1 $mid_x $mid_y
+
+    # osc to the buffer
+    lassign [pin_centre ring/osc $origin(ring)] osc_x osc_y
+    lassign [pin_centre ring_buffer/in $origin(ring_buffer)] in_x in_y
+    via1 $osc_x $osc_y
+    via2 $osc_x $osc_y
+    m3 [list $osc_x $osc_y $in_x $osc_y $in_x $in_y]
+    via2 $in_x $in_y
+
+    # buffer vreg to the row
+    lassign $pins(ring/vreg) layer x1 y1 x2 y2
+    set row_vreg_y [expr {($y1 + $y2) / 2.0}]
+    set riser_x [expr {$x2 + 0.45}]
+    rect metal1 [expr {$x2 - 0.2}] $y1 [expr {$riser_x + 0.3}] $y2
+    lassign [pin_centre ring_buffer/vreg $origin(ring_buffer)] x buffer_vreg_y
+    via1 $riser_x $buffer_vreg_y
+    via1 $riser_x $row_vreg_y
+    m2 [list $riser_x $buffer_vreg_y $riser_x $row_vreg_y]
+
+    # pins at the edge
+    set depth 0.6
+    lassign [at $origin(bias) 0 0] bias_x
+    lassign $pins(bias/vdd) layer x1 y1 x2 y2
+    set vdd_x [expr {$bias_x + ($x1 + $x2) / 2.0}]
+    set vdd_y [expr {[lindex $core_bias 1] + ($y1 + $y2) / 2.0}]
+    via1 $vdd_x $vdd_y
+    path metal2 0.5 [list $vdd_x $vdd_y $vdd_x [expr {$edge_top - 0.25}]]
+    pin vdd metal2 [expr {$vdd_x - 0.25}] [expr {$edge_top - $depth}] [expr {$vdd_x + 0.25}] $edge_top 1
+
+    pin vss metal1 [expr {$bias_right - 20.0}] $edge_bottom [expr {$bias_right - 19.0}] \
+        [expr {$edge_bottom + $core_tap}] 2
+
+    lassign $anchor(ring/vreg_top) vreg_x vreg_y
+    via1 $vreg_x $vreg_y
+    path metal2 0.5 [list $vreg_x $vreg_y $vreg_x [expr {$edge_top - 0.25}]]
+    pin vreg metal2 [expr {$vreg_x - 0.25}] [expr {$edge_top - $depth}] [expr {$vreg_x + 0.25}] $edge_top 3
+
+    lassign [pin_centre ring/run $origin(ring)] run_x run_y
+    m3 [list $run_x $run_y $run_x [expr {$edge_top - 0.2}]]
+    pin run metal3 [expr {$run_x - 0.2}] [expr {$edge_top - $depth}] [expr {$run_x + 0.2}] $edge_top 4
+
+    lassign [pin_centre ring_buffer/out $origin(ring_buffer)] out_x out_y
+    set out_via_x [expr {$out_x + 0.8}]
+    m1 [list $out_x $out_y $out_via_x $out_y]
+    via1 $out_via_x $out_y
+    m2 [list $out_via_x $out_y [expr {$edge_right - 0.1}] $out_y]
+    pin ring_out metal2 [expr {$edge_right - $depth}] [expr {$out_y - 0.1}] $edge_right \
+        [expr {$out_y + 0.1}] 5
+
+    lassign [pin_centre bias/iota $origin(bias)] out_x out_y
+    set iota_x [expr {$bias_right + 1.2}]
+    m3 [list $out_x $out_y $iota_x $out_y]
+    via3 $iota_x $out_y
+    m4 [list $iota_x $out_y $iota_x [expr {$edge_top - 0.2}]]
+    pin iota metal4 [expr {$iota_x - 0.2}] [expr {$edge_top - $depth}] [expr {$iota_x + 0.2}] $edge_top 6
+
+    finish_cell sense_core
+
+    # Magic leaves the rpm layer out of a cell that it writes a second time in
+    # one session, which turns the high-resistance poly into generic poly, so
+    # the leaves are written only inside the macro.
+    gds write $out_dir/sense_core.gds
 }
 
 # -----------------------------------------------------------------------------
@@ -864,9 +1297,12 @@ proc draw_vbe_stack {} {
 
 # Magic exits 0 after a script error, so the error is caught and returned.
 if {[catch {
-    foreach cell {ring_buffer vbe_stack ring bias} { draw_$cell }
+    foreach cell {ring_buffer vbe_stack ring bias sense_core} { draw_$cell }
+    foreach key [lsort [array names pins]] { puts "PINS $key $pins($key)" }
+    foreach key [lsort [array names outline]] { puts "OUTLINE $key $outline($key)" }
 } message]} {
     puts stderr "sense_core.tcl: $message"
+    puts stderr $::errorInfo
     exit 1
 }
 quit -noprompt
