@@ -2,11 +2,14 @@
 # test_benches.py     Trim, readings and first EOC of the command benches
 # =============================================================================
 
+import re
+
 import pytest
 
 import arithmetic
 import conversion
 import measure
+import spice
 import temperature_sweep
 from test_power_up import pulse, step
 
@@ -19,6 +22,74 @@ def test_bits_of_positive_and_negative_values():
     assert conversion.bits(5, 4) == ["zero", "one", "zero", "one"]
     assert conversion.bits(-1, 3) == ["one", "one", "one"]
     assert conversion.bits(-2, 4) == ["one", "one", "one", "zero"]
+
+
+# -----------------------------------------------------------------------------
+# Whole-circuit deck against the co-simulated ports
+# -----------------------------------------------------------------------------
+
+PORT = re.compile(r"^\s*(input|output)\s+wire\s+(?:\[(\d+):0\])?\s*\\?(\w+)", re.MULTILINE)
+VECTORS = re.compile(r"^adut \[([^\]]*)\] \[([^\]]*)\]", re.MULTILINE)
+
+
+def cosim_ports():
+    """Input and output ports of the co-simulated wrapper, with their widths."""
+    text = (spice.ROOT / "rtl" / "riotherm_cosim.sv").read_text()
+    ports = {"input": [], "output": []}
+    for direction, top, name in PORT.findall(text):
+        ports[direction].append((name, int(top) + 1 if top else 1))
+    return ports
+
+
+def by_port(nodes, ports):
+    """Deck nodes of each port, in the wrapper's declaration order."""
+    assert len(nodes) == sum(width for _, width in ports)
+    grouped = {}
+    for name, width in ports:
+        grouped[name], nodes = nodes[:width], nodes[width:]
+    return grouped
+
+
+def deck_vectors(tmp_path, **options):
+    settings = {"corner": "typical", "temp": 27.0, "vccd": 1.8,
+                "header": str(tmp_path / "header.spice"),
+                "netlist": str(tmp_path / "cells.spice")}
+    deck = conversion.whole_deck(settings, -15448, 8030, **options)
+    inputs, outputs = VECTORS.search(deck).groups()
+    ports = cosim_ports()
+    return by_port(inputs.split(), ports["input"]), by_port(outputs.split(), ports["output"])
+
+
+def test_deck_with_the_remote_off(tmp_path):
+    inputs, outputs = deck_vectors(tmp_path)
+    assert inputs["remote_on"] == ["zero"]
+    assert inputs["window_long"] == ["one"]
+    assert inputs["trim_slope_remote"] == ["zero"] * 18
+    assert inputs["trim_slope"] == conversion.bits(-15448, 18)
+    assert inputs["trip"] == conversion.bits(conversion.TRIP_C, 9)
+    assert outputs["run_local"] == ["run_local"]
+    assert outputs["channel"] == ["channel"]
+
+
+def test_deck_with_the_remote_on(tmp_path):
+    inputs, _ = deck_vectors(tmp_path, window_long="remote", remote_on=True,
+                             remote_codes=(-15477, 7859))
+    assert inputs["remote_on"] == ["one"]
+    assert inputs["window_long"] == ["run_remote"]
+    assert inputs["ring_remote"] == ["ring_far"]
+    assert inputs["trim_slope_remote"] == conversion.bits(-15477, 18)
+    assert inputs["trim_offset_remote"] == conversion.bits(7859, 16)
+
+
+def test_deck_drives_both_runs_from_the_logic(tmp_path):
+    settings = {"corner": "typical", "temp": 27.0, "vccd": 1.8,
+                "header": str(tmp_path / "header.spice"),
+                "netlist": str(tmp_path / "cells.spice")}
+    deck = conversion.whole_deck(settings, 0, 0, ramp_s=10e-6)
+    top = [line for line in deck.splitlines() if line.startswith("Xdut")]
+    assert len(top) == 1
+    assert top[0].split()[5:7] == ["run_local_a", "run_remote_a"]
+    assert "pwl(0 0 1e-05 {vdd})" in deck
 
 
 # -----------------------------------------------------------------------------

@@ -634,9 +634,48 @@ async def remote_off(device):
     pair.note("remote_on low: first EOC %s us after the reset release"
               % ", ".join("%.1f" % value for value in sorted(set(first.values()))))
 
+    # A remote ring that runs with remote_on low never sees a window, so its
+    # watchdog fires every 8192 cycles. The alarm must not reach shdn or fault.
+    case = device.checker.case("remote_on low, remote ring running past its watchdog")
+    pair.drive(remote_on=False)
+    pair.rings[REMOTE].set(ring_hz(REMOTE, 30), fault="stuck_high")
+    await pair.reset(case)
+    await pair.conversion(case + ", first", LOCAL)
+    alarm = cocotb.start_soon(first_rise(dut.remote_channel.alarm))
+    flags = cocotb.start_soon(first_rise(dut.shdn, dut.fault))
+    limit_us = 2 * WATCHDOG_CYCLES / ring_hz(REMOTE, 30) * 1e6
+    conversions = 0
+    while not alarm.done() and conversions * WINDOW_NS[True] / 1000 < limit_us:
+        conversions += 1
+        await pair.conversion("%s, conversion %d" % (case, conversions + 1), LOCAL)
+    check(case, "remote watchdog fired", alarm.done())
+    for index in range(2):
+        await pair.conversion("%s, after the alarm %d" % (case, index + 1), LOCAL)
+    check(case, "shdn and fault low from the first EOC on", not flags.done(),
+          "rose at %s ns" % (flags.result() if flags.done() else None))
+    flags.cancel()
+    alarm.cancel()
+    pair.rings[REMOTE].set(None)
+
+    # remote_on is taken at reset only: dropping it later keeps the alternation
+    case = device.checker.case("remote_on dropped after a reset with it high")
+    pair.drive(remote_on=True)
+    pair.rings[REMOTE].set(ring_hz(REMOTE, 60))
+    await pair.reset(case)
+    pair.drive(remote_on=False)
+    for index in range(2):
+        for channel in (LOCAL, REMOTE):
+            await pair.conversion("%s, %s conversion %d" % (case, NAMES[channel], index + 1),
+                                  channel)
+
 
 async def first_fall(signal):
     await FallingEdge(signal)
+    return get_sim_time("ns")
+
+
+async def first_rise(*signals):
+    await First(*[RisingEdge(signal) for signal in signals])
     return get_sim_time("ns")
 
 
