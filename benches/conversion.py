@@ -63,7 +63,7 @@ def whole_deck(settings, slope_code, offset_code, window_long=True, ramp_s=None,
     known = read_counts + read_temps + ["vshdn", "vfault", "vchannel"]
     title = "* whole circuit at %s, %g C" % (settings["corner"], settings["temp"])
 
-    # A ramped supply starts from zero, so that run skips the operating point
+    # A ramped supply starts from zero, so the run skips the operating point.
     supply = "{vdd}" if ramp_s is None else "pwl(0 0 %g {vdd})" % ramp_s
     lines = temperature_sweep.circuit(settings, title, run=("run_local_a", "run_remote_a"),
                                       supply=supply)
