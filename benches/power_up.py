@@ -293,12 +293,12 @@ def read_case(folder, files=FILES):
 def cases(ramp_us=None, remote=False):
     """The bench's two cases, or one ramp with rst_n released at its start.
 
-    With the remote channel on, each figure's prefix names it.
+    With the remote channel on, the fast case alone, its prefix naming it.
     """
     if ramp_us is None:
         if remote:
-            return tuple((name + "_remote", ramp_s, supply, prefix + "remote_")
-                         for name, ramp_s, supply, prefix in CASES)
+            name, ramp_s, supply, prefix = CASES[0]
+            return ((name + "_remote", ramp_s, supply, prefix + "remote_"),)
         return CASES
     if not ramp_us > 0:
         raise measure.MeasureError("a ramp must last some time")

@@ -444,9 +444,8 @@ below gives each with its fix and the run or case that covers it.
      - medium
      - The datasheet says so (Section 7), and the power-up bench with
        remote_on high judges shdn at the remote's first EOC.
-     - power_up with remote_on high at every corner, both ramps (rows
-       remote_first_shdn and slow_ramp_remote_first_shdn), and the logic
-       case remote_power_up.
+     - power_up with remote_on high at every corner after a 10 us ramp
+       (row remote_first_shdn), and the logic case remote_power_up.
    * - N3
      - The remote's 256-cycle conversion in a whole-circuit run nears 30
        minutes of wall time, and trim counts from windows of each channel

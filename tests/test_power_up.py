@@ -436,7 +436,7 @@ def test_remote_before_local_fails():
 
 def test_remote_cases_are_named_apart():
     names = [(name, prefix) for name, _, _, prefix in power_up.cases(remote=True)]
-    assert names == [("ramp_10us_remote", "remote_"), ("ramp_100us_remote", "slow_ramp_remote_")]
+    assert names == [("ramp_10us_remote", "remote_")]
 
 
 def test_remote_case_files_are_read(tmp_path):
