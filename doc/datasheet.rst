@@ -16,6 +16,11 @@ field oxide, so no junction leaks its current when hot, and the mix of the two
 sets the curvature of the ring against temperature. The reading holds within
 3 C after trim from -40 C to 165 C, which covers the trip range of a PMIC.
 
+The bias, stack, ring and buffer form one drawn macro, ``sense_core``, with a
+``run`` input that stops the ring. A second copy of the macro can sit at the
+power stage on the same rail, and the logic then alternates conversions
+between the two channels, each on its own trim (Section 7).
+
 The conversion logic runs on the 1.8 V logic rail. It counts ring edges over
 32 or 256 cycles of the 1 MHz clock, maps the count to temperature through a
 line set by two trim codes, asserts EOC once per conversion, and drives a
@@ -26,24 +31,31 @@ The block diagram below shows the signal path.
 
 ::
 
-    vdd 2.7-3.6 V                                                 vccd 1.8 V
-     |                                                             |
-    +------+ istack +-----------+ vcs +----------+ ring_out +--------------+
-    | bias |------->| vbe_stack |---->| ring     |--------->| conversion   |--> count, temp
-    |      |        +-----------+     | (starved,|          | logic        |--> eoc, shdn, fault
-    |      | iota                     | dummies, |          +--------------+
-    +------+--+                       | buffer)  |            ^ clk, rst_n, window_long,
-              v                       +----------+            | trim_slope, trim_offset,
-           +-----+ gate +----------+ vreg 1.8 V ^             | trip, release
-    vref ->| ota |----->| ldo_pass |------------+--- MIM load
-    1.2 V  +-----+      +----------+ fb (res_high_po divider)
+    vdd 2.7-3.6 V                                                     vccd 1.8 V
+     |                                                                 |
+    +----------------- sense_core, local -----------------+        +------------+
+    | bias -> vbe_stack -> ring (starved, run) -> buffer  |--ring->| conversion |--> count, temp, channel
+    +--+--------------------------------------^-----------+        | logic      |--> eoc, shdn, fault
+       | iota                                 +------ run_local ---|            |
+       v                                                           |            |
+    +-----+ gate +----------+ vreg 1.8 V                           |            |
+    | ota |----->| ldo_pass |---+--- MIM load                      |            |
+    +-----+      +----------+   |                                  |            |
+     ^ vref 1.2 V               | 1 mm                             |            |
+                                v                                  |            |
+    +----------------- sense_core, remote ----------------+        |            |
+    | at the power stage                                  |--ring->|            |
+    +-----------------------------------------^-----------+        +------------+
+                                              +----- run_remote ------+   ^ clk, rst_n, remote_on,
+                                                                          | window_long, trims, trip, release
 
 2. Pins
 =======
 
-The IP has the pins listed in the table below. The analog top and the
-conversion logic are delivered as two cells, joined by ``ring_logic``, the
-ring after the logic's input cell.
+The IP has the pins listed in the table below, and the second sense point
+adds those of Section 7. The analog top and the conversion logic are
+delivered as two cells, joined by ``ring_logic``, the ring after the logic's
+input cell.
 
 .. list-table::
    :header-rows: 1
@@ -497,7 +509,8 @@ steps the load by the difference.
 =======
 
 Each part is trimmed at 30 C and 100 C with vdd at 3.3 V and the 256-cycle
-window. The trim count at each point is the mean of 16 windows, so it carries
+window, and with the second sense point each channel is trimmed on its own,
+with ``remote_on`` high. The trim count at each point is the mean of 16 windows, so it carries
 a fraction. The trim codes follow from the two mean counts N30 and N100 as
 
 ::

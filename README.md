@@ -190,7 +190,7 @@ The SKY130 kit is read from `PDK_ROOT` (default `/opt/pdk`).
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf cells. `bias.sch`, `vbe_stack.sch`, `ota.sch` and `ldo_pass.sch` are drawn by hand. `ring.sch` and `ring_buffer.sch` are typed out by `draw_ring.py` (edit the script, not the schematics). |
-| `layout/` | `sense_core.tcl`, the Magic script that draws the four sense core leaves into `build/layout/`, and `render.py`, which makes the layout picture. |
+| `layout/` | `sense_core.tcl`, the Magic script that draws the sense core macro and its four leaves into `build/layout/`, and `render.py`, which makes the layout picture. |
 | `netlist/` | Hand-written SPICE levels: `sense_core`, `regulator`, `riotherm`. |
 | `rtl/` | Conversion logic in SystemVerilog, its d_cosim wrapper and the arithmetic harness. |
 | `model/` | The Python model of the sensor (`sensor.py`), the bit-exact arithmetic of the logic (`arithmetic.py`) and the model records (`records.py`). |
