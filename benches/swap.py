@@ -23,10 +23,10 @@ REMOTE_SETTLED  = (40e-6, 58e-6)
 
 # the remote runs hot and the local cool
 HOT_C, COOL_C   = 150.0, 60.0
-CURRENT_RUN_S     = 32e-6
+CURRENT_RUN_S     = 36e-6
 CURRENT_FROM_S    = 5e-6
-CURRENT_STOP_S    = 20e-6
-CURRENT_STOPPED_S = 26e-6
+CURRENT_STOP_S    = 24e-6
+CURRENT_STOPPED_S = 30e-6
 
 
 class BenchError(RuntimeError):
@@ -57,7 +57,7 @@ def current_deck(settings):
                   "option temp = %g" % temp,
                   "tran 1n %g" % CURRENT_RUN_S,
                   "meas tran %s_start when v(ring_out)=0.9 rise=3 from=%g" % (name, CURRENT_FROM_S),
-                  "meas tran %s_end   when v(ring_out)=0.9 rise=23 from=%g" % (name, CURRENT_FROM_S),
+                  "meas tran %s_end   when v(ring_out)=0.9 rise=13 from=%g" % (name, CURRENT_FROM_S),
                   "meas tran %s_a avg i(vreg) from=%s_start to=%s_end" % (name, name, name),
                   "meas tran %s_s avg i(vreg) from=%g to=%g"
                   % (name, CURRENT_STOPPED_S, CURRENT_RUN_S),

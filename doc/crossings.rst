@@ -62,7 +62,11 @@ under ``build/crossings/``. The commands are listed in Section 6.
 Every row below is met at every crossing, and the budgets of the design are
 met except the converter's headroom (Section 5). The figures come from ``make
 crossings`` on main at 234842d, with the sense core drawn and extracted
-(capacitance only) and the regulator on its schematic. The converter headroom
+(capacitance only) and the regulator on its schematic. That commit and 3647f5c
+(Section 7) belong to the hot-end repair and were lost with their machine
+before they landed. The clean-clone run at e264e8f, which landed in their
+place, gave every CI figure that the same runs gave there, and these records
+were not run again on it or on the later builds with the second sense point. The converter headroom
 and the regulator margins are the exception, because Vdsat is a device
 parameter that only the schematic names, so ring_margin and regulator_op run
 on the schematic. The limit column gives the row of the specification or of

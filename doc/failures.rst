@@ -347,8 +347,9 @@ regard to the supply. With ``rst_n`` released at the start of a 33 us ramp at
 slow_cold (record power_up_ramp_33us, extracted core, on the ring before the
 hot-end repair), the first window's mean ring frequency is 7.36% below the
 settled ring, the first count is 10.1 counts low, and the part reads -15.1 C
-at -40 C with ``fault`` low. The repaired ring gives 8.1% and -15.4 C in
-``make crossings`` at 234842d. The
+at -40 C with ``fault`` low. The repaired ring gave 8.1% and -15.4 C in
+``make crossings`` at 234842d, a commit of the hot-end repair that was lost
+with its machine before it landed. The
 datasheet now states the reset condition, and power_up runs a second case, a
 100 us ramp with ``rst_n`` released as vdd passes 2.7 V, where the first
 window is within 0.001% of the settled ring at every corner.
@@ -373,6 +374,28 @@ converter and its copy still run), so the real step at a swap is the
 difference of the two states, 2.10 uA. The sink now follows the remote's
 state with both differences, and hot_swap_rail at typical went from 2.50% to
 1.54% (swap_hot, schematic).
+
+4.7 Converter deck behind the ring's ports
+------------------------------------------
+
+When the ring gained its run input, the model bench's converter deck still
+instantiated the ring cell with four nodes on its five ports, so the model
+bench could not run. The converter's sweep now runs on the converter's branch
+copied out of the sense core's netlist (converter, PMOS diode and source
+resistors), found there whether the macro is flat or holds its leaves. Its
+current matches the extracted macro's within 0.0005%, and a sweep of the
+whole macro took 336 s where the branch takes 0.35 s.
+
+4.8 Stack current read at its copy
+---------------------------------
+
+With the sense core one macro, no ammeter fits between the bias and the
+stack, so bias_startup reads the stack current at iota, its copy from the same
+mirror, sunk into a copy of the OTA's input diode. The old deck on the leaf
+schematics gave a settling time of 10.0 us at typical, because the stack leg
+carried about 0.09 uA more during the ramp, which fell away at its end. The
+copy stays within 0.3% of the stack leg through the ramp and settles in
+6.7 us (extracted macro).
 
 5. Layout
 =========
@@ -484,7 +507,7 @@ at typical moved from 0.3960 to 0.3965 counts (sigma, 256 cycles).
 
 model_trimmed_agreement compares the worst of the floor and ceiling readings
 of the model with that of the transistors, each on its own trim. On the
-repaired ring the CI run at 2305329 gave 0.625 C at slow_cold against the
+repaired ring the clean-clone run at e264e8f gave 0.625 C at slow_cold against the
 0.5 C of the row (0.125 C at typical and fast_hot), while the model's
 frequency agreed within 0.033%. At 0 C the model's mean count was 768.05 and
 the transistors' 767.96. An integer lies between them, so the model reads 768
@@ -502,7 +525,10 @@ These attempts are recorded:
 - The quartic fit on the repaired ring, 0.024% to 0.034% agreement: 0.125 /
   0.625 / 0.125 C.
 
-The row stays printed and stands in the pending list with its figure.
+The row stood in the pending list with its figure. In the clean-clone run at
+43558ec, with the second macro and the stacked rail capacitor, it read 0.125,
+0 and 0.125 C and was met, so it left the list. The analysis still holds, and
+a later change can land a mean count across an integer again.
 
 8. Second sense point
 =====================
@@ -540,4 +566,10 @@ nominal run:
   and the phase margin is 55.9, 58.3 and 53.2 degrees at typical, slow_cold
   and fast_hot (regulator_loop, schematic).
 
-The stacked capacitor is kept, and the holds stay as they were.
+The stacked capacitor is kept, and the holds stay as they were. In the
+clean-clone run at 43558ec, with both macros extracted, swap_rail_mismatch
+read 0.80% to 2.42% over its 60 samples, and 4 of them exceeded 2% at -40 C,
+where the rail's own offset under mismatch (up to 1.19% in rail_mismatch)
+adds to the dip. The row stands in the pending list with that figure. A
+dummy load switched by run would hold the load through the swap, but not the
+charge of the stop and the start, which sets the dip.

@@ -29,7 +29,7 @@ extracted ring the product C Veff given by the transients falls by 26% from
 2 vreg - VGSn - VSGp rises. The model therefore uses VGSn + VSGp. The effective
 stage capacitance C(T) that remains is a quartic in temperature fitted to six
 ring transients of the analog top. At the typical corner it lies between
-263 fF and 273 fF (CI run at 2305329), which is the 230 fF MIM capacitor with
+263 fF and 273 fF (clean-clone run at e264e8f), which is the 230 fF MIM capacitor with
 the wiring and the next stage's gates.
 
 ## 2. Block runs
@@ -141,7 +141,8 @@ the kit's fully-on nfet_g5v0d10v5 can.
 At each held point the bench also divides the stage current by the
 converter's drain current. Because the stage sources see another VDS than the
 diode there, the ratio runs from 1.84 to 2.57 over the corners (model bench at
-324efe7, extracted core), and the bench
+324efe7, a commit of the hot-end repair that was lost before it landed,
+extracted core), and the bench
 fails if it lies more than 40% from the model's mirror of 2. A ring redrawn
 with another mirror ratio then stops the bench, where C(T) would otherwise
 absorb the factor.
@@ -174,7 +175,8 @@ The largest frequency difference between the model and the extracted top
 (frequency_error_pct) is given in the table below, each corner at its own
 supply. The first column is the model bench at 161f348, with C(T) fitted to a
 ring cell on an ideal 1.8 V source. The others fit it to the ring in the top,
-as a cubic (5443397) and as a quartic (bb2238d).
+as a cubic (5443397) and as a quartic (bb2238d), two commits of the hot-end
+repair that were lost before they landed.
 
 | Corner | Ideal rail, cubic | Top, cubic | Top, quartic |
 |---|---|---|---|
@@ -183,7 +185,9 @@ as a cubic (5443397) and as a quartic (bb2238d).
 | fast_hot | 0.233% | 0.097% | 0.046% |
 
 The ring of the hot-end repair (a poly degeneration, a 16/4 mirror and 2/1
-PMOS switches) gives 0.024%, 0.033% and 0.034% in the CI run at 2305329.
+PMOS switches) gives 0.024%, 0.033% and 0.034% in the clean-clone run at
+e264e8f, and with the second macro and the stacked rail capacitor 0.033%,
+0.034% and 0.033% in the clean-clone run at 43558ec.
 
 With the real bias, stack and regulator the jitter estimate is 0.397, 0.328
 and 0.481 counts (sigma, 256 cycles) at typical, slow_cold and fast_hot, each
