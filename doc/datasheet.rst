@@ -198,11 +198,11 @@ The table below gives every row of the specification after trim, with its
 conditions, its limit and the figure of the sign-off run. Where a row runs at
 several corners, the figures are given as typical / slow_cold / fast_hot. The
 figures marked CI come from the whole ``signoff run`` of ``.ci/run`` in a
-clean clone of main at 2305329. The sense core (bias, stack, ring and buffer) is
-simulated from its extracted layout with wiring capacitance, the regulator and
-the logic's input cell from their schematics, and the logic through d_cosim
-on Icarus. Figures marked model come from the model with its parameters set
-by block runs of the same netlists.
+clean clone of main at de5332a. Both sense core macros are simulated from
+their extracted layout with wiring capacitance, the regulator and the logic's
+input cells from their schematics, and the logic through d_cosim on Icarus.
+Figures marked model come from the model with its parameters set by block
+runs of the same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -216,27 +216,27 @@ by block runs of the same netlists.
    * - Error after trim
      - 0 C to 125 C at 2.7 V and 3.6 V, every corner, 256-cycle window, own trim
      - at most 3 C
-     - 0.75 / 0.75 / 0.5 C
-     - CI, extracted core (temperature_sweep)
+     - 0.625 / 0.75 / 0.5 C
+     - CI, extracted macros (temperature_sweep)
    * - Error after trim, hot end (project's own)
      - 150 C and 165 C at 2.7 V and 3.6 V, every corner, own trim
      - at most 3 C
-     - 1.5 / 2.125 / 0.875 C
-     - CI, extracted core (temperature_sweep)
+     - 1.5 / 2.0 / 0.75 C
+     - CI, extracted macros (temperature_sweep)
    * - Error after trim, cold end (project's own)
      - -40 C at 2.7 V and 3.6 V, every corner, own trim
      - at most 3 C
-     - 1.25 / 1.125 / 1.5 C
-     - CI, extracted core (temperature_sweep)
+     - 1.5 / 1.25 / 1.625 C
+     - CI, extracted macros (temperature_sweep)
    * - Reading of the whole circuit
      - typical, 0 C and 125 C, 256-cycle window, logic co-simulated
      - at most 3 C
-     - 0.125 C at 0 C, 0.75 C at 125 C
-     - CI, extracted core (conversion)
+     - 0.375 C at 0 C, 0.375 C at 125 C
+     - CI, extracted macros (conversion)
    * - Error after trim, wide range (stretch)
      - -40 C to 125 C at 2.7 V and 3.6 V, own trim
      - at most 3 C
-     - 1.375 / 1.125 / 1.5 C
+     - 1.375 / 1.25 / 1.625 C
      - CI, model
    * - Error before trim
      - -40 C to 125 C at 2.7 V and 3.6 V, every corner read through the typical part's trim line
@@ -246,63 +246,63 @@ by block runs of the same netlists.
    * - Ring frequency change with supply
      - 2.7 V to 3.6 V against 3.3 V, 27 C
      - at most 0.5 %
-     - 0.0019 / 0.0060 / 0.0047 %
-     - CI, extracted core (supply_step)
+     - 0.0068 / 0.0057 / 0.0021 %
+     - CI, extracted macros (supply_step)
    * - Ring frequency
      - 27 C, 3.3 V, typical
      -
-     - 3.56 MHz
-     - CI, extracted core (power_up)
+     - 3.55 MHz
+     - CI, extracted macros (power_up)
    * - First count
      - 32-cycle window, count/8 against the ring frequency times 32 us
      - at most 2 counts
-     - 0.002 / 0.11 / 0.47 counts
-     - CI, extracted core (power_up)
+     - 0.65 / 0.15 / 0.22 counts
+     - CI, extracted macros (power_up)
    * - First window against the settled ring (project's own)
      - 32-cycle window, after a 10 us ramp and after a 100 us ramp released at 2.7 V
      - at most 0.1 %
-     - 0.0016 / 0.0025 / 0.0012 % and 0.0005 / 0.0003 / 0.00001 %
-     - CI, extracted core (power_up)
+     - 0.0002 / 0.0011 / 0.0006 % and 0.0006 / 0.00005 / 0.0019 %
+     - CI, extracted macros (power_up)
    * - First reading (project's own)
      - 32-cycle window through the part's own trim, both ramps
      - at most 5 C
-     - 0.0 / 0.875 / 1.0 C and 0.0 / 0.875 / 0.375 C
-     - CI, extracted core (power_up)
+     - 1.25 / 1.5 / 0.625 C for both ramps
+     - CI, extracted macros (power_up)
    * - First valid EOC
      - after a 10 us supply ramp, 32-cycle window
      - at most 100 us
      - 79.5 / 79.5 / 79.5 us
-     - CI, extracted core (power_up)
+     - CI, extracted macros (power_up)
    * - Supply current
-     - 3.3 V, 27 C, typical, ring running
+     - 3.3 V, 27 C, typical, ring running, remote_on low and high
      - at most 80 uA
-     - 41.7 uA
-     - CI, extracted core (supply_current)
+     - 58.1 uA and 58.6 uA
+     - CI, extracted macros (supply_current)
    * - Bias start-up
      - 10 us supply ramp, current within 5%
      - at most 20 us
-     - 10.0 / 10.0 / 5.8 us
-     - CI, extracted core (bias_startup)
+     - 6.7 / 8.0 / 10.0 us
+     - CI, extracted macro (bias_startup)
    * - Regulator phase margin
      - lightest and heaviest load
      - at least 50 deg
-     - 56.6 / 56.3 / 57.7 deg
-     - CI, schematic regulator with the extracted core's current
+     - 55.9 / 58.2 / 53.2 deg
+     - CI, schematic regulator with the extracted macro's current
    * - Rail deviation under mismatch
      - 30 samples, slow_cold, 2.7 V, -40 C and 125 C
      - at most 2 %
-     - 0.90 % worst of 60
-     - CI, extracted core (rail_startup)
+     - 1.19 % worst of 60
+     - CI, extracted macros (rail_startup)
    * - Model frequency agreement
      - -40 C to 125 C, corner supply
      - at most 2 %
-     - 0.024 / 0.033 / 0.034 %
-     - CI, model against extracted core
+     - 0.033 / 0.034 / 0.033 %
+     - CI, model against extracted macros
    * - Model trimmed agreement (project's own)
      - 0 C and 125 C, each on its own trim
      - at most 0.5 C
-     - 0.125 / 0.625 / 0.125 C, not met (pending)
-     - CI, model against extracted core
+     - 0.125 / 0 / 0.125 C
+     - CI, model against extracted macros
    * - Quantisation
      - one count at the fewest counts per degree, 256 and 32 cycles
      -
@@ -317,21 +317,119 @@ by block runs of the same netlists.
      - 32-cycle and 256-cycle window
      -
      - 39 us and 263 us
-     - CI, extracted core (power_up) and the sequence
+     - CI, extracted macros (power_up) and the sequence
    * - Logic bench
-     - 393 cases, 2494 checks, against the model's arithmetic
+     - 432 cases, 4684 checks, against the model's arithmetic
      - 0 failures
      - 0 failures, 0 unknown outputs
      - CI, RTL in Icarus (logic_bench)
    * - Logic timing
-     - routed, ss -40 C 1.60 V and ff -40 C 1.95 V, 5% derate
+     - routed, ss -40 C 1.60 V and ff -40 C 1.95 V, 5% derate, clk and both ring clocks
      - at least 0 ns
-     - setup 14.70 ns, hold 0.114 ns
+     - setup 14.59 ns, hold 0.123 ns
      - CI, OpenROAD (logic_flow)
    * - Routing violations
      - after detailed routing
      - 0
      - 0
+     - CI, OpenROAD (logic_flow)
+
+The second sense point is judged by the rows in the table below, from the
+same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 26 12 24 18
+
+   * - Parameter
+     - Conditions
+     - Limit
+     - Figure
+     - Source
+   * - Rail through a channel swap
+     - deviation of either core's rail over 10 us after each swap from its mean before it
+     - at most 2 %
+     - 1.55 / 1.54 / 1.06 %
+     - CI, extracted macros (swap)
+   * - Frequency at the window's opening
+     - 8 ring cycles from 4 clk cycles after a swap, against the settled ring
+     - at most 0.1 %
+     - 0.027 / 0.0043 / 0.0047 %
+     - CI, extracted macros (swap)
+   * - Rail through a hot swap
+     - as above, the remote macro stepping as at 150 C and the local as at 60 C
+     - at most 2 %
+     - 1.49 / @@hsr / 1.77 %
+     - CI, extracted macros (swap_hot)
+   * - Frequency at the window's opening, hot swap
+     - as above
+     - at most 0.1 %
+     - 0.025 / @@hsw / 0.011 %
+     - CI, extracted macros (swap_hot)
+   * - Rail through a swap under mismatch
+     - deviation from 1.8 V over 10 us after the swap, 30 samples, slow_cold, 2.7 V, -40 C and 125 C
+     - at most 2 %
+     - 0.80 % to 2.42 %, 4 of 60 over, not met (pending)
+     - CI, extracted macros (rail_startup)
+   * - First ring edge after run rises
+     - macro alone, at the logic input
+     - at most 1 us
+     - 0.107 / 0.101 / 0.150 us
+     - CI, extracted macro (ring_run)
+   * - Frequency at the window's opening after run rises
+     - 8 ring cycles from 4 clk cycles after run rises
+     - at most 0.1 %
+     - 0.00001 / 0.0019 / 0.0116 %
+     - CI, extracted macro (ring_run)
+   * - Run switch leakage
+     - share of the starving current, fast_hot
+     - at most 0.01 %
+     - 0.00084 %
+     - CI, extracted macro (ring_run)
+   * - Ring with run undriven
+     - ring edges from 10 us on
+     - 0
+     - 0 / 0 / 0
+     - CI, extracted macro (ring_run)
+   * - Remote channel, error after trim
+     - 0 C to 125 C and 150 C to 165 C, 2.7 V and 3.6 V, typical, local stopped
+     - at most 3 C
+     - 0.75 C and 1.625 C
+     - CI, extracted macros (remote_sweep)
+   * - Remote reading of the whole circuit
+     - typical, 0 C and 125 C, remote 256-cycle window, local 32-cycle
+     - at most 3 C
+     - 0.125 C at 0 C, 0.5 C at 125 C
+     - CI, extracted macros (conversion_remote)
+   * - Remote first count
+     - remote_on high, 10 us ramp, count/8 against the ring's second window
+     - at most 2 counts
+     - 0.31 / 0.12 / 0.25 counts
+     - CI, extracted macros (power_up_remote)
+   * - Remote first window against its second
+     - remote_on high, 10 us ramp
+     - at most 0.1 %
+     - 0.00004 / 0.00014 / 0.0001 %
+     - CI, extracted macros (power_up_remote)
+   * - Remote first reading
+     - remote_on high, 10 us ramp, remote trim
+     - at most 5 C
+     - 0.625 / 1.5 / 0.75 C
+     - CI, extracted macros (power_up_remote)
+   * - shdn and fault with remote_on high
+     - shdn against its rule through the remote's first EOC, fault at that EOC
+     - 0
+     - 0 and 0 at every corner
+     - CI, extracted macros (power_up_remote)
+   * - Peak rail with remote_on high
+     - either core through the power-up
+     - at most 1.95 V
+     - 1.808 / 1.808 / 1.810 V
+     - CI, extracted macros (power_up_remote)
+   * - Ring clock timing
+     - each ring clock's own paths, routed, slow and fast with a 5% derate
+     - at least 0 ns
+     - local 14.61 ns and 0.207 ns, remote 14.59 ns and 0.208 ns
      - CI, OpenROAD (logic_flow)
 
 5. Conversion
@@ -378,7 +476,8 @@ settled by then. ``rst_n`` may therefore be released at the start of a supply
 ramp of at most 10 us, and otherwise only after vdd has reached 2.7 V.
 Released at the start of a 33 us ramp, the first window at slow_cold runs 8.1%
 slow and the part reads -15.4 C at -40 C with no fault (record
-power_up_ramp_33us of ``make crossings`` on main at 234842d, extracted core).
+power_up_ramp_33us of ``make crossings`` on main at 234842d, a commit of the
+hot-end repair that was lost before it landed, extracted core).
 
 The ring domain echoes its synchronised enable back to the clk domain as an
 acknowledge. The acknowledge must rise within four clk cycles of the window's
@@ -501,9 +600,23 @@ high, a stopped clk leaves one ring running, and that ring's watchdog raises
 A swap is a load step on ``vreg``. The stopping ring charges its nodes high
 and the starting one holds two of its nodes against their sinks for about
 0.1 us, which the loop cannot follow, so the 12.6 pF stacked over the load
-capacitor takes the charge (design failure note 8.2). Where the remote runs
+capacitor takes the charge (design failure note 8.2). The rail stays within
+2% through every swap at every corner, but under mismatch at slow_cold and
+-40 C, 4 of 60 samples exceed 2% from 1.8 V (Section 4). Where the remote runs
 hot, its macro draws less than the local one in both states, and each swap
 steps the load by the difference.
+
+The second macro adds 10,281 um2 and a dummy diode. The supply current is
+58.1 uA with ``remote_on`` low and 58.6 uA with it high at 3.3 V, 27 C and
+typical, since one ring runs in either mode and the stopped macro still draws
+its converter and copy currents (supply_current, CI run of Section 4). Each channel's
+accuracy is shown on transistors with both macros at one temperature, since
+ngspice applies one temperature to a whole run. The gradient cases run in the
+logic bench with ring frequencies from the model. With the remote at 150 C
+and the local at 60 C, ``shdn`` is set by the remote's reading alone with
+``fault`` low, and it clears only after both channels have read below
+``release``, whichever channel heats or cools first (case remote_gradient,
+no failure in the CI run of Section 4).
 
 8. Trim
 =======
@@ -519,16 +632,19 @@ a fraction. The trim codes follow from the two mean counts N30 and N100 as
     trim_slope  = round(slope / 2^-16)
     trim_offset = round((30 - slope x N30) / 2^-5)
 
-At the typical corner the extracted core gives N30 = 899.5 and
-N100 = 607.5 (temperature_sweep of the CI run of Section 4), so that
-trim_slope = -15708 and trim_offset = 7859.
+At the typical corner the extracted macro gives N30 = 896.77 and
+N100 = 605.73 (temperature_sweep of the CI run of Section 4), so that
+trim_slope = -15763 and trim_offset = 7862.
 
 9. Typical characteristics
 ==========================
 
-The curves of this section come from ``make plots`` on main at 2305329,
-whose circuits, benches and model are those of the CI run of Section 4.
-``make model-records`` ran the
+The curves and the model records of this section come from ``make plots``
+on main at 2305329, a commit of the hot-end repair that was lost before it
+landed, with one sense core and the regulator's load before the stacked
+capacitor. They were not redrawn for the second sense point. The clean-clone
+run at e264e8f, which landed in its place, gave every CI figure of that
+commit. ``make model-records`` ran the
 model bench at every corner at 2.7 V, 3.6 V and the corner's own supply, each
 run taking its parameters from block simulations of the extracted sense core
 and the regulator's schematic at that corner. ``signoff sim`` ran
@@ -537,8 +653,8 @@ and the regulator's schematic at that corner. ``signoff sim`` ran
 
 The ring frequency against temperature is shown below. The lines are the model
 and the points are the extracted core, which the model bench runs as its
-reference. The model agrees with the extracted core within 0.034% at every
-point (CI run of Section 4).
+reference. The model agreed with the extracted core within 0.034% at every
+point then, and agrees within 0.034% in the CI run of Section 4.
 
 .. image:: frequency_temperature.png
    :alt: ring frequency against temperature at the three corners
@@ -634,16 +750,16 @@ end of the row. A p-tap ring on vss closes the macro, and the pins ``vdd``,
 .. image:: sense_core_layout.png
    :alt: drawn sense core macro
 
-The macro is 177.5 um by 57.6 um, 10,281 um2 (@@area), and the bias within
-it 3,480 um2. The second sense point adds one more macro and the dummy diode
+The macro is 177.5 um by 57.6 um, 10,281 um2 as the CI run of Section 4
+extracted it, and the bias within it 3,480 um2. The second sense point adds one more macro and the dummy diode
 of its bias output.
 
 11. Verification
 ================
 
 Sign-off runs two configurations. ``riotherm`` holds every row of the
-specification and the rows of the project's own, with the sense core
-extracted. ``sense_core`` judges the drawn core alone, with DRC, LVS,
+specification and the rows of the project's own, with both sense core macros
+extracted. ``sense_core`` judges the drawn macro alone, with DRC, LVS,
 extraction and one supply row. The logic is judged by ``logic_bench`` (a
 self-checking cocotb bench against the model's arithmetic, with the reset
 test in Icarus) and ``logic_flow`` (the kit's stock OpenROAD flow, routed, at
@@ -676,16 +792,16 @@ They are listed in the table below.
      - The remote's stored shutdown state left out of shdn.
      - logic_failures
 
-With the short bias resistor the core current rises from 2.0 uA to 4.7 uA at
-the typical corner (bias_startup). The model bench at the typical corner,
-run on a copy of main at 2305329 with the patch applied and in the CI run at
-2305329, gives a stack voltage of 1.432 V at 30 C against 1.386 V and a ring
-frequency of 3.731 MHz at 30 C against 3.513 MHz, so the fault moves the
-model's figures as well as failing the bias row.
+With the short bias resistor the core current rose from 2.0 uA to 4.7 uA at
+the typical corner (bias_startup). The model bench at the typical corner, run
+at 2305329 (Section 9) with the patch applied and without it, gave a stack
+voltage of
+1.432 V at 30 C against 1.386 V and a ring frequency of 3.731 MHz at 30 C
+against 3.513 MHz, so the fault moves the model's figures as well as failing
+the bias row.
 
-The CI run at 2305329 ended with ``SIGNOFF PASS`` for sense_core. For
+The CI run of Section 4 ended with ``SIGNOFF PASS`` for sense_core. For
 riotherm every row of the specification is built and met, and one row of the
-project's own, model_trimmed_agreement, is not (0.625 C at slow_cold against
-0.5 C). It stands in the pending list of sign-off with the layout findings
-that the redraw of the sense core takes and the second sense point, which is
-not built yet, so that configuration ends with ``SIGNOFF OPEN``.
+project's own, swap_rail_mismatch, is not (2.42% at slow_cold, -40 C, against
+2%, in 4 of 60 samples). It stands in the pending list of sign-off, so that
+configuration ends with ``SIGNOFF OPEN``.

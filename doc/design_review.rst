@@ -435,7 +435,8 @@ below gives each with its fix and the run or case that covers it.
      - The swap bench at every corner (rows swap_rail and swap_window), its
        hot case with the remote stepping as at 150 C (hot_swap_rail and
        hot_swap_window), the swap case of rail_startup over 30 mismatch
-       samples at slow_cold (swap_rail_mismatch), and the logic bench's
+       samples at slow_cold (swap_rail_mismatch, 4 of 60 samples over 2% at
+       -40 C, so it stands in the pending list), and the logic bench's
        monitor, which checks that exactly one run is high at every change.
    * - N2
      - With remote_on high, reset sets the remote's stored state, which

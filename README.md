@@ -37,53 +37,47 @@ shutdown flag follows the hotter point.
 ## 1. Results
 
 The table below lists every row of the specification with its latest figure.
-The sense core (bias, stack, ring and buffer) is drawn in Magic, and every row
-simulates its extracted netlist with wiring capacitance. The regulator (ota and
-ldo_pass) and the logic's input cell are simulated from their netlists, which
-is why signoff prints these rows as met on the schematic. The datasheet
+The sense core (bias, stack, ring and buffer) is one macro drawn in Magic, and
+every row simulates its extracted netlist with wiring capacitance, both
+copies of it where the analog top holds two. The regulator (ota and ldo_pass)
+and the logic's input cells are simulated from their netlists, which is why
+signoff prints these rows as met on the schematic. The datasheet
 (`doc/datasheet.rst`) gives the same figures with their conditions, and the
 model's records and curves.
 
 The figures come from one whole `signoff run signoff/riotherm.toml`, made by
-`.ci/run` in a clean clone of main at 2305329. Where a row runs at several
+`.ci/run` in a clean clone of main at de5332a. Where a row runs at several
 corners, the figures are given as typical / slow_cold / fast_hot.
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
-| supply_sensitivity | at most 0.5 % | 0.0019 / 0.0060 / 0.0047 % | all, 27 C | extracted core |
-| trimmed_error | at most 3 C | 0.75 / 0.75 / 0.5 C | all, 2.7 V and 3.6 V | extracted core |
-| function_typical | at most 3 C | 0.125 C at 0 C, 0.75 C at 125 C | typical | extracted core |
-| function_corners | at most 2 counts | 0.002 / 0.11 / 0.47 | all | extracted core |
-| first_conversion | at most 100 us | 79.5 / 79.5 / 79.5 us | all | extracted core |
-| supply_current | at most 80 uA | 41.7 uA | typical | extracted core |
-| bias_startup | at most 20 us | 10.0 / 10.0 / 5.8 us | all | extracted core |
-| phase_margin | at least 50 deg | 56.6 / 56.3 / 57.7 deg | all | extracted core |
-| rail_mismatch | at most 2 % | 0.90 % worst of 60 samples | slow_cold, -40 C and 125 C | extracted core |
-| model_agreement | at most 2 % | 0.024 / 0.033 / 0.034 % | all | model against extracted core |
-| trimmed_error_wide (stretch) | at most 3 C | 1.375 / 1.125 / 1.5 C | all, 2.7 V and 3.6 V | model |
-| logic_failures, logic_reset | 0 | 0, 0 (393 cases, 2494 checks) | once | RTL in Icarus |
-| setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0 | 14.70 ns, 0.114 ns, 0 | ss and ff at -40 C, 5% derate | routed logic |
+| supply_sensitivity | at most 0.5 % | 0.0068 / 0.0057 / 0.0021 % | all, 27 C | extracted macro |
+| trimmed_error | at most 3 C | 0.625 / 0.75 / 0.5 C | all, 2.7 V and 3.6 V | extracted macro |
+| function_typical | at most 3 C | 0.375 C at 0 C, 0.375 C at 125 C | typical | extracted macro |
+| function_corners | at most 2 counts | 0.65 / 0.15 / 0.22 | all | extracted macro |
+| first_conversion | at most 100 us | 79.5 / 79.5 / 79.5 us | all | extracted macro |
+| supply_current | at most 80 uA | 58.1 uA | typical | extracted macros |
+| bias_startup | at most 20 us | 6.7 / 8.0 / 10.0 us | all | extracted macro |
+| phase_margin | at least 50 deg | 55.9 / 58.2 / 53.2 deg | all | extracted macro |
+| rail_mismatch | at most 2 % | 1.19 % worst of 60 samples | slow_cold, -40 C and 125 C | extracted macros |
+| model_agreement | at most 2 % | 0.033 / 0.034 / 0.033 % | all | model against extracted macros |
+| trimmed_error_wide (stretch) | at most 3 C | 1.375 / 1.25 / 1.625 C | all, 2.7 V and 3.6 V | model |
+| logic_failures, logic_reset | 0 | 0, 0 (432 cases, 4684 checks) | once | RTL in Icarus |
+| setup_slack, hold_slack, route_violations | 0 ns, 0 ns, 0 | 14.59 ns, 0.123 ns, 0 | ss and ff at -40 C, 5% derate | routed logic |
 
-The drawn core is also judged alone, in the configuration `sense_core` of kind
-analog. Its leaves pass DRC (the kit's KLayout deck and Magic's full rules) and
-match their schematics in LVS, and its locked row is given in the table below.
-These figures come from `signoff run signoff/sense_core.toml` in the same
-clone, which ended with `SIGNOFF PASS`.
+The drawn macro is also judged alone, in the configuration `sense_core` of
+kind analog. It passes DRC (the kit's KLayout deck and Magic's full rules) and
+matches its schematic, the four leaf netlists under the `sense_core` level, in
+LVS, and its locked row is given in the table below. These figures come from
+`signoff run signoff/sense_core.toml` in the same clone, which ended with
+`SIGNOFF PASS`.
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
-| core_supply_sensitivity | at most 0.5 % | 0.0044 / 0.0051 / 0.0121 % | all, 27 C | extracted core |
+| core_supply_sensitivity | at most 0.5 % | 0.0047 / 0.0016 / 0.0059 % | all, 27 C | extracted macro |
 
-The drawn leaves are listed in the table below with the area and wiring
-capacitance that the same run extracted. `doc/sense_core_layout.png` shows
-them.
-
-| Leaf | Area | Wiring capacitance |
-|---|---|---|
-| bias | 5790 um2 | 595 fF |
-| ring | 4960 um2 | 311 fF |
-| ring_buffer | 120 um2 | 21 fF |
-| vbe_stack | 101 um2 | 4 fF |
+The macro is 177.5 um by 57.6 um (10,281 um2, the area that the same run
+extracted), with its bias in 3,480 um2. `doc/sense_core_layout.png` shows it.
 
 The project adds rows of its own, listed in the table below. The bias rows run
 at both supply ends, and the mismatch rows with 30 fixed-seed samples at
@@ -91,58 +85,86 @@ slow_cold and fast_hot at both supply ends.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| hot_error (150 C and 165 C, 2.7 V and 3.6 V) | at most 3 C | 1.5 / 2.125 / 0.875 C | extracted core |
-| cold_error (-40 C, 2.7 V and 3.6 V) | at most 3 C | 1.25 / 1.125 / 1.5 C | extracted core |
-| supply_low_half (2.7 V against 3.3 V) | at most 0.1 % | 0.0003 / 0.0060 / 0.0008 % | extracted core |
-| supply_high_half (3.6 V against 3.3 V) | at most 0.1 % | 0.0007 / 0.0016 / 0.0039 % | extracted core |
-| rail_peak (10 us ramp) | at most 1.95 V | 1.804 / 1.803 / 1.805 V | extracted core |
-| power_up_peak | at most 1.95 V | 1.803 / 1.803 / 1.804 V | extracted core |
-| line_step_peak (1 us ramp, 0.9 V step) | at most 1.95 V | 1.837 / 1.844 / 1.838 V | extracted core |
-| first_conversion_valid (fault at first EOC) | 0 | 0 / 0 / 0 | extracted core |
-| first_window_settled (first window against the settled ring) | at most 0.1 % | 0.0016 / 0.0025 / 0.0012 % | extracted core |
-| first_reading (32-cycle reading at the first EOC) | at most 5 C | 0.0 / 0.875 / 1.0 C | extracted core |
-| first_shdn (shdn against its rule) | 0 | 0 / 0 / 0 | extracted core |
-| slow_ramp rows (100 us ramp, rst_n released at 2.7 V) | as above, EOC at most 100 us after release | window 0.0005 / 0.0003 / 0.00001 %, reading 0.0 / 0.875 / 0.375 C, shdn 0, fault 0, EOC 79.7 / 79.5 / 79.5 us, peak 1.804 / 1.803 / 1.806 V | extracted core |
-| bias_current, bias_slow_ramp, bias_zero_state | 1.0 uA to 3.5 uA | 2.00 / 1.41 / 2.94 uA each | extracted core |
-| bias_ripple (stack current peak to peak) | at most 0.05 uA | 4.6e-5 / 8.1e-5 / 1.7e-5 uA | extracted core |
-| bias mismatch rows (three currents, 120 runs each) | 1.0 uA to 3.5 uA | 1.28 uA to 3.13 uA | extracted core |
-| bias_ripple_mismatch | at most 0.05 uA | 1.2e-4 uA worst | extracted core |
-| model_trimmed_agreement (model against transistors after trim) | at most 0.5 C | 0.125 / 0.625 / 0.125 C, not met | model against extracted core |
+| hot_error (150 C and 165 C, 2.7 V and 3.6 V) | at most 3 C | 1.5 / 2.0 / 0.75 C | extracted macros |
+| cold_error (-40 C, 2.7 V and 3.6 V) | at most 3 C | 1.5 / 1.25 / 1.625 C | extracted macros |
+| supply_low_half (2.7 V against 3.3 V) | at most 0.1 % | 0.0054 / 0.0057 / 0.0001 % | extracted macro |
+| supply_high_half (3.6 V against 3.3 V) | at most 0.1 % | 0.0038 / 0.0004 / 0.0001 % | extracted macro |
+| rail_peak (10 us ramp) | at most 1.95 V | 1.802 / 1.802 / 1.803 V | extracted macros |
+| power_up_peak | at most 1.95 V | 1.802 / 1.802 / 1.803 V | extracted macros |
+| line_step_peak (1 us ramp, 0.9 V step) | at most 1.95 V | 1.828 / 1.833 / 1.829 V | extracted macro |
+| first_conversion_valid (fault at first EOC) | 0 | 0 / 0 / 0 | extracted macros |
+| first_window_settled (first window against the settled ring) | at most 0.1 % | 0.0002 / 0.0011 / 0.0006 % | extracted macros |
+| first_reading (32-cycle reading at the first EOC) | at most 5 C | 1.25 / 1.5 / 0.625 C | extracted macros |
+| first_shdn (shdn against its rule) | 0 | 0 / 0 / 0 | extracted macros |
+| slow_ramp rows (100 us ramp, rst_n released at 2.7 V) | as above, EOC at most 100 us after release | window 0.0006 / 0.00005 / 0.0019 %, reading 1.25 / 1.5 / 0.625 C, shdn 0, fault 0, EOC 79.7 / 79.5 / 79.5 us, peak 1.803 / 1.802 / 1.805 V | extracted macros |
+| bias_current, bias_slow_ramp, bias_zero_state | 1.0 uA to 3.5 uA | 2.00 / 1.41 / 2.94 uA each | extracted macro |
+| bias_ripple (stack current copy peak to peak) | at most 0.05 uA | 0 / 1e-6 / 5.9e-5 uA | extracted macro |
+| bias mismatch rows (three currents, 120 runs each) | 1.0 uA to 3.5 uA | 1.24 uA to 3.13 uA | extracted macro |
+| bias_ripple_mismatch | at most 0.05 uA | 0.0033 uA worst | extracted macro |
+| model_trimmed_agreement (model against transistors after trim) | at most 0.5 C | 0.125 / 0 / 0.125 C | model against extracted macros |
 
-The ring runs at 3.56 MHz at 27 C (typical), falling to 1.96 MHz at 125 C and
-1.29 MHz at 165 C (power_up and temperature_sweep of the run at 2305329,
-extracted core). The reading holds within 3 C after trim from -40 C to
+The second sense point adds the rows in the table below. The remote channel's
+trim and read rows run at typical, each at both supply ends or at 0 C and
+125 C, and swap_rail_mismatch with 30 fixed-seed samples at slow_cold, -40 C
+and 125 C.
+
+| Row | Limit | Figure | Source |
+|---|---|---|---|
+| supply_current_remote (remote_on high) | at most 80 uA | 58.6 uA | extracted macros |
+| swap_rail (rail through a channel swap) | at most 2 % | 1.55 / 1.54 / 1.06 % | extracted macros |
+| swap_window (frequency at the window's opening) | at most 0.1 % | 0.027 / 0.0043 / 0.0047 % | extracted macros |
+| hot_swap_rail (remote stepping as at 150 C) | at most 2 % | 1.49 / @@hsr / 1.77 % | extracted macros |
+| hot_swap_window | at most 0.1 % | 0.025 / @@hsw / 0.011 % | extracted macros |
+| swap_rail_mismatch | at most 2 % | 0.80 % to 2.42 %, 4 of 60 samples over, not met | extracted macros |
+| run_first_edge | at most 1 us | 0.107 / 0.101 / 0.150 us | extracted macro |
+| run_window_frequency | at most 0.1 % | 0.00001 / 0.0019 / 0.0116 % | extracted macro |
+| run_switch_leakage (fast_hot) | at most 0.01 % | 0.00084 % | extracted macro |
+| run_open_stops (ring edges with run undriven) | 0 | 0 / 0 / 0 | extracted macro |
+| remote_trimmed_error, remote_hot_error | at most 3 C | 0.75 C, 1.625 C | extracted macros |
+| function_remote (256-cycle remote reading) | at most 3 C | 0.125 C at 0 C, 0.5 C at 125 C | extracted macros |
+| remote_function_corners | at most 2 counts | 0.31 / 0.12 / 0.25 | extracted macros |
+| remote_first_conversion_valid, remote_first_shdn | 0 | 0, 0 at every corner | extracted macros |
+| remote_first_window_settled | at most 0.1 % | 0.00004 / 0.00014 / 0.0001 % | extracted macros |
+| remote_first_reading | at most 5 C | 0.625 / 1.5 / 0.75 C | extracted macros |
+| remote_power_up_peak | at most 1.95 V | 1.808 / 1.808 / 1.810 V | extracted macros |
+| ring_setup_slack, ring_hold_slack | 0 ns | 14.61 ns, 0.207 ns | routed logic |
+| ring_remote_setup_slack, ring_remote_hold_slack | 0 ns | 14.59 ns, 0.208 ns | routed logic |
+
+The ring runs at 3.55 MHz at 27 C (typical), falling to 1.95 MHz at 125 C and
+1.29 MHz at 165 C (power_up and temperature_sweep of the run at de5332a,
+extracted macros). The reading holds within 3 C after trim from -40 C to
 165 C at every sign-off corner, which covers the trip range of a PMIC. The
 converter's source resistor is res_high_po in series with res_generic_po on
 field oxide, so no junction leaks its current when hot. The regulator's DC
-loop gain lies between 94.7 dB and 103 dB and its main-loop unity-gain
-frequency is at most 0.19 MHz (regulator_loop of the same run, schematic
-regulator with the extracted core's current).
+loop gain lies between 94.6 dB and 103 dB and its main-loop unity-gain
+frequency between 0.12 MHz and 0.19 MHz (regulator_loop of the same run,
+schematic regulator with the extracted macro's current).
 
 `rst_n` may be released at the start of a supply ramp of at most 10 us, and
 otherwise only after vdd has reached 2.7 V, because the first window opens a
 fixed number of clk cycles after the release. The power_up bench runs both
 cases at every corner.
 
-One row of the project's own is not met. model_trimmed_agreement compares the
-worst of the floor and ceiling readings of model and transistors, and at
-slow_cold their mean counts at 0 C (768.05 and 767.96) straddle an integer, so
-the two worst readings stand two counts apart while the frequencies agree
-within 0.033%. The row stands in `signoff/pending`, and `doc/failures.rst`
-(note 7.5) gives the analysis. The pending list also holds the layout findings
-of the last review, which the redraw of the sense core as one macro takes, and
-the second sense point, which is not built yet. The riotherm configuration
-therefore ends with `SIGNOFF OPEN`.
+One row of the project's own is not met. swap_rail_mismatch reads the rail
+at either core from 1.8 V through a channel swap over 30 mismatch samples at
+slow_cold, and 4 of its 60 runs exceed 2% at -40 C (2.42% at worst), where
+the rail's offset under mismatch adds to the swap's dip. The row stands in
+`signoff/pending`, and `doc/failures.rst` (note 8.2) records the analysis and
+three attempts. The riotherm configuration therefore ends with
+`SIGNOFF OPEN`.
 
-The four planted faults (a dead start-up and a half-length bias resistor in
-the bias, an open via in the drawn ring, and a release compare taken at or
-below in the logic) are each caught by the check that they aim at.
+The five planted faults (a dead start-up and a half-length bias resistor in
+the bias, an open via in the drawn ring, a release compare taken at or below
+in the logic, and the remote's stored shutdown state left out of `shdn`) are
+each caught by the check that they aim at.
 
 The blocks were also run at the crossings of the specification's ranges (slow
 and cold at both supply ends, fast and hot at 2.7 V, passives against
 transistors), at the skewed process corners sf and fs up to 165 C, and with
-a 33 us ramp released at its start. `doc/crossings.rst` records those figures
-with their commands, together with the trimmed error of 10 mismatch samples
+a 33 us ramp released at its start, on the build of the hot-end repair,
+before the second sense point, and were not run again since.
+`doc/crossings.rst` records those figures with their commands, together
+with the trimmed error of 10 mismatch samples
 (0.875 C at worst from 0 C to 125 C, 1.875 C at 150 C and 165 C, 2.0 C at
 -40 C). Every row held there. The converter's headroom at slow_cold (0.096 V
 above Vdsat) is below the 0.15 V budget of the design, and the record says so.
@@ -203,29 +225,37 @@ The SKY130 kit is read from `PDK_ROOT` (default `/opt/pdk`).
 ## 5. Run time
 
 The table below gives the time of each bench in the whole `signoff run
-signoff/riotherm.toml` of the clean-clone run at 2305329. Each run is one
+signoff/riotherm.toml` of the clean-clone run at 43558ec, whose benches differ
+from those of de5332a only in the hot swap's current deck. Each run is one
 thread, so the time from its deck to its last output is close to its CPU time
 on the loaded 8-core machine. The total sums every run of the bench over its
 corners, supply and temperature points and samples.
 
 | Bench | Runs | One run at typical | Total |
 |---|---|---|---|
-| bias_startup | 129 | 7 s | 15 min |
-| supply_current | 1 | 21 s | 0.4 min |
-| supply_step | 3 | 85 s | 4.3 min |
-| regulator_loop | 3 | 48 s | 2.5 min |
-| line_step | 3 | 10 s | 0.5 min |
-| power_up (two cases each) | 3 | 292 s | 13.7 min |
-| temperature_sweep (11 points) | 6 | 178 s to 186 s | 18.4 min |
-| conversion | 2 | 303 s and 194 s | 8.3 min |
-| rail_startup | 63, at slow_cold | 25 s on average | 26 min |
-| model | 9 | 94 s to 114 s | 17 min |
-| logic_bench | 1 | 50 s | 0.8 min |
-| logic_flow | 1 | 190 s (OpenROAD on 2 threads) | 3.2 min |
+| bias_startup | 129 | 33 s | 60 min |
+| supply_current (both modes) | 1 | 138 s | 2.3 min |
+| supply_step | 3 | 247 s | 12.3 min |
+| regulator_loop | 3 | 124 s | 6.1 min |
+| line_step | 3 | 43 s | 2.1 min |
+| rail_startup | 63, at slow_cold but 3 | 81 s | 63 min |
+| power_up (two cases each) | 3 | 888 s | 42 min |
+| power_up_remote | 3 | 637 s | 30 min |
+| temperature_sweep (11 points) | 6 | 500 s and 490 s | 49 min |
+| remote_sweep (11 points) | 2 | 480 s and 478 s | 16 min |
+| conversion | 2 | 978 s and 601 s | 26 min |
+| conversion_remote | 2 | 1144 s and 727 s | 31 min |
+| model | 9 | 237 s to 298 s | 46 min |
+| swap | 3 | 208 s | 10.2 min |
+| swap_hot | 3 | 244 s | 8.6 min |
+| ring_run | 3 | 78 s | 3.7 min |
+| logic_bench | 1 | 110 s | 1.8 min |
+| logic_flow | 1 | 245 s (OpenROAD on 2 threads) | 4.1 min |
 
-A whole `.ci/run` in a clean clone of main at 833d3f7, with an empty `HOME`,
-took 16.0 minutes of wall time on 8 cores and 111 CPU minutes, so a 2-core
-machine is expected to need about 60 minutes. 169 unit tests passed, riotherm
-ended with `SIGNOFF OPEN` (only model_trimmed_agreement fails, and it stands in
-the pending list) and sense_core with `SIGNOFF PASS`. Every figure of that run
-equals the figure of the run at 2305329 that the tables above quote.
+The benches sum to about 415 CPU minutes, against 111 before the second
+sense point. The whole `.ci/run` at 43558ec, in a clean clone with an empty
+`HOME`, took 64.7 minutes of wall time on 8 cores, and the run at de5332a
+took @@citime. Both exceed the 30 minutes that CI is meant to keep, because
+every whole-circuit run now holds two extracted macros, and the second sense
+point adds the swap, remote and run benches. A 2-core machine is expected to
+need about 3.5 hours.
