@@ -359,12 +359,12 @@ same run.
    * - Rail through a hot swap
      - as above, the remote macro stepping as at 150 C and the local as at 60 C
      - at most 2 %
-     - 1.49 / @@hsr / 1.77 %
+     - 1.49 / 1.40 / 1.77 %
      - CI, extracted macros (swap_hot)
    * - Frequency at the window's opening, hot swap
      - as above
      - at most 0.1 %
-     - 0.025 / @@hsw / 0.011 %
+     - 0.025 / 0.0056 / 0.0054 %
      - CI, extracted macros (swap_hot)
    * - Rail through a swap under mismatch
      - deviation from 1.8 V over 10 us after the swap, 30 samples, slow_cold, 2.7 V, -40 C and 125 C

@@ -113,8 +113,8 @@ and 125 C.
 | supply_current_remote (remote_on high) | at most 80 uA | 58.6 uA | extracted macros |
 | swap_rail (rail through a channel swap) | at most 2 % | 1.55 / 1.54 / 1.06 % | extracted macros |
 | swap_window (frequency at the window's opening) | at most 0.1 % | 0.027 / 0.0043 / 0.0047 % | extracted macros |
-| hot_swap_rail (remote stepping as at 150 C) | at most 2 % | 1.49 / @@hsr / 1.77 % | extracted macros |
-| hot_swap_window | at most 0.1 % | 0.025 / @@hsw / 0.011 % | extracted macros |
+| hot_swap_rail (remote stepping as at 150 C) | at most 2 % | 1.49 / 1.40 / 1.77 % | extracted macros |
+| hot_swap_window | at most 0.1 % | 0.025 / 0.0056 / 0.0054 % | extracted macros |
 | swap_rail_mismatch | at most 2 % | 0.80 % to 2.42 %, 4 of 60 samples over, not met | extracted macros |
 | run_first_edge | at most 1 us | 0.107 / 0.101 / 0.150 us | extracted macro |
 | run_window_frequency | at most 0.1 % | 0.00001 / 0.0019 / 0.0116 % | extracted macro |
@@ -255,7 +255,11 @@ corners, supply and temperature points and samples.
 The benches sum to about 415 CPU minutes, against 111 before the second
 sense point. The whole `.ci/run` at 43558ec, in a clean clone with an empty
 `HOME`, took 64.7 minutes of wall time on 8 cores, and the run at de5332a
-took @@citime. Both exceed the 30 minutes that CI is meant to keep, because
-every whole-circuit run now holds two extracted macros, and the second sense
-point adds the swap, remote and run benches. A 2-core machine is expected to
-need about 3.5 hours.
+took 67.7 minutes. Both exceed the 30 minutes that CI is meant to keep,
+because every whole-circuit run now holds two extracted macros, and the second
+sense point adds the swap, remote and run benches. A 2-core machine is
+expected to need about 3.5 hours. In the run at de5332a, 189 unit tests
+passed, riotherm ended with `SIGNOFF OPEN` (only swap_rail_mismatch fails, and
+it stands in the pending list) and sense_core with `SIGNOFF PASS`. Every
+figure that both runs gave is the same in each, and only the run at de5332a
+gave the hot swap rows at slow_cold.

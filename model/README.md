@@ -187,12 +187,14 @@ repair that were lost before they landed.
 The ring of the hot-end repair (a poly degeneration, a 16/4 mirror and 2/1
 PMOS switches) gives 0.024%, 0.033% and 0.034% in the clean-clone run at
 e264e8f, and with the second macro and the stacked rail capacitor 0.033%,
-0.034% and 0.033% in the clean-clone run at 43558ec.
+0.034% and 0.033% in the clean-clone runs at 43558ec and de5332a.
 
 With the real bias, stack and regulator the jitter estimate is 0.397, 0.328
 and 0.481 counts (sigma, 256 cycles) at typical, slow_cold and fast_hot, each
 less than 0.2% above the bench at 161f348 on ideal sources. The ring's
-resistors give 0.08% to 0.09% of the output noise power from 1 Hz to 1 GHz.
+resistors gave 0.08% to 0.09% of the output noise power from 1 Hz to 1 GHz
+there, and give 0.021% to 0.022% on the extracted macro in the clean-clone run
+at de5332a.
 
 The figures of the model and of the records are given in
 the Riotherm datasheet, Section 4 and Section 8, each with the run that made
