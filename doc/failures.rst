@@ -397,6 +397,16 @@ carried about 0.09 uA more during the ramp, which fell away at its end. The
 copy stays within 0.3% of the stack leg through the ramp and settles in
 6.7 us (extracted macro).
 
+4.9 Hot swap's current run too short at the slow corner
+-------------------------------------------------------
+
+The hot swap bench first timed the macro's running current over 20 ring
+cycles from 5 us and stopped the ring at 20 us. At slow_cold and 150 C the
+ring runs near 1 MHz, so the 23rd edge fell after the stop, the measure
+failed, and the clean-clone run at 43558ec gave no hot swap figure there. The
+bench now times 10 cycles and stops the ring at 24 us, and the run at de5332a
+gave 1.40% at slow_cold.
+
 5. Layout
 =========
 
