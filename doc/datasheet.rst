@@ -14,7 +14,9 @@ rail, made by a folded-cascode regulator from the 2.7 V to 3.6 V supply. A
 current. Its source resistor is res_high_po in series with res_generic_po on
 field oxide, so no junction leaks its current when hot, and the mix of the two
 sets the curvature of the ring against temperature. The reading holds within
-3 C after trim from -40 C to 165 C, which covers the trip range of a PMIC.
+3 C after trim from -40 C to 165 C at the sign-off corners, which covers the
+trip range of a PMIC. With slow transistors and low resistors the reading at
+-40 C fails this 3 C.
 
 The bias, stack, ring and buffer form one drawn macro, ``sense_core``, with a
 ``run`` input that stops the ring. A second copy of the macro can sit at the
@@ -178,7 +180,7 @@ and capacitors low, vccd 1.95 V).
      - -40 C
      -
      - 125 C
-   * - Junction temperature, reading within 3 C after trim
+   * - Junction temperature, reading within 3 C after trim, at the sign-off corners
      - -40 C
      -
      - 165 C
@@ -347,12 +349,12 @@ same run.
      - Figure
      - Source
    * - Rail through a channel swap
-     - deviation of either core's rail over 10 us after each swap from its mean before it
+     - deviation of either core's rail over 10 us after each swap from its mean before it, one swap phase
      - at most 2 %
      - 1.55 / 1.54 / 1.06 %
      - CI, extracted macros (swap)
    * - Frequency at the window's opening
-     - 8 ring cycles from 4 clk cycles after a swap, against the settled ring
+     - 8 ring cycles from 4 clk cycles after a swap, against the settled ring, one swap phase
      - at most 0.1 %
      - 0.027 / 0.0043 / 0.0047 %
      - CI, extracted macros (swap)
@@ -367,9 +369,9 @@ same run.
      - 0.025 / 0.0056 / 0.0054 %
      - CI, extracted macros (swap_hot)
    * - Rail through a swap under mismatch
-     - deviation from 1.8 V over 10 us after the swap, 30 samples, slow_cold, 2.7 V, -40 C and 125 C
+     - deviation from 1.8 V over 10 us after the swap, one swap phase, 30 samples, slow_cold, 2.7 V, -40 C and 125 C
      - at most 2 %
-     - 0.80 % to 2.42 %, 4 of 60 over, not met (pending)
+     - 0.80 % to 2.42 % with 4 of 60 over, and at other phases over 2 % at 125 C with no mismatch, not met (pending)
      - CI, extracted macros (rail_startup)
    * - First ring edge after run rises
      - macro alone, at the logic input
@@ -600,11 +602,17 @@ high, a stopped clk leaves one ring running, and that ring's watchdog raises
 A swap is a load step on ``vreg``. The stopping ring charges its nodes high
 and the starting one holds two of its nodes against their sinks for about
 0.1 us, which the loop cannot follow, so the 12.6 pF stacked over the load
-capacitor takes the charge (design failure note 8.2). The rail stays within
-2% through every swap at every corner, but under mismatch at slow_cold and
--40 C, 4 of 60 samples exceed 2% from 1.8 V (Section 4). Where the remote runs
-hot, its macro draws less than the local one in both states, and each swap
-steps the load by the difference.
+capacitor takes the charge (design failure note 8.2). The swap comes on a clk
+edge, which meets the stopping ring at any point of its cycle, and the dip
+depends on that phase. Where ``run`` falls while the stopping ring's first
+stage is mid-swing, that stage rests mid-rail and draws current until the
+delayed hold pulls it high, while the other ring starts. At some phases the
+dip exceeds 2% at fast_hot, and at the slow corner at 125 C with no
+mismatch. The swap benches swap at fixed instants, so each meets one phase of
+each ring, and the figures of Section 4 hold for that phase alone. Under
+mismatch at slow_cold and -40 C, 4 of 60 samples exceed 2% from 1.8 V at that
+phase. Where the remote runs hot, its macro draws less than the local one in
+both states, and each swap steps the load by the difference.
 
 The second macro adds 10,281 um2 and a dummy diode. The supply current is
 58.1 uA with ``remote_on`` low and 58.6 uA with it high at 3.3 V, 27 C and
@@ -802,6 +810,6 @@ the bias row.
 
 The CI run of Section 4 ended with ``SIGNOFF PASS`` for sense_core. For
 riotherm every row of the specification is built and met, and one row of the
-project's own, swap_rail_mismatch, is not (2.42% at slow_cold, -40 C, against
-2%, in 4 of 60 samples). It stands in the pending list of sign-off, so that
-configuration ends with ``SIGNOFF OPEN``.
+project's own, swap_rail_mismatch, is not met at either temperature (Sections 4
+and 7). It stands in the pending list of sign-off, so that configuration ends
+with ``SIGNOFF OPEN``.

@@ -111,11 +111,11 @@ and 125 C.
 | Row | Limit | Figure | Source |
 |---|---|---|---|
 | supply_current_remote (remote_on high) | at most 80 uA | 58.6 uA | extracted macros |
-| swap_rail (rail through a channel swap) | at most 2 % | 1.55 / 1.54 / 1.06 % | extracted macros |
-| swap_window (frequency at the window's opening) | at most 0.1 % | 0.027 / 0.0043 / 0.0047 % | extracted macros |
-| hot_swap_rail (remote stepping as at 150 C) | at most 2 % | 1.49 / 1.40 / 1.77 % | extracted macros |
-| hot_swap_window | at most 0.1 % | 0.025 / 0.0056 / 0.0054 % | extracted macros |
-| swap_rail_mismatch | at most 2 % | 0.80 % to 2.42 %, 4 of 60 samples over, not met | extracted macros |
+| swap_rail (rail through a channel swap, one swap phase) | at most 2 % | 1.55 / 1.54 / 1.06 % | extracted macros |
+| swap_window (frequency at the window's opening, one swap phase) | at most 0.1 % | 0.027 / 0.0043 / 0.0047 % | extracted macros |
+| hot_swap_rail (remote stepping as at 150 C, one swap phase) | at most 2 % | 1.49 / 1.40 / 1.77 % | extracted macros |
+| hot_swap_window (one swap phase) | at most 0.1 % | 0.025 / 0.0056 / 0.0054 % | extracted macros |
+| swap_rail_mismatch (one swap phase) | at most 2 % | 0.80 % to 2.42 % with 4 of 60 samples over, and at other phases over 2 % at 125 C with no mismatch, not met | extracted macros |
 | run_first_edge | at most 1 us | 0.107 / 0.101 / 0.150 us | extracted macro |
 | run_window_frequency | at most 0.1 % | 0.00001 / 0.0019 / 0.0116 % | extracted macro |
 | run_switch_leakage (fast_hot) | at most 0.01 % | 0.00084 % | extracted macro |
@@ -148,26 +148,30 @@ cases at every corner.
 One row of the project's own is not met. swap_rail_mismatch reads the rail
 at either core from 1.8 V through a channel swap over 30 mismatch samples at
 slow_cold, and 4 of its 60 runs exceed 2% at -40 C (2.42% at worst), where
-the rail's offset under mismatch adds to the swap's dip. The row stands in
-`signoff/pending`, and `doc/failures.rst` (note 8.2) records the analysis and
-three attempts. The riotherm configuration therefore ends with
-`SIGNOFF OPEN`.
+the rail's offset under mismatch adds to the swap's dip. The bench swaps at
+one phase of each ring, and the dip depends on that phase. At other phases
+the rail also leaves 2% at 125 C with no mismatch, so the row is missed at
+both temperatures. The row stands in `signoff/pending`, and
+`doc/failures.rst` (note 8.2) records the analysis and three attempts. The
+riotherm configuration therefore ends with `SIGNOFF OPEN`.
 
 The five planted faults (a dead start-up and a half-length bias resistor in
 the bias, an open via in the drawn ring, a release compare taken at or below
 in the logic, and the remote's stored shutdown state left out of `shdn`) are
 each caught by the check that they aim at.
 
-The blocks were also run at the crossings of the specification's ranges (slow
-and cold at both supply ends, fast and hot at 2.7 V, passives against
+The blocks were also run at the crossings of the specification's ranges
+(slow and cold at both supply ends, fast and hot at 2.7 V, passives against
 transistors), at the skewed process corners sf and fs up to 165 C, and with
 a 33 us ramp released at its start, on the build of the hot-end repair,
 before the second sense point, and were not run again since.
-`doc/crossings.rst` records those figures with their commands, together
-with the trimmed error of 10 mismatch samples
-(0.875 C at worst from 0 C to 125 C, 1.875 C at 150 C and 165 C, 2.0 C at
--40 C). Every row held there. The converter's headroom at slow_cold (0.096 V
-above Vdsat) is below the 0.15 V budget of the design, and the record says so.
+`doc/crossings.rst` records those figures with their commands, together with
+the trimmed error of 10 mismatch samples (0.875 C at worst from 0 C to
+125 C, 1.875 C at 150 C and 165 C, 2.0 C at -40 C). Every row run there held,
+but the reading after trim at -40 C with slow transistors and low passives,
+which the record leaves out, fails 3 C. The converter's headroom at
+slow_cold (0.096 V above Vdsat) is below the 0.15 V budget of the design,
+and the record says so.
 
 ## 2. Use
 
